@@ -1,0 +1,180 @@
+Design review of the plan
+=========================
+
+The first table holds the review of the plan, which was made before any design work began. Each
+row gives the failing case, its severity, the fix in the plan or the reason for none, and the
+test or run that covers it. So far only the CI budget of R8 is covered, in part, by the CI timing
+record that comes with the sky130A unit cell. Every other row names the part of the work that
+will bring its test. The second table holds a case raised by a second review of the plan.
+
+.. list-table:: Findings of the review of the plan
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - Identifier
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R1
+     - Built from unit instances, code 5 errs +0.18 dB at tt and +0.28 dB at ss on ihp-sg13g2,
+       so the ss corner fails ±0.25 dB at schematic level. The 2.5 GHz part comes from on and off
+       load cascodes having different drain capacitance (about 0.35 fF a unit), and longer
+       channels made it worse (+0.44 dB at ss, bandwidth 2.3 GHz).
+     - serious
+     - Study F1 uses unit instances. The architecture, section 1.5, gives the two error terms,
+       budgets the worst corner at 0.18 dB at schematic level and tt plus 3σ inside 0.35 dB, and
+       names ΔC_u·R as the quantity to reduce. The device tables carry the off-state drain
+       capacitance.
+     - Not built yet. The device-table command (``vastra lut``) brings the off-state
+       capacitance, and the sizing command (``vastra size``) brings the step-error study.
+   * - R2
+     - A fixed IBIAS loses 1.7 dB of gain across the resistor corner, and ss_rlow gives 5.8 to
+       5.9 dB on ihp-sg13g2. Compression was budgeted at ss, the easiest corner, while ff_rhigh
+       gives 0.75 to 0.88 dB at 150 mV on ihp-sg13g2 and ff at −40 °C gives 1.07 dB on sky130A.
+     - serious
+     - IBIAS is the chip's resistor-tracking reference, modelled in the benches by an ideal
+       voltage over the kit's resistor of the load's width. Each row is budgeted at the corner
+       where it binds (the architecture, section 1.4).
+     - Not built yet. The sizing command (``vastra size``) predicts each corner, and the
+       verification command (``vastra verify``) compares each corner.
+   * - R3
+     - At 1.08 V and ss on ihp-sg13g2 the stack needs 0.15 V of tail, 0.25 V of pair and 0.67 V
+       of cascode VGS. With VCAS at 1.0 V the pair gets 0.20 V, below its 0.225 V VDSAT, and the
+       ss_rlow gain falls to 4.98 dB.
+     - serious
+     - The stack counts gate voltages. VCAS comes from the replica branch and is referenced to
+       VDD. A DC study at ss and ff_rhigh settles the stack before sizing.
+     - Not built yet. The sizing command (``vastra size``) brings the DC study, and its result
+       will be recorded in this document.
+   * - R4
+     - A plain diode reference sits at VDS = VGS (0.31 to 0.49 V) while the tails sit at 0.14 to
+       0.15 V. The tail current fell 14 to 25% short, and with a 2 µm² unit the ss_rlow gain was
+       5.90 dB.
+     - serious
+     - IBIAS feeds a replica unit whose tail sits at the real tails' drain voltage, and the
+       sizing reads the tail current at the tail's real VDS.
+     - Not built yet. The op bench of the fine-stage benches (ac, op, p1db), with its current
+       compared against the prediction by the verification command (``vastra verify``).
+   * - R5
+     - With tt tables only, verification at ss would fail a sound design, or a wider tolerance
+       would hide the other_kit_table fault. The kits' tables give ID/W within 3.5 to 7% at the
+       same gm/ID, so gain, bandwidth and current move less than their tolerances under the swap
+       (0.15 to 0.48 dB, 9 to 11%).
+     - serious
+     - The device tables take a corner, and sizing predicts and verification compares at each
+       corner. The comparison adds the operating point (pair VGS 0.65 V on ihp-sg13g2 against
+       0.87 V on sky130A at gm/ID 9). The fault's patch bypasses the table header check and says
+       so.
+     - Not built yet. The device-table command (``vastra lut``) brings the corners. The
+       verification command (``vastra verify``) brings a unit test that each kit's operating
+       point fails against the other kit's prediction. The faults of the fine configurations
+       bring other_kit_table.
+   * - R6
+     - cell24_cut_to_12 could not register, because the step-error row failed on the clean
+       design of both kits. Patching the sizing input would let sizing re-solve R for 30 units,
+       so the 2.9 dB loss would never appear.
+     - serious
+     - The patch edits the committed .param after sizing (24 to 12 units, R and unit current
+       kept). Code 1 then errs −0.37 dB, caught by the step-error row, and by the gain row on a
+       kit whose gain margin is under 2.92 dB. The fault stays open while its catcher row is open.
+     - Not built yet. The faults of the fine configurations, with each kit's margins recorded
+       in this document.
+   * - R7
+     - The sky130A step error at −40 °C was blamed on VCAS, but sweeping VCAS from 1.0 to 1.6 V
+       left +0.56 to +0.64 dB with wide devices. The error is the cold pair's output conductance,
+       +0.15 dB with unit instances and +0.10 dB with pair and cascodes at 0.3 µm.
+     - serious
+     - Pair length is a sizing variable, chosen against the step error at the cold corners with
+       R high.
+     - Not built yet. The sizing command (``vastra size``), in its step-error study.
+   * - R8
+     - CI could not finish in 60 minutes on two cores. The work that runs one worker a core came
+       to about 99 minutes there, and one p1db amplitude at 1 ps over 6 ns took 106 s on
+       ihp-sg13g2 (17 s on sky130A), about 53 core-minutes for one bisection at five corners.
+     - serious
+     - The budget is kept in core-minutes and timed on two CPUs, with a target of 50 minutes.
+       The transient runs at 5 ps over 3.2 ns (8.9 s). The other_kit_table fault runs
+       verification at tt with the ac bench only.
+     - Partly covered now by the CI timing record (``doc/ci_timing.md``), written with the
+       sky130A unit cell. Each landing that adds a bench or a fault adds its timing there.
+   * - R9
+     - At code 4 of the coarse stage 15 of 16 units switch, and built from the fine unit code 4
+       erred +0.30 dB at tt and +0.47 dB at ss. Its ratio moves by about 8.4·σ_u dB, so the
+       Monte Carlo row needs σ_u near 1%.
+     - serious
+     - The coarse stage gets its own budget and a larger unit (the architecture, section 2),
+       recorded in this document before it is sized.
+     - Not built yet. The coarse-stage sizing.
+   * - M1
+     - The ``rebuilt`` check of the .param file compared the file with itself, because sizing
+       wrote the committed copy in place.
+     - minor
+     - Sizing writes its output under build, and ``rebuilt`` compares the committed copy with it.
+     - Not built yet. The sizing command (``vastra size``), with the check in the fine-stage
+       layout and sign-off configuration.
+   * - M2
+     - IBIAS and the input common mode came from a hand-kept include.
+     - minor
+     - Sizing writes them to the bias include, and the configuration names that file under
+       ``[spice] include``.
+     - Not built yet. The sizing command (``vastra size``) and the fine-stage layout and
+       sign-off configuration.
+   * - M3
+     - A 2 µm² tail on ihp-sg13g2 gives σ_u ≈ 3.6% at gm/ID 13, above the 2.9% that the
+       mismatch budget allows.
+     - minor
+     - The budget asks for about 3 µm² of tail gate area.
+     - Not built yet. The sizing command (``vastra size``) sizes the tail, and the 40-sample run
+       of the fine-stage benches (ac, op, p1db) measures the result.
+   * - N1
+     - The input common mode should be that of a like stage (about 0.9 V on ihp-sg13g2), with
+       on-chip AC coupling.
+     - not taken
+     - For one stage the input common mode is an operating condition, set by sizing and stated
+       in the datasheet. AC coupling would cost about 0.5 dB of gain on ihp-sg13g2 by estimate
+       (1 pF in series against about 60 fF of gate). The chain release decides the coupling.
+     - Not built yet. The sizing command (``vastra size``) writes the input common mode.
+   * - N2
+     - ``signoff sim`` has no seed option, so ``--seed 7`` does nothing.
+     - not taken
+     - ``signoff sim --help`` lists ``--seed SEED``, another draw of samples. Verification
+       passes it on and prints the seed used.
+     - Not built yet. The verification command (``vastra verify``).
+   * - N3
+     - A locked ``NAME:*`` row in the project's pending list can hide a regression.
+     - not taken
+     - signoff says such a row covers nothing by itself, and a run with only
+       ``vga_fine_sky130:*`` listed and a failing spec row ended SIGNOFF FAIL.
+     - No project test is needed, because the behaviour belongs to signoff.
+
+.. list-table:: Cases from a second review of the plan
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - Identifier
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - S1
+     - The Monte Carlo step error compares codes taken from different mismatch samples. In
+       ngspice alterparam takes effect only after reset, and reset redraws the models' random
+       mismatch, so code 0 would be measured on one virtual chip and code 5 on another. With
+       σ_u = 2.9% the unit term would grow from 0.134·σ_u to √(1/42 + 1/24)·σ_u = 0.256·σ_u
+       (3σ of 0.19 dB instead of 0.10 dB), and the single replica tail adds more.
+     - serious
+     - All six codes of one sample must be measured on one draw of mismatch. The code pins are
+       driven from voltage sources changed with alter, without reset, or the run must keep its
+       draw across reset. The ac bench must carry a test that code 0 measured twice in one
+       sample gives the same gain.
+     - Not built yet. The fine-stage benches (ac, op, p1db) must bring that test.
+
+The case was tried on one sky130A nfet_01v8 of 1 µm by 0.15 µm at tt_mm with the deck
+doc/studies/mismatch_reset.sp (ngspice 45), which prints the drain current twice and then after
+each of two resets. Without a seed option the current changed at every reset, so the case holds
+for a plain ngspice run. With ``.option seed=7`` the four currents were equal (26.18 µA), because
+each reset draws the same sequence again. The sign-off command's help on the specification says
+that each of its runs is one sample, with a fixed seed, and keeps its mismatch across alterparam
+and reset. The ac bench must still carry the test above, because the equality rests on the seed
+and not on the bench.

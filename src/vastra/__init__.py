@@ -1,0 +1,1 @@
+"""Vastra: sizing, layout and sign-off of RF variable-gain stages."""

@@ -1,0 +1,92 @@
+"""sky130A layers and the design rules that the primitives use.
+
+Each value carries the rule's name from the kit's periphery design rules. Lengths are in um.
+"""
+
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "li_label": (67, 5),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1_label": (68, 5),
+    "met1_pin": (68, 16),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "met2_label": (69, 5),
+    "met2_pin": (69, 16),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "npc": (95, 20),
+    "boundary": (235, 4),
+}
+
+RULES = {
+    # diffusion and tap
+    "diff_width": (0.15, "difftap.1"),
+    "diff_space": (0.27, "difftap.3"),
+    "tap_licon_enclosure_end": (0.12, "licon.7"),
+    # poly
+    "poly_width": (0.15, "poly.1a"),
+    "poly_space": (0.21, "poly.2"),
+    "poly_diff_space": (0.075, "poly.4"),
+    "diff_past_gate": (0.25, "poly.7"),
+    "poly_past_diff": (0.13, "poly.8"),
+    # local interconnect contact
+    "licon_size": (0.17, "licon.1"),
+    "licon_space": (0.17, "licon.2"),
+    "diff_licon_enclosure": (0.04, "licon.5a"),
+    "diff_licon_enclosure_end": (0.06, "licon.5c"),
+    "poly_licon_enclosure": (0.05, "licon.8"),
+    "poly_licon_enclosure_end": (0.08, "licon.8a"),
+    "licon_gate_space": (0.055, "licon.11"),
+    "poly_licon_diff_space": (0.19, "licon.14"),
+    "npc_poly_licon_enclosure": (0.1, "npc.5"),
+    "npc_diff_licon_space": (0.09, "licon.13"),
+    "npc_width": (0.27, "npc.1"),
+    # local interconnect
+    "li_width": (0.17, "li.1"),
+    "li_space": (0.17, "li.3"),
+    "li_licon_enclosure_end": (0.08, "li.5"),
+    "li_area": (0.0561, "li.6"),
+    "li_mcon_enclosure": (0.0, "ct.4"),
+    # mcon and met1
+    "mcon_size": (0.17, "ct.1"),
+    "mcon_space": (0.19, "ct.2"),
+    "met1_width": (0.14, "m1.1"),
+    "met1_space": (0.14, "m1.2"),
+    "met1_mcon_enclosure": (0.03, "m1.4"),
+    "met1_mcon_enclosure_end": (0.06, "m1.5"),
+    "met1_area": (0.083, "m1.6"),
+    # via1 and met2
+    "via1_size": (0.15, "via.1a"),
+    "via1_space": (0.17, "via.2"),
+    "met1_via1_enclosure": (0.055, "via.4a"),
+    "met1_via1_enclosure_end": (0.085, "via.5a"),
+    "met2_width": (0.14, "m2.1"),
+    "met2_space": (0.14, "m2.2"),
+    "met2_via1_enclosure": (0.055, "m2.4"),
+    "met2_via1_enclosure_end": (0.085, "m2.5"),
+    "met2_area": (0.0676, "m2.6"),
+    # implants
+    "implant_width": (0.38, "nsd.1"),
+    "implant_space": (0.38, "nsd.2"),
+    "implant_diff_enclosure": (0.125, "nsd.5a"),
+    "nwell_width": (0.84, "nwell.1"),
+    "nwell_pdiff_enclosure": (0.18, "difftap.8"),
+}
+
+# device table of the kit: nfet_01v8 and pfet_01v8 are drawn from 0.42 um of width and
+# 0.15 um of length
+DEVICES = {
+    "nmos": {"model": "sky130_fd_pr__nfet_01v8", "implant": "nsdm", "well": None,
+             "min_width": 0.42, "min_length": 0.15},
+    "pmos": {"model": "sky130_fd_pr__pfet_01v8", "implant": "psdm", "well": "nwell",
+             "min_width": 0.42, "min_length": 0.15},
+}
+
+GRID = 0.005

@@ -1,0 +1,94 @@
+"""Layout of the fine stage's unit cell: the pair, its tail and the four switched cascodes."""
+import importlib
+
+from .primitives import Drawing, Rect, guard_ring, mos_array, via_stack
+
+PORTS = ["INP", "INN", "OUTP", "OUTN", "VDD", "VSS", "VTAIL", "GLOAD", "GDUMP"]
+
+# name, size group, source, drain, gate, from left to right
+DEVICES = [
+    ("MDP", "cascode", "DP", "VDD", "GDUMP"),
+    ("MLP", "cascode", "DP", "OUTN", "GLOAD"),
+    ("MP", "pair", "TAIL", "DP", "INP"),
+    ("MT", "tail", "VSS", "TAIL", "VTAIL"),
+    ("MN", "pair", "TAIL", "DN", "INN"),
+    ("MLN", "cascode", "DN", "OUTP", "GLOAD"),
+    ("MDN", "cascode", "DN", "VDD", "GDUMP"),
+]
+LOWER_TRACKS = ["TAIL", "DP", "DN", "OUTP", "OUTN", "VDD", "VSS"]
+UPPER_TRACKS = ["VTAIL", "INP", "INN", "GLOAD", "GDUMP"]
+
+DEVICE_GAP = 0.6
+TRACK_WIDTH = 0.3
+TRACK_PITCH = 0.6
+RING_WIDTH = 0.45
+RING_CLEARANCE = 0.6
+
+
+def rules_for(kit):
+    return importlib.import_module(f"vastra.layout.rules_{kit.file_name}")
+
+
+def draw(kit, params, cell_name="vga_unit"):
+    """Draw the unit cell from its sizes and return the drawing."""
+    d = Drawing(rules_for(kit), cell_name)
+
+    # devices in one row
+    devices = []
+    x = 0.0
+    for name, group, source, drain, gate in DEVICES:
+        width = params[f"{group}_w"]
+        fingers = int(params[f"{group}_nf"])
+        length = params[f"{group}_l"]
+        # a trial drawing gives the device's reach left of its diffusion
+        trial = mos_array(Drawing(d.rules, "trial"), name, "nmos", width / fingers, length,
+                          fingers, 0, 0, source, drain, gate)
+        device = mos_array(d, name, "nmos", width / fingers, length, fingers,
+                           x - trial.outline.x0, 0, source, drain, gate)
+        devices.append(device)
+        x = device.outline.x1 + DEVICE_GAP
+    row = Rect(min(dev.outline.x0 for dev in devices), min(dev.outline.y0 for dev in devices),
+               max(dev.outline.x1 for dev in devices), max(dev.outline.y1 for dev in devices))
+    d.box("nsdm", Rect(row.x0, min(dev.diffusion.y0 for dev in devices) - 0.125, row.x1,
+                       max(dev.diffusion.y1 for dev in devices) + 0.125))
+
+    # tracks on second metal
+    tracks = {}
+    for index, net in enumerate(LOWER_TRACKS):
+        tracks[net] = row.y0 - 0.8 - index * TRACK_PITCH
+    for index, net in enumerate(UPPER_TRACKS):
+        tracks[net] = row.y1 + 0.8 + index * TRACK_PITCH
+
+    # straps from each terminal to its track
+    reach = {net: [] for net in tracks}
+    for device in devices:
+        for terminal in device.terminals:
+            y = tracks[terminal.net]
+            metal = terminal.metal
+            half = 0.13
+            strap = (Rect(metal.cx - half, y, metal.cx + half, metal.y1) if y < metal.y0
+                     else Rect(metal.cx - half, metal.y0, metal.cx + half, y))
+            d.box("met1", strap)
+            via_stack(d, metal.cx, y, "met1", "met2")
+            reach[terminal.net].append(metal.cx)
+
+    # guard ring around devices and tracks
+    inner = Rect(row.x0 - RING_CLEARANCE, min(tracks.values()) - TRACK_WIDTH / 2 - RING_CLEARANCE,
+                 row.x1 + RING_CLEARANCE, max(tracks.values()) + TRACK_WIDTH / 2 + RING_CLEARANCE)
+    guard_ring(d, inner, RING_WIDTH)
+    ring_centres = (inner.x0 - RING_WIDTH / 2, inner.x1 + RING_WIDTH / 2)
+    reach["VSS"].extend(ring_centres)
+    for x in ring_centres:
+        via_stack(d, x, tracks["VSS"], "met1", "met2")
+
+    # track metal and port labels
+    for net, y in tracks.items():
+        left, right = min(reach[net]) - 0.16, max(reach[net]) + 0.16
+        track = Rect(left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+        d.box("met2", track)
+        if net in PORTS:
+            d.box("met2_pin", track)
+            d.label("met2_label", net, track.x0 + 0.2, y)
+            d.label("met2_pin", net, track.x0 + 0.2, y)
+
+    return d

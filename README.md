@@ -1,0 +1,45 @@
+# Vastra
+
+Vastra sizes, draws and signs off the RF variable-gain stages of a direct-conversion transmitter
+on two open kits, sky130A and ihp-sg13g2. The first block is the fine stage of the RF VGA, a bank
+of six current-steering cells built from one unit cell. The unit cell `vga_unit` on sky130A is
+drawn and signed off at present. The rest of the stage, the other kit and the later blocks are
+listed in `signoff/pending`.
+
+## Use
+
+Install the package, build every netlist and layout, and run the sign-off of every
+configuration:
+
+    make install all signoff
+
+Run the tests:
+
+    make test
+
+## Tools
+
+The project needs these tools on the PATH, with the kits under `$PDK_ROOT`:
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's benches |
+| xschem | schematics and their netlists |
+| Magic, Netgen, KLayout | run by `signoff` for DRC, LVS and extraction |
+| ngspice | simulation |
+| Python 3.11 with the `klayout` module | the `vastra` package and its layouts |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
+every failing item is on the pending list, which CI prints at the end of each run.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| `src/vastra/` | the command, the kit table and the layout generators |
+| `cells/KIT/` | xschem schematics and the committed `.param` files of sizes |
+| `signoff/` | sign-off configurations, copies of the locked limits, and the pending list |
+| `doc/` | the design review table, CI timing and studies |
+| `tests/` | unit tests |
+
+`build/` holds every netlist, GDS and report and is never committed.
