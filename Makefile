@@ -1,5 +1,5 @@
 PYTHON ?= python3
-VASTRA ?= $(PYTHON) -m vastra
+VASTRA ?= PYTHONPATH=src $(PYTHON) -m vastra
 BUILD := build
 CELLS := vga_unit
 KIT_SKY130 := sky130A

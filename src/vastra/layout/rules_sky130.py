@@ -45,7 +45,7 @@ RULES = {
     "poly_licon_enclosure_end": (0.08, "licon.8a"),
     "licon_gate_space": (0.055, "licon.11"),
     "poly_licon_diff_space": (0.19, "licon.14"),
-    "npc_poly_licon_enclosure": (0.1, "npc.5"),
+    "npc_poly_licon_enclosure": (0.1, "licon.15"),
     "npc_diff_licon_space": (0.09, "licon.13"),
     "npc_width": (0.27, "npc.1"),
     # local interconnect

@@ -15,8 +15,10 @@ DEVICES = [
     ("MLN", "cascode", "DN", "OUTP", "GLOAD"),
     ("MDN", "cascode", "DN", "VDD", "GDUMP"),
 ]
-LOWER_TRACKS = ["TAIL", "DP", "DN", "OUTP", "OUTN", "VDD", "VSS"]
-UPPER_TRACKS = ["VTAIL", "INP", "INN", "GLOAD", "GDUMP"]
+# second-metal tracks from the row outward; nets of one side of the pair share a level with
+# their mirror images, so that both sides see the same wiring
+LOWER_TRACKS = [["TAIL"], ["DP", "DN"], ["OUTN", "OUTP"], ["VDD"], ["VSS"]]
+UPPER_TRACKS = [["VTAIL"], ["INP", "INN"], ["GLOAD"], ["GDUMP"]]
 
 DEVICE_GAP = 0.6
 TRACK_WIDTH = 0.3
@@ -54,10 +56,10 @@ def draw(kit, params, cell_name="vga_unit"):
 
     # tracks on second metal
     tracks = {}
-    for index, net in enumerate(LOWER_TRACKS):
-        tracks[net] = row.y0 - 0.8 - index * TRACK_PITCH
-    for index, net in enumerate(UPPER_TRACKS):
-        tracks[net] = row.y1 + 0.8 + index * TRACK_PITCH
+    for index, level in enumerate(LOWER_TRACKS):
+        tracks.update((net, row.y0 - 0.8 - index * TRACK_PITCH) for net in level)
+    for index, level in enumerate(UPPER_TRACKS):
+        tracks.update((net, row.y1 + 0.8 + index * TRACK_PITCH) for net in level)
 
     # straps from each terminal to its track
     reach = {net: [] for net in tracks}
@@ -65,7 +67,7 @@ def draw(kit, params, cell_name="vga_unit"):
         for terminal in device.terminals:
             y = tracks[terminal.net]
             metal = terminal.metal
-            half = 0.13
+            half = d.rule("via1_size") / 2 + d.rule("met1_via1_enclosure")
             strap = (Rect(metal.cx - half, y, metal.cx + half, metal.y1) if y < metal.y0
                      else Rect(metal.cx - half, metal.y0, metal.cx + half, y))
             d.box("met1", strap)
