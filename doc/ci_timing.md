@@ -1,0 +1,22 @@
+# CI timing
+
+CI must finish within 60 minutes on a machine of two cores. The budget is kept in core-minutes,
+and each landing that adds a bench or a fault times `.ci/run` again on a clean clone with
+`taskset -c 0,1 bash .ci/run`, an empty HOME and `CI=true`.
+
+## Run on commit f57ba96
+
+This run covers the sky130A unit cell `vga_unit`: its netlist, its layout, and `signoff run`
+with DRC, LVS and extraction. No table, bench, sample or fault runs yet. Each step's time is the
+difference of the time stamps that `.ci/run` prints.
+
+| step | wall time on two CPUs | budget in the architecture, section 6 |
+|---|---|---|
+| install (package and pytest) | 12 s | 6 core-minutes with the tests |
+| tests (22 cases) | 1 s | included above |
+| netlists and layouts | 1 s | 2 core-minutes with sizing |
+| `signoff run` of vga_fine_sky130 | 10 s | 30 core-minutes for the whole fine stage |
+| whole run | 24 s (user 23 s, system 3 s) | 50 minutes on two CPUs |
+
+The sign-off step is DRC (KLayout and Magic, about 8 s), LVS and extraction (about 1 s each) of
+one cell. The fine stage's benches, samples and faults will take almost all of its budget.
