@@ -21,3 +21,9 @@ def test_every_command_stops_on_unknown_kit_and_writes_nothing(argv, tmp_path, r
     assert status == 2
     assert "unknown kit 'nokit'" in capsys.readouterr().err
     assert sorted(p.name for p in tmp_path.iterdir()) == ["cells"]
+
+
+def test_unknown_block_is_refused(tmp_path, capsys):
+    assert main(["layout", "nocell", "--kit", "sky130A", "--root", str(tmp_path)]) == 2
+    assert "unknown block 'nocell'" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []

@@ -13,7 +13,7 @@ BLOCKS = {"vga-unit": "vga_unit"}
 def layout(args):
     kit = get_kit(args.kit)
     if args.block not in BLOCKS:
-        raise KitError(f"unknown block '{args.block}': the blocks are {', '.join(BLOCKS)}")
+        raise LayoutError(f"unknown block '{args.block}': the blocks are {', '.join(BLOCKS)}")
     cell = BLOCKS[args.block]
     params = read_params(Path(args.root) / "cells" / kit.file_name / f"{cell}.param")
 
