@@ -96,7 +96,7 @@ will bring its test. The second table holds a case raised by a second review of 
      - The budget is kept in core-minutes and timed on two CPUs, with a target of 50 minutes.
        The transient runs at 5 ps over 3.2 ns (8.9 s). The other_kit_table fault runs
        verification at tt with the ac bench only.
-     - Partly covered now by the CI timing record (``doc/ci_timing.md``), written with the
+     - Partly covered now by the CI timing record, written with the
        sky130A unit cell. Each landing that adds a bench or a fault adds its timing there.
    * - R9
      - At code 4 of the coarse stage 15 of 16 units switch, and built from the fine unit code 4

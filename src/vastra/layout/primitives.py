@@ -278,7 +278,7 @@ def mos_array(d, name, kind, width, length, fingers, x0, y0, source, drain, gate
     return Device(name, kind, width, length, fingers, diffusion, outline, terminals)
 
 
-def guard_ring(d, inner, width, net=None):
+def guard_ring(d, inner, width):
     """A closed substrate tap ring whose inner edge is `inner`, contacted up to first metal."""
     outer = inner.grown(width)
     sides = [Rect(outer.x0, outer.y0, outer.x1, inner.y0),

@@ -51,8 +51,9 @@ def draw(kit, params, cell_name="vga_unit"):
         x = device.outline.x1 + DEVICE_GAP
     row = Rect(min(dev.outline.x0 for dev in devices), min(dev.outline.y0 for dev in devices),
                max(dev.outline.x1 for dev in devices), max(dev.outline.y1 for dev in devices))
-    d.box("nsdm", Rect(row.x0, min(dev.diffusion.y0 for dev in devices) - 0.125, row.x1,
-                       max(dev.diffusion.y1 for dev in devices) + 0.125))
+    enclosure = d.rule("implant_diff_enclosure")
+    d.box("nsdm", Rect(row.x0, min(dev.diffusion.y0 for dev in devices) - enclosure, row.x1,
+                       max(dev.diffusion.y1 for dev in devices) + enclosure))
 
     # tracks on second metal
     tracks = {}
@@ -84,8 +85,9 @@ def draw(kit, params, cell_name="vga_unit"):
         via_stack(d, x, tracks["VSS"], "met1", "met2")
 
     # track metal and port labels
+    pad = d.rule("via1_size") / 2 + d.rule("met2_via1_enclosure_end")
     for net, y in tracks.items():
-        left, right = min(reach[net]) - 0.16, max(reach[net]) + 0.16
+        left, right = min(reach[net]) - pad, max(reach[net]) + pad
         track = Rect(left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
         d.box("met2", track)
         if net in PORTS:
