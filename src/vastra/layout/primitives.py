@@ -118,34 +118,23 @@ def cut_array(d, layer, rect, size, space, margin_x, margin_y):
     return Rect(xs[0] - size / 2, ys[0] - size / 2, xs[-1] + size / 2, ys[-1] + size / 2)
 
 
-# the cut below each conductor, and each conductor's enclosure (across, along) of the cut
-# below and of the cut above it; first metal runs up and down, second metal left and right
-STACK = {
-    "li": ("licon", ("li_licon_enclosure_end", "li_licon_enclosure_end"),
-           ("li_mcon_enclosure", "li_mcon_enclosure")),
-    "met1": ("mcon", ("met1_mcon_enclosure", "met1_mcon_enclosure_end"),
-             ("met1_via1_enclosure", "met1_via1_enclosure_end")),
-    "met2": ("via1", ("met2_via1_enclosure_end", "met2_via1_enclosure"), (None, None)),
-}
-CUT_RULES = {"licon": ("licon_size", "licon_space"), "mcon": ("mcon_size", "mcon_space"),
-             "via1": ("via1_size", "via1_space")}
-
-
 def via_stack(d, x, y, bottom, top, columns=1, rows=1):
     """Cut arrays of `columns` by `rows` centred on (x, y), from `bottom` up to `top`.
 
-    `bottom` is li or met1, or diff, tap or poly, which the caller draws around the contacts.
-    Each conductor on the way encloses the cuts below and above it by the kit's rules.
+    `bottom` is a conductor of the kit's stack, or diff, tap or poly, which the caller draws
+    around the contacts. Each conductor on the way encloses the cuts below and above it by the
+    kit's rules.
     """
-    order = ["base", "li", "met1", "met2"]
+    stack = d.rules.STACK
+    order = ["base"] + list(stack)
     first = 1 if bottom in ("diff", "tap", "poly") else order.index(bottom) + 1
     last = order.index(top)
     if last < first:
         raise LayoutError(f"no via stack from {bottom} to {top}")
 
     def cuts(level):
-        cut = STACK[level][0]
-        size, space = (d.rule(name) for name in CUT_RULES[cut])
+        cut = stack[level][0]
+        size, space = (d.rule(name) for name in d.rules.CUTS[cut])
         width = columns * size + (columns - 1) * space
         height = rows * size + (rows - 1) * space
         return cut, size, space, Rect(x - width / 2, y - height / 2, x + width / 2, y + height / 2)
@@ -164,17 +153,27 @@ def via_stack(d, x, y, bottom, top, columns=1, rows=1):
         if level == "base":
             continue
         shapes = []
-        below_rules = STACK[level][1]
+        below_rules = stack[level][1]
         if index >= first:
             shapes.append(cuts(level)[3].grown(*(d.rule(r) for r in below_rules)))
         if index < last:
             above = order[index + 1]
-            above_rules = STACK[level][2]
+            above_rules = stack[level][2]
             shapes.append(cuts(above)[3].grown(*(d.rule(r) for r in above_rules)))
         conductors[level] = Rect(min(r.x0 for r in shapes), min(r.y0 for r in shapes),
                                  max(r.x1 for r in shapes), max(r.y1 for r in shapes))
         d.box(level, conductors[level])
     return conductors
+
+
+def cut_rules(d, cut):
+    return tuple(d.rule(name) for name in d.rules.CUTS[cut])
+
+
+def local_levels(d):
+    """The conductors between the contact and first metal (sky130A's local interconnect)."""
+    levels = list(d.rules.STACK)
+    return levels[:levels.index("met1")]
 
 
 def mos_array(d, name, kind, width, length, fingers, x0, y0, source, drain, gate,
@@ -195,9 +194,13 @@ def mos_array(d, name, kind, width, length, fingers, x0, y0, source, drain, gate
         if abs(d.snap(value) - value) > 1e-9:
             raise LayoutError(f"{name}: {label} {value} um is off the kit's {d.rules.GRID} um grid")
 
-    licon = d.rule("licon_size")
-    column = d.rule("licon_gate_space") * 2 + licon
-    end = max(d.rule("licon_gate_space") + licon + d.rule("diff_licon_enclosure"),
+    contact, contact_space = cut_rules(d, "contact")
+    contacted = contact + 2 * d.rule("diff_contact_enclosure_end")
+    if width < contacted - 1e-9:
+        raise LayoutError(f"{name}: width {width} um is below the {contacted:.3g} um that a "
+                          f"contacted diffusion column needs")
+    column = d.rule("contact_gate_space") * 2 + contact
+    end = max(d.rule("contact_gate_space") + contact + d.rule("diff_contact_enclosure"),
               d.rule("diff_past_gate"))
     pitch = length + column
     total = 2 * end + fingers * length + (fingers - 1) * column
@@ -207,73 +210,90 @@ def mos_array(d, name, kind, width, length, fingers, x0, y0, source, drain, gate
     # gates
     gates = []
     overhang = d.rule("poly_past_diff")
-    # the bar sits well above licon.14 so that the gate and column metals keep m1.2 apart
+    # the bar sits well above the contact-to-gate rule so that the gate and column metals keep
+    # their spacing
     bar_gap = 0.3
-    bar_height = licon + 2 * d.rule("poly_licon_enclosure_end")
+    bar_height = contact + 2 * d.rule("poly_contact_enclosure_end")
     bar = Rect(0, diffusion.y1 + bar_gap, 0, diffusion.y1 + bar_gap + bar_height)
     for i in range(fingers):
         gx = x0 + end + i * pitch
         gates.append(Rect(gx, y0 - overhang, gx + length, bar.y0))
         d.box("poly", gates[-1])
-    least_bar = licon + 2 * d.rule("poly_licon_enclosure")
+    least_bar = contact + 2 * d.rule("poly_contact_enclosure")
     centre = (gates[0].x0 + gates[-1].x1) / 2
     half = max(gates[-1].x1 - gates[0].x0, least_bar) / 2
     bar.x0, bar.x1 = centre - half, centre + half
     d.box("poly", bar)
 
     # gate contact
-    licon_row = Rect(bar.x0, bar.y0, bar.x1, bar.y1)
-    contacts = cut_array(d, "licon", licon_row, licon, d.rule("licon_space"),
-                         d.rule("poly_licon_enclosure"), d.rule("poly_licon_enclosure_end"))
-    npc = contacts.grown(d.rule("npc_poly_licon_enclosure"))
-    d.box("npc", npc)
-    gate_li = Rect(contacts.x0, contacts.y0 - d.rule("li_licon_enclosure_end"),
-                   contacts.x1, contacts.y1 + d.rule("li_licon_enclosure_end"))
-    d.box("li", gate_li)
-    mcons = cut_array(d, "mcon", gate_li, d.rule("mcon_size"), d.rule("mcon_space"), 0, 0)
-    gate_metal = mcons.grown(d.rule("met1_mcon_enclosure"), d.rule("met1_mcon_enclosure_end"))
-    gate_metal = Rect(min(gate_metal.x0, gate_li.x0), gate_metal.y0,
-                      max(gate_metal.x1, gate_li.x1), gate_metal.y1)
+    cuts = cut_array(d, "contact", bar, contact, contact_space,
+                     d.rule("poly_contact_enclosure"), d.rule("poly_contact_enclosure_end"))
+    outline_parts = [bar]
+    if "npc" in d.layers:
+        npc = cuts.grown(d.rule("npc_poly_contact_enclosure"))
+        d.box("npc", npc)
+        outline_parts.append(npc)
+    reach_x = (cuts.x0, cuts.x1)
+    for level in local_levels(d):
+        along = d.rule(d.rules.STACK[level][1][1])
+        conductor = Rect(cuts.x0, cuts.y0 - along, cuts.x1, cuts.y1 + along)
+        d.box(level, conductor)
+        reach_x = (conductor.x0, conductor.x1)
+        above = d.rules.STACK[list(d.rules.STACK)[list(d.rules.STACK).index(level) + 1]][0]
+        cuts = cut_array(d, above, conductor, *cut_rules(d, above), 0, 0)
+    gate_metal = cuts.grown(*(d.rule(r) for r in d.rules.STACK["met1"][1]))
+    gate_metal = Rect(min(gate_metal.x0, reach_x[0]), gate_metal.y0,
+                      max(gate_metal.x1, reach_x[1]), gate_metal.y1)
     gate_metal = least_area(d, gate_metal, "met1_area")
     d.box("met1", gate_metal)
+    outline_parts.append(gate_metal)
 
     # diffusion columns
     terminals = [Terminal(gate, gate_metal)]
+    half_metal = d.rule("met1_via1_enclosure") + d.rule("via1_size") / 2
     for i in range(fingers + 1):
-        cx = x0 + end - d.rule("licon_gate_space") - licon / 2 + i * pitch
-        strip = Rect(cx - licon / 2, y0, cx + licon / 2, y0 + width)
-        placed = cut_array(d, "licon", strip, licon, d.rule("licon_space"),
-                           0, d.rule("diff_licon_enclosure_end"))
-        reach = max(d.rule("li_licon_enclosure_end"),
-                    (d.rule("li_area") / d.rule("li_width") - placed.height) / 2 + 0.005)
-        li = Rect(placed.x0, placed.y0 - reach, placed.x1, placed.y1 + reach)
-        d.box("li", li)
-        mcons = cut_array(d, "mcon", li, d.rule("mcon_size"), d.rule("mcon_space"), 0, 0)
-        half_metal = d.rule("met1_via1_enclosure") + d.rule("via1_size") / 2
-        metal = Rect(cx - half_metal, mcons.y0 - d.rule("met1_mcon_enclosure_end"),
-                     cx + half_metal, mcons.y1 + d.rule("met1_mcon_enclosure_end"))
+        cx = x0 + end - d.rule("contact_gate_space") - contact / 2 + i * pitch
+        strip = Rect(cx - contact / 2, y0, cx + contact / 2, y0 + width)
+        cuts = cut_array(d, "contact", strip, contact, contact_space,
+                         0, d.rule("diff_contact_enclosure_end"))
+        for level in local_levels(d):
+            reach = max(d.rule(d.rules.STACK[level][1][1]),
+                        (d.rule(f"{level}_area") / d.rule(f"{level}_width") - cuts.height) / 2
+                        + 0.005)
+            conductor = Rect(cuts.x0, cuts.y0 - reach, cuts.x1, cuts.y1 + reach)
+            d.box(level, conductor)
+            above = d.rules.STACK[list(d.rules.STACK)[list(d.rules.STACK).index(level) + 1]][0]
+            cuts = cut_array(d, above, conductor, *cut_rules(d, above), 0, 0)
+        across, along = (d.rule(r) for r in d.rules.STACK["met1"][1])
+        half = max(half_metal, cuts.width / 2 + across)
+        metal = Rect(cx - half, cuts.y0 - along, cx + half, cuts.y1 + along)
         metal = least_area(d, metal, "met1_area")
         d.box("met1", metal)
         terminals.append(Terminal(source if i % 2 == 0 else drain, metal))
 
     # end dummies
     if dummies:
+        dummy_height = width + 2 * overhang
+        if "poly_area" in d.rules.RULES:
+            dummy_height = max(dummy_height, d.snap(d.rule("poly_area") / length + 0.005))
         for gx in (diffusion.x0 - d.rule("poly_diff_space") - length,
                    diffusion.x1 + d.rule("poly_diff_space")):
-            d.box("poly", Rect(gx, y0 - overhang, gx + length, y0 + width + overhang))
+            d.box("poly", Rect(gx, y0 - overhang, gx + length, y0 - overhang + dummy_height))
 
     # implant and well
     implant = diffusion.grown(d.rule("implant_diff_enclosure"))
-    d.box(device["implant"], implant)
+    if device["implant"]:
+        d.box(device["implant"], implant)
     if device["well"]:
         well = diffusion.grown(d.rule("nwell_pdiff_enclosure"))
         grow_x = max(0, (d.rule("nwell_width") - well.width) / 2)
         grow_y = max(0, (d.rule("nwell_width") - well.height) / 2)
         d.box(device["well"], well.grown(grow_x, grow_y))
     reach = d.rule("poly_diff_space") + length if dummies else 0
-    outline = Rect(min(diffusion.x0 - reach, implant.x0, bar.x0, npc.x0), implant.y0,
-                   max(diffusion.x1 + reach, implant.x1, bar.x1, npc.x1),
-                   max(bar.y1, gate_metal.y1, npc.y1))
+    outline = Rect(min([diffusion.x0 - reach, implant.x0] + [r.x0 for r in outline_parts]),
+                   implant.y0,
+                   max([diffusion.x1 + reach, implant.x1] + [r.x1 for r in outline_parts]),
+                   max(r.y1 for r in outline_parts))
 
     return Device(name, kind, width, length, fingers, diffusion, outline, terminals)
 
@@ -285,29 +305,31 @@ def guard_ring(d, inner, width):
              Rect(outer.x0, inner.y1, outer.x1, outer.y1),
              Rect(outer.x0, inner.y0, inner.x0, inner.y1),
              Rect(inner.x1, inner.y0, outer.x1, inner.y1)]
+    conductors = local_levels(d) + ["met1"]
     for side in sides:
-        d.box("tap", side)
-        d.box("li", side)
-        d.box("met1", side)
+        for layer in ["tap"] + conductors + ([d.rules.TAP_MARKER] if d.rules.TAP_MARKER else []):
+            d.box(layer, side)
 
-    # the side arrays stop short of the corners so that they keep licon.2 and ct.2 to the
+    # the side arrays stop short of the corners so that they keep the cut spacing to the
     # arrays of the top and bottom sides
-    keep = max(d.rule("licon_space"), d.rule("mcon_space"))
+    cuts = [d.rules.STACK[level][0] for level in conductors]
+    keep = max(cut_rules(d, cut)[1] for cut in cuts)
     runs = [sides[0], sides[1],
             Rect(outer.x0, inner.y0 + keep, inner.x0, inner.y1 - keep),
             Rect(inner.x1, inner.y0 + keep, outer.x1, inner.y1 - keep)]
     for run in runs:
-        cut_array(d, "licon", run, d.rule("licon_size"), d.rule("licon_space"),
-                  d.rule("tap_licon_enclosure_end"), d.rule("tap_licon_enclosure_end"))
-        cut_array(d, "mcon", run, d.rule("mcon_size"), d.rule("mcon_space"),
-                  d.rule("met1_mcon_enclosure_end"), d.rule("met1_mcon_enclosure_end"))
+        for level, cut in zip(conductors, cuts):
+            margin = d.rule(d.rules.STACK[level][1][1])
+            if cut == "contact":
+                margin = max(margin, d.rule("tap_contact_enclosure_end"))
+            cut_array(d, cut, run, *cut_rules(d, cut), margin, margin)
 
     # implant
     enclosure = d.rule("implant_diff_enclosure")
     low, high = inner.grown(-enclosure), outer.grown(enclosure)
     for part in (Rect(high.x0, high.y0, high.x1, low.y0), Rect(high.x0, low.y1, high.x1, high.y1),
                  Rect(high.x0, low.y0, low.x0, low.y1), Rect(low.x1, low.y0, high.x1, low.y1)):
-        d.box("psdm", part)
+        d.box(d.rules.TAP_IMPLANT, part)
     return outer
 
 

@@ -8,7 +8,7 @@ LAYERS = {
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
-    "licon": (66, 44),
+    "contact": (66, 44),
     "li": (67, 20),
     "li_label": (67, 5),
     "mcon": (67, 44),
@@ -29,7 +29,7 @@ RULES = {
     # diffusion and tap
     "diff_width": (0.15, "difftap.1"),
     "diff_space": (0.27, "difftap.3"),
-    "tap_licon_enclosure_end": (0.12, "licon.7"),
+    "tap_contact_enclosure_end": (0.12, "licon.7"),
     # poly
     "poly_width": (0.15, "poly.1a"),
     "poly_space": (0.21, "poly.2"),
@@ -37,16 +37,16 @@ RULES = {
     "diff_past_gate": (0.25, "poly.7"),
     "poly_past_diff": (0.13, "poly.8"),
     # local interconnect contact
-    "licon_size": (0.17, "licon.1"),
-    "licon_space": (0.17, "licon.2"),
-    "diff_licon_enclosure": (0.04, "licon.5a"),
-    "diff_licon_enclosure_end": (0.06, "licon.5c"),
-    "poly_licon_enclosure": (0.05, "licon.8"),
-    "poly_licon_enclosure_end": (0.08, "licon.8a"),
-    "licon_gate_space": (0.055, "licon.11"),
-    "poly_licon_diff_space": (0.19, "licon.14"),
-    "npc_poly_licon_enclosure": (0.1, "licon.15"),
-    "npc_diff_licon_space": (0.09, "licon.13"),
+    "contact_size": (0.17, "licon.1"),
+    "contact_space": (0.17, "licon.2"),
+    "diff_contact_enclosure": (0.04, "licon.5a"),
+    "diff_contact_enclosure_end": (0.06, "licon.5c"),
+    "poly_contact_enclosure": (0.05, "licon.8"),
+    "poly_contact_enclosure_end": (0.08, "licon.8a"),
+    "contact_gate_space": (0.055, "licon.11"),
+    "poly_contact_diff_space": (0.19, "licon.14"),
+    "npc_poly_contact_enclosure": (0.1, "licon.15"),
+    "npc_diff_contact_space": (0.09, "licon.13"),
     "npc_width": (0.27, "npc.1"),
     # local interconnect
     "li_width": (0.17, "li.1"),
@@ -88,5 +88,21 @@ DEVICES = {
     "pmos": {"model": "sky130_fd_pr__pfet_01v8", "implant": "psdm", "well": "nwell",
              "min_width": 0.42, "min_length": 0.15},
 }
+
+# conductors from the contact up, each with the cut below it and its enclosures (across, along)
+# of the cut below and of the cut above; first metal runs up and down, second metal left and right
+STACK = {
+    "li": ("contact", ("li_licon_enclosure_end", "li_licon_enclosure_end"),
+           ("li_mcon_enclosure", "li_mcon_enclosure")),
+    "met1": ("mcon", ("met1_mcon_enclosure", "met1_mcon_enclosure_end"),
+             ("met1_via1_enclosure", "met1_via1_enclosure_end")),
+    "met2": ("via1", ("met2_via1_enclosure_end", "met2_via1_enclosure"), (None, None)),
+}
+CUTS = {"contact": ("contact_size", "contact_space"), "mcon": ("mcon_size", "mcon_space"),
+        "via1": ("via1_size", "via1_space")}
+
+TAP_IMPLANT = "psdm"
+# Magic finds the substrate under a tap ring without a marker on this kit
+TAP_MARKER = None
 
 GRID = 0.005

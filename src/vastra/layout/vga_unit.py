@@ -51,9 +51,11 @@ def draw(kit, params, cell_name="vga_unit"):
         x = device.outline.x1 + DEVICE_GAP
     row = Rect(min(dev.outline.x0 for dev in devices), min(dev.outline.y0 for dev in devices),
                max(dev.outline.x1 for dev in devices), max(dev.outline.y1 for dev in devices))
-    enclosure = d.rule("implant_diff_enclosure")
-    d.box("nsdm", Rect(row.x0, min(dev.diffusion.y0 for dev in devices) - enclosure, row.x1,
-                       max(dev.diffusion.y1 for dev in devices) + enclosure))
+    implant = d.rules.DEVICES["nmos"]["implant"]
+    if implant:
+        enclosure = d.rule("implant_diff_enclosure")
+        d.box(implant, Rect(row.x0, min(dev.diffusion.y0 for dev in devices) - enclosure, row.x1,
+                            max(dev.diffusion.y1 for dev in devices) + enclosure))
 
     # tracks on second metal
     tracks = {}
@@ -88,6 +90,9 @@ def draw(kit, params, cell_name="vga_unit"):
     pad = d.rule("via1_size") / 2 + d.rule("met2_via1_enclosure_end")
     for net, y in tracks.items():
         left, right = min(reach[net]) - pad, max(reach[net]) + pad
+        short = d.rule("met2_area") / TRACK_WIDTH - (right - left)
+        if short > 0:
+            left, right = left - d.snap(short / 2 + 0.005), right + d.snap(short / 2 + 0.005)
         track = Rect(left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
         d.box("met2", track)
         if net in PORTS:
