@@ -3,16 +3,21 @@ import pytest
 
 from conftest import gates
 from vastra.kits import get_kit
-from vastra.layout import rules_sky130 as rules
-from vastra.layout import vga_unit
+from vastra.layout import rules_sg13g2, rules_sky130, vga_unit
 from vastra.layout.primitives import Drawing, LayoutError, mos_array
 from vastra.params import read_params
 
+KITS = {"sky130A": rules_sky130, "ihp-sg13g2": rules_sg13g2}
 
-@pytest.mark.parametrize("kind, width, length, fingers", [
-    ("nmos", 1.0, 0.15, 1), ("nmos", 0.42, 0.15, 3), ("nmos", 1.5, 1.0, 2),
-    ("nmos", 2.37, 0.5, 4), ("pmos", 0.42, 0.15, 1), ("pmos", 1.0, 0.15, 3)])
-def test_drawn_gates_equal_the_request(tmp_path, kind, width, length, fingers):
+
+@pytest.mark.parametrize("rules, kind, width, length, fingers", [
+    (rules_sky130, "nmos", 1.0, 0.15, 1), (rules_sky130, "nmos", 0.42, 0.15, 3),
+    (rules_sky130, "nmos", 1.5, 1.0, 2), (rules_sky130, "nmos", 2.37, 0.5, 4),
+    (rules_sky130, "pmos", 0.42, 0.15, 1), (rules_sky130, "pmos", 1.0, 0.15, 3),
+    (rules_sg13g2, "nmos", 1.0, 0.13, 1), (rules_sg13g2, "nmos", 0.3, 0.13, 3),
+    (rules_sg13g2, "nmos", 3.0, 0.5, 2), (rules_sg13g2, "nmos", 2.37, 0.43, 4),
+    (rules_sg13g2, "pmos", 0.3, 0.13, 1), (rules_sg13g2, "pmos", 1.0, 0.26, 3)])
+def test_drawn_gates_equal_the_request(tmp_path, rules, kind, width, length, fingers):
     d = Drawing(rules, "probe")
     mos_array(d, "M1", kind, width, length, fingers, 0, 0, "S", "D", "G")
     d.write(tmp_path / "probe.gds")
@@ -23,27 +28,41 @@ def test_drawn_gates_equal_the_request(tmp_path, kind, width, length, fingers):
         assert drawn_width == pytest.approx(width, abs=1e-6)
 
 
-@pytest.mark.parametrize("width, length, message", [(0.41, 0.15, "below the kit's minimum"),
-                                                    (1.0, 0.14, "below the kit's minimum"),
-                                                    (1.002, 0.15, "off the kit's"),
-                                                    (1.0, 0.153, "off the kit's")])
-def test_sizes_the_kit_cannot_draw_are_refused(width, length, message):
+@pytest.mark.parametrize("rules, width, length, message", [
+    (rules_sky130, 0.41, 0.15, "below the kit's minimum"),
+    (rules_sky130, 1.0, 0.14, "below the kit's minimum"),
+    (rules_sky130, 1.002, 0.15, "off the kit's"),
+    (rules_sky130, 1.0, 0.153, "off the kit's"),
+    (rules_sg13g2, 0.14, 0.13, "below the kit's minimum"),
+    (rules_sg13g2, 1.0, 0.12, "below the kit's minimum"),
+    (rules_sg13g2, 1.002, 0.13, "off the kit's"),
+    (rules_sg13g2, 1.0, 0.133, "off the kit's"),
+    (rules_sg13g2, 0.25, 0.13, "contacted diffusion column")])
+def test_sizes_the_kit_cannot_draw_are_refused(rules, width, length, message):
     d = Drawing(rules, "probe")
     with pytest.raises(LayoutError, match=message):
         mos_array(d, "M1", "nmos", width, length, 1, 0, 0, "S", "D", "G")
 
 
-@pytest.fixture(scope="module")
+@pytest.mark.parametrize("fingers", [0, 1.5])
+def test_finger_counts_that_are_no_positive_integer_are_refused(fingers):
+    d = Drawing(rules_sg13g2, "probe")
+    with pytest.raises(LayoutError, match="finger count"):
+        mos_array(d, "M1", "nmos", 1.0, 0.13, fingers, 0, 0, "S", "D", "G")
+
+
+@pytest.fixture(scope="module", params=sorted(KITS))
 def unit(tmp_path_factory, request):
+    kit = get_kit(request.param)
     root = request.config.rootpath
-    params = read_params(root / "cells" / "sky130" / "vga_unit.param")
+    params = read_params(root / "cells" / kit.file_name / "vga_unit.param")
     path = tmp_path_factory.mktemp("unit") / "vga_unit.gds"
-    vga_unit.draw(get_kit("sky130A"), params).write(path)
-    return path, params
+    vga_unit.draw(kit, params).write(path)
+    return path, params, KITS[request.param]
 
 
 def test_unit_cell_gates_follow_the_param_file(unit):
-    path, params = unit
+    path, params, rules = unit
     found = gates(path, rules)
     expected = []
     for _, group, *_ in vga_unit.DEVICES:
@@ -54,13 +73,15 @@ def test_unit_cell_gates_follow_the_param_file(unit):
 
 
 def test_unit_cell_labels_every_port_on_metal_in_its_top_cell(unit):
-    path, _ = unit
+    path, _, rules = unit
     layout = kdb.Layout()
     layout.read(str(path))
     top = layout.top_cell()
     assert top.name == "vga_unit"
     labelled = set()
     for name in ("li", "met1", "met2"):
+        if f"{name}_label" not in rules.LAYERS:
+            continue
         label_layer = layout.find_layer(*rules.LAYERS[f"{name}_label"])
         drawn_layer = layout.find_layer(*rules.LAYERS[name])
         if label_layer is None or drawn_layer is None:
