@@ -3,9 +3,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from .kits import KitError, get_kit
+from .kits import KITS, KitError, get_kit
 from .layout.primitives import LayoutError
 from .params import ParamError, read_params
+from .topology import TopologyError, first_difference, read_netlist
 
 BLOCKS = {"vga-unit": "vga_unit"}
 
@@ -23,6 +24,23 @@ def layout(args):
     out.parent.mkdir(parents=True, exist_ok=True)
     drawing.write(out)
     print(f"wrote {out}")
+    return 0
+
+
+def topology(args):
+    sides = []
+    for kit in KITS.values():
+        path = Path(args.root) / "build" / kit.file_name / "netlist" / f"{args.cell}.spice"
+        sides.append(read_netlist(path, kit.name, args.cell))
+
+    kits = " and ".join(KITS)
+    difference = first_difference(*sides)
+    if difference:
+        print(f"{args.cell} is not one topology on {kits}: {difference}")
+        return 1
+    print(f"{args.cell} is one topology on {kits}, with {len(sides[0].devices)} devices and "
+          f"{len(sides[0].nets)} nets")
+    return 0
 
 
 def main(argv=None):
@@ -35,13 +53,20 @@ def main(argv=None):
     drawn.add_argument("--root", default=".", help="the project's root folder")
     drawn.set_defaults(run=layout)
 
+    checks = commands.add_parser("check", help="run one of the project's own checks")
+    check = checks.add_subparsers(dest="check", required=True)
+    compared = check.add_parser("topology", help="compare a cell's netlists in "
+                                "build/KIT/netlist/ on the two kits")
+    compared.add_argument("cell", help="cell to compare, as named in its .subckt line")
+    compared.add_argument("--root", default=".", help="the project's root folder")
+    compared.set_defaults(run=topology)
+
     args = parser.parse_args(argv)
     try:
-        args.run(args)
-    except (KitError, LayoutError, ParamError) as error:
+        return args.run(args)
+    except (KitError, LayoutError, ParamError, TopologyError) as error:
         print(f"vastra: {error}", file=sys.stderr)
         return 2
-    return 0
 
 
 if __name__ == "__main__":

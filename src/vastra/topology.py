@@ -1,0 +1,382 @@
+"""The check that the netlists of one cell on the two kits are one topology.
+
+Ports are matched by name. Internal nets and devices are matched by structure, because their
+names may differ between the kits, and device sizes are not compared.
+"""
+import re
+from collections import Counter
+from dataclasses import dataclass
+from itertools import takewhile
+from pathlib import Path
+
+from .kits import KITS, get_kit
+
+
+class TopologyError(Exception):
+    """A netlist that cannot be read, so that no verdict can be given."""
+
+
+# Terminal kinds in netlist order, and the order that exchanges the interchangeable pair
+TERMINALS = {
+    "nmos": ("drain/source", "gate", "drain/source", "body"),
+    "pmos": ("drain/source", "gate", "drain/source", "body"),
+    "resistor": ("ends", "ends", "body"),
+}
+EXCHANGED = {"nmos": (2, 1, 0, 3), "pmos": (2, 1, 0, 3), "resistor": (1, 0, 2)}
+DESCRIBED = ("gate", "drain/source", "ends", "body")
+
+TOKEN = re.compile(r"""(?:'[^']*'|"[^"]*"|\{[^}]*\}|[^\s'"{}])+""")
+SPACE = re.compile(r"\s*")
+NAME = re.compile(r"""[^\s='"{}]+""")
+PARAMETER = re.compile(r"[A-Za-z_]\w*=.+")
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    role: str
+    nets: tuple
+    line: int
+
+
+@dataclass(frozen=True)
+class Netlist:
+    kit: str
+    path: Path
+    ports: tuple
+    devices: tuple
+
+    @property
+    def nets(self):
+        found = dict.fromkeys(self.ports)
+        for device in self.devices:
+            found.update(dict.fromkeys(device.nets))
+        return list(found)
+
+
+def role_of(kit, model):
+    if model == kit.nmos:
+        return "nmos"
+    if model == kit.pmos:
+        return "pmos"
+
+    # sky130A names its resistor with the width, as in sky130_fd_pr__res_high_po_0p35
+    if model == kit.resistor or model.startswith(kit.resistor + "_"):
+        return "resistor"
+    return None
+
+
+def statements(path):
+    """The file's statements without comments, with continuation lines joined, and the number of
+    the line each starts on."""
+    if not path.is_file():
+        raise TopologyError(f"{path}: no such netlist")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise TopologyError(f"{path}: cannot be read ({error})") from None
+
+    found = []
+    continuable = False
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+
+        # ngspice drops comments before it joins lines, so a continuation after a comment or a
+        # blank line would join a statement further up. xschem writes none, so refuse it.
+        if stripped.startswith("+"):
+            if not continuable:
+                raise TopologyError(f"{path}:{number}: continuation line without a statement "
+                                    f"right above it")
+            found[-1][1] += " " + stripped[1:]
+            continue
+        continuable = bool(stripped) and not stripped.startswith("*")
+        if continuable:
+            found.append([number, stripped])
+    return [(number, tokens(path, number, text)) for number, text in found]
+
+
+def tokens(path, number, text):
+    found = []
+    position = SPACE.match(text).end()
+    while position < len(text):
+        token = TOKEN.match(text, position)
+        if not token:
+            raise TopologyError(f"{path}:{number}: cannot read '{text[position:]}'")
+        found.append(token.group())
+        position = SPACE.match(text, token.end()).end()
+    return found
+
+
+def read_device(where, number, words, kit):
+    name, rest = words[0], words[1:]
+    positional = list(takewhile(lambda word: not PARAMETER.fullmatch(word), rest))
+    parameters = rest[len(positional):]
+    unread = [word for word in positional if not NAME.fullmatch(word)]
+    unread += [word for word in parameters if not PARAMETER.fullmatch(word)]
+    if unread:
+        raise TopologyError(f"{where}: cannot read '{unread[0]}' in device {name}")
+    if not positional:
+        raise TopologyError(f"{where}: device {name} has no model")
+
+    *nets, model = positional
+    role = role_of(kit, model)
+    if role is None:
+        raise TopologyError(f"{where}: model {model} of {name} is none of the {kit.name} devices "
+                            f"{kit.nmos}, {kit.pmos} and {kit.resistor}")
+    needed = len(TERMINALS[role])
+    if len(nets) != needed:
+        raise TopologyError(f"{where}: {role} {name} has {len(nets)} terminals, not {needed}")
+    return Device(name, role, tuple(nets), number)
+
+
+def read_netlist(path, kit_name, cell):
+    """Read the subckt of a cell from an xschem netlist of one kit."""
+    kit = get_kit(kit_name)
+    path = Path(path)
+    found = statements(path)
+
+    opened = [number for number, words in found if words[0].lower() == ".subckt"
+              and words[1:2] == [cell]]
+    if not opened:
+        raise TopologyError(f"{path}: holds no .subckt {cell}")
+    if len(opened) > 1:
+        raise TopologyError(f"{path}:{opened[1]}: a second .subckt {cell}")
+
+    ports, devices, inside = None, [], False
+    for index, (number, words) in enumerate(found):
+        where = f"{path}:{number}"
+        keyword = words[0].lower()
+        if number == opened[0]:
+            ports = read_ports(where, words[2:])
+            inside = True
+        elif keyword == ".ends" and inside and words[1:] in ([], [cell]):
+            inside = False
+        elif keyword == ".param":
+            continue
+        elif keyword == ".end" and not inside and len(words) == 1 and index == len(found) - 1:
+            continue
+        elif inside and words[0][0].isalpha():
+            devices.append(read_device(where, number, words, kit))
+        else:
+            place = "inside" if inside else "outside"
+            raise TopologyError(f"{where}: cannot read '{' '.join(words)}' {place} .subckt {cell}")
+    if inside:
+        raise TopologyError(f"{path}: .subckt {cell} has no .ends")
+    if not devices:
+        raise TopologyError(f"{path}: .subckt {cell} holds no device")
+
+    names = Counter(device.name for device in devices)
+    twice = [name for name, count in names.items() if count > 1]
+    if twice:
+        raise TopologyError(f"{path}: device {twice[0]} is named twice")
+    return Netlist(kit.name, path, ports, tuple(devices))
+
+
+def read_ports(where, words):
+    for word in words:
+        if not NAME.fullmatch(word):
+            raise TopologyError(f"{where}: cannot read '{word}' as a port")
+    twice = [word for word, count in Counter(words).items() if count > 1]
+    if twice:
+        raise TopologyError(f"{where}: port {twice[0]} is listed twice")
+    return tuple(words)
+
+
+def first_difference(first, second):
+    """The first difference between two netlists in words, or None when they are one topology."""
+    # Taken in the kit table's order, so that the message does not depend on the arguments' order
+    order = list(KITS)
+    sides = sorted((first, second), key=lambda netlist: order.index(netlist.kit))
+
+    found = port_difference(sides)
+    if found:
+        return found
+
+    # Round 0 knows only the devices' roles, so differences are described from round 1 on
+    for number, colours in enumerate(rounds(sides, initial(sides))):
+        if number == 0:
+            continue
+        found = device_difference(sides, colours) or net_difference(sides, colours)
+        if found:
+            return found
+    if not matched(sides, colours):
+        return (f"{sides[0].kit} and {sides[1].kit} agree around every device and net, but no "
+                f"mapping of their internal nets makes them one circuit")
+    return None
+
+
+def port_difference(sides):
+    for side, other in (sides, sides[::-1]):
+        for port in side.ports:
+            if port not in other.ports:
+                return f"{side.kit} has port {port} that {other.kit} has not"
+    for position, (one, two) in enumerate(zip(sides[0].ports, sides[1].ports), 1):
+        if one != two:
+            return (f"the ports are in another order: port {position} is {one} on "
+                    f"{sides[0].kit} and {two} on {sides[1].kit}")
+    return None
+
+
+def initial(sides):
+    keys = []
+    for netlist in sides:
+        nets = {net: ("port", net) if net in netlist.ports else ("internal", "")
+                for net in netlist.nets}
+        keys.append(([device.role for device in netlist.devices], nets))
+    return relabelled(keys)
+
+
+def relabelled(keys):
+    """Replace each side's keys by small integers that are shared by both sides."""
+    device_labels = labels(key for devices, _ in keys for key in devices)
+    net_labels = labels(key for _, nets in keys for key in nets.values())
+    return [([device_labels[key] for key in devices],
+             {net: net_labels[key] for net, key in nets.items()}) for devices, nets in keys]
+
+
+def labels(keys):
+    return {key: label for label, key in enumerate(sorted(set(keys)))}
+
+
+def refined_keys(netlist, colours):
+    devices, nets = colours
+    device_keys = []
+    incidence = {net: [] for net in nets}
+    for device, colour in zip(netlist.devices, devices):
+        device_keys.append((colour, terminal_key(device, nets)))
+        for kind, net in zip(TERMINALS[device.role], device.nets):
+            incidence[net].append((kind, colour))
+    net_keys = {net: (colour, tuple(sorted(incidence[net]))) for net, colour in nets.items()}
+    return device_keys, net_keys
+
+
+def terminal_key(device, nets):
+    """The colours of a device's nets and which of its terminals share a net, taken the same for
+    either order of its interchangeable terminals."""
+    exchanged = tuple(device.nets[index] for index in EXCHANGED[device.role])
+    return min(tuple((nets[net], order.index(net)) for net in order)
+               for order in (device.nets, exchanged))
+
+
+def rounds(sides, colours):
+    """The colours of each round of refinement, up to the first that splits no class."""
+    yield colours
+    while True:
+        refined = relabelled([refined_keys(netlist, side) for netlist, side in zip(sides, colours)])
+        yield refined
+        if classes(refined) == classes(colours):
+            return
+        colours = refined
+
+
+def classes(colours):
+    devices = {colour for side, _ in colours for colour in side}
+    nets = {colour for _, side in colours for colour in side.values()}
+    return len(devices), len(nets)
+
+
+def balanced(colours):
+    (devices, nets), (other_devices, other_nets) = colours
+    return (Counter(devices) == Counter(other_devices)
+            and Counter(nets.values()) == Counter(other_nets.values()))
+
+
+def matched(sides, colours):
+    """Decide exactly whether the sides are one circuit.
+
+    Colour refinement leaves a symmetric circuit with classes of several members. One member of
+    the smallest such class on the first side is then given a colour of its own, together with
+    each member of the class on the second side in turn, and the search goes on from there.
+    """
+    for colours in rounds(sides, colours):
+        if not balanced(colours):
+            return False
+
+    (devices, nets), (other_devices, other_nets) = colours
+    shared = [(count, "device", colour) for colour, count in Counter(devices).items() if count > 1]
+    shared += [(count, "net", colour) for colour, count in Counter(nets.values()).items()
+               if count > 1]
+    if not shared:
+        return True
+
+    _, kind, colour = min(shared)
+    if kind == "device":
+        members = [index for index, found in enumerate(devices) if found == colour]
+        candidates = [index for index, found in enumerate(other_devices) if found == colour]
+    else:
+        members = [net for net, found in nets.items() if found == colour]
+        candidates = [net for net, found in other_nets.items() if found == colour]
+    return any(matched(sides, individualised(colours, kind, members[0], candidate))
+               for candidate in candidates)
+
+
+def individualised(colours, kind, member, candidate):
+    chosen = [(list(devices), dict(nets)) for devices, nets in colours]
+    position = 0 if kind == "device" else 1
+    fresh = 1 + max(max(devices + list(nets.values())) for devices, nets in colours)
+    chosen[0][position][member] = fresh
+    chosen[1][position][candidate] = fresh
+    return chosen
+
+
+def surplus(counts, items):
+    """The first item of a class that one side has more of. A class that the other side lacks
+    comes first, then the side of the kit listed first in the kit table, then netlist order."""
+    found = []
+    for index in (0, 1):
+        for position, (item, colour) in enumerate(items[index]):
+            mine, theirs = counts[index][colour], counts[1 - index][colour]
+            if mine > theirs:
+                found.append((theirs > 0, index, position, item, mine, theirs))
+    return min(found, key=lambda entry: entry[:3]) if found else None
+
+
+def device_difference(sides, colours):
+    counts = [Counter(devices) for devices, _ in colours]
+    items = [list(zip(netlist.devices, devices)) for netlist, (devices, _) in zip(sides, colours)]
+    found = surplus(counts, items)
+    if not found:
+        return None
+
+    _, index, _, device, mine, theirs = found
+    side, other = sides[index].kit, sides[1 - index].kit
+    if theirs == 0:
+        return (f"{side} has {article(device.role)} {device.role} {device.name} with "
+                f"{described(device)} that {other} has not")
+    return (f"{side} has {mine} devices wired like its {device.role} {device.name} "
+            f"({described(device)}) and {other} has {theirs}")
+
+
+def net_difference(sides, colours):
+    counts = [Counter(nets.values()) for _, nets in colours]
+    items = [[(net, nets[net]) for net in netlist.nets]
+             for netlist, (_, nets) in zip(sides, colours)]
+    found = surplus(counts, items)
+    if not found:
+        return None
+
+    _, index, _, net, mine, theirs = found
+    side, other = sides[index], sides[1 - index].kit
+    joined = listed([device.name for device in side.devices if net in device.nets])
+    if theirs == 0:
+        return f"{side.kit} has a net {net}, on {joined}, that no net of {other} matches"
+    return (f"{side.kit} has {mine} nets wired like its net {net} (on {joined}) and {other} has "
+            f"{theirs}")
+
+
+def described(device):
+    kinds = TERMINALS[device.role]
+    parts = []
+    for kind in DESCRIBED:
+        nets = sorted(net for found, net in zip(kinds, device.nets) if found == kind)
+        if nets:
+            parts.append(f"{kind} on {listed(nets)}")
+    return ", ".join(parts)
+
+
+def listed(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def article(role):
+    return "an" if role == "nmos" else "a"

@@ -1,0 +1,183 @@
+from pathlib import Path
+
+import pytest
+
+from vastra.cli import main
+from vastra.kits import KITS, KitError
+from vastra.topology import TopologyError, first_difference, read_netlist
+
+CASES = Path(__file__).parent / "cases" / "topology"
+FIXTURES = {"sky130A": CASES / "vga_unit_sky130.spice",
+            "ihp-sg13g2": CASES / "vga_unit_sg13g2.spice"}
+
+# The parameters that xschem writes after the sizes of every sky130A device, over two lines
+SKY130_GEOMETRY = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'\n"
+                   "+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
+                   "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1\n")
+SKY130_XMP = "XMP DP INP TAIL VSS sky130_fd_pr__nfet_01v8 L=pair_l W=pair_w nf=pair_nf " \
+             + SKY130_GEOMETRY
+SG13G2_XMP = "XMP DP INP TAIL VSS sg13_lv_nmos w='pair_w*1u' l='pair_l*1u' ng=pair_nf m=1\n"
+SG13G2_XMDP = "XMDP VDD GDUMP DP VSS sg13_lv_nmos w='cascode_w*1u' l='cascode_l*1u' " \
+              "ng=cascode_nf m=1\n"
+
+RENAMED = [(" DP ", " pair_drain ", 3), (" DN ", " n7 ", 3), (" TAIL ", " tail ", 3),
+           ("XMDP ", "XM1 "), ("XMLP ", "XM2 "), ("XMP ", "XM3 "), ("XMT ", "XM4 "),
+           ("XMN ", "XM5 "), ("XMLN ", "XM6 "), ("XMDN ", "XM7 ")]
+DRAIN_MOVED = [("XMLP OUTN GLOAD", "XMLP OUTP GLOAD")]
+INPUTS_SWAPPED = [("XMP DP INP", "XMP DP INN"), ("XMN DN INN", "XMN DN INP")]
+VTAIL_DROPPED = [(" VTAIL GLOAD GDUMP\n", " GLOAD GDUMP\n")]
+
+
+def replaced(text, old, new, count=1):
+    assert text.count(old) == count, old
+    return text.replace(old, new)
+
+
+def texts(kit=None, changes=()):
+    """Both kits' vga_unit netlists, with the changes made to one kit's copy."""
+    found = {}
+    for name, fixture in FIXTURES.items():
+        text = fixture.read_text()
+        if name == kit:
+            for change in changes:
+                text = replaced(text, *change)
+        found[name] = text
+    return found
+
+
+def netlists(tmp_path, found):
+    read = []
+    for kit, text in found.items():
+        path = tmp_path / f"{kit}.spice"
+        path.write_text(text)
+        read.append(read_netlist(path, kit, "vga_unit"))
+    return read
+
+
+@pytest.mark.parametrize("kit, changes", [
+    (None, []), ("sky130A", RENAMED), ("ihp-sg13g2", RENAMED),
+    ("ihp-sg13g2", [("XMLP OUTN GLOAD DP", "XMLP DP GLOAD OUTN")]),
+    ("sky130A", [("XMT TAIL VTAIL VSS VSS", "XMT VSS VTAIL TAIL VSS")])])
+def test_one_topology_passes_in_both_orders(tmp_path, kit, changes):
+    first, second = netlists(tmp_path, texts(kit, changes))
+    assert first_difference(first, second) is None
+    assert first_difference(second, first) is None
+
+
+@pytest.mark.parametrize("kit, changes, message", [
+    ("sky130A", DRAIN_MOVED, "ihp-sg13g2 has an nmos XMLP with gate on GLOAD, drain/source on DP "
+                             "and OUTN, body on VSS that sky130A has not"),
+    ("ihp-sg13g2", DRAIN_MOVED, "sky130A has an nmos XMLP with gate on GLOAD, drain/source on DP "
+                                "and OUTN, body on VSS that ihp-sg13g2 has not"),
+    ("sky130A", [(SKY130_XMP, "")], "ihp-sg13g2 has an nmos XMP with gate on INP, drain/source on "
+                                    "DP and TAIL, body on VSS that sky130A has not"),
+    ("ihp-sg13g2", [(SG13G2_XMP, "")], "sky130A has an nmos XMP with gate on INP, drain/source on "
+                                       "DP and TAIL, body on VSS that ihp-sg13g2 has not"),
+    ("ihp-sg13g2", [(SG13G2_XMDP, "")], "sky130A has 2 devices wired like its nmos XMDP (gate on "
+                                        "GDUMP, drain/source on DP and VDD, body on VSS) and "
+                                        "ihp-sg13g2 has 1"),
+    ("sky130A", INPUTS_SWAPPED, "sky130A has a net DP, on XMDP, XMLP and XMP, that no net of "
+                                "ihp-sg13g2 matches"),
+    ("ihp-sg13g2", INPUTS_SWAPPED, "sky130A has a net DP, on XMDP, XMLP and XMP, that no net of "
+                                   "ihp-sg13g2 matches"),
+    ("ihp-sg13g2", [(".subckt vga_unit INP INN", ".subckt vga_unit INN INP")],
+     "the ports are in another order: port 1 is INP on sky130A and INN on ihp-sg13g2"),
+    ("sky130A", VTAIL_DROPPED, "ihp-sg13g2 has port VTAIL that sky130A has not"),
+    ("ihp-sg13g2", VTAIL_DROPPED, "sky130A has port VTAIL that ihp-sg13g2 has not")])
+def test_first_difference_is_named_in_both_orders(tmp_path, kit, changes, message):
+    first, second = netlists(tmp_path, texts(kit, changes))
+    assert first_difference(first, second) == message
+    assert first_difference(second, first) == message
+
+
+RESISTORS = {"sky130A": "sky130_fd_pr__res_high_po_0p35 L=2 mult=1 m=1",
+             "ihp-sg13g2": "rppd w=0.5e-6 l=2e-6 m=1 b=0"}
+HALVES = [("a1", "a2"), ("a2", "a3"), ("a3", "a1"), ("b1", "b2"), ("b2", "b3"), ("b3", "b1")]
+HALVES_RENAMED = [("y", "x"), ("u", "w"), ("z", "x"), ("v", "w"), ("y", "z"), ("u", "v")]
+CROSSED = [("a1", "a2"), ("a2", "a3"), ("a3", "b1"), ("b1", "b2"), ("b2", "b3"), ("b3", "a1")]
+RING_FIRST = CROSSED + [("c1", "c2"), ("c2", "c3"), ("c3", "c1"), ("d1", "d2"), ("d2", "d3"),
+                        ("d3", "d1")]
+RING_BETWEEN = HALVES_RENAMED[:3] + [("p1", "p2"), ("p3", "p2"), ("p3", "p4"), ("p5", "p4"),
+                                     ("p5", "p6"), ("p1", "p6")] + HALVES_RENAMED[3:]
+
+
+def resistors(tmp_path, kit, ends):
+    """A cell of resistors between internal nets, with every body on VSS."""
+    lines = [f"XR{number} {one} {two} VSS {RESISTORS[kit]}"
+             for number, (one, two) in enumerate(ends, 1)]
+    path = tmp_path / f"{kit}.spice"
+    path.write_text("\n".join([".subckt ring VSS", *lines, ".ends", ".end", ""]))
+    return read_netlist(path, kit, "ring")
+
+
+# Every net joins two resistor ends and every resistor two nets in all these cells, so colour
+# refinement finds no difference and only the search past it tells the halves from the ring. With
+# a ring and two halves on each side, the ring's resistors sit between the halves' on one side, so
+# the search must step back from a wrong first guess and from a wrong last one.
+@pytest.mark.parametrize("sky130, sg13g2, message", [
+    (HALVES, HALVES_RENAMED, None), (RING_FIRST, RING_BETWEEN, None),
+    (RING_BETWEEN, RING_FIRST, None),
+    (HALVES, CROSSED, "sky130A and ihp-sg13g2 agree around every device and net, but no mapping "
+                      "of their internal nets makes them one circuit"),
+    (CROSSED, HALVES, "sky130A and ihp-sg13g2 agree around every device and net, but no mapping "
+                      "of their internal nets makes them one circuit")])
+def test_symmetric_cell_is_decided_past_colour_refinement(tmp_path, sky130, sg13g2, message):
+    first = resistors(tmp_path, "sky130A", sky130)
+    second = resistors(tmp_path, "ihp-sg13g2", sg13g2)
+    assert first_difference(first, second) == message
+    assert first_difference(second, first) == message
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("w='tail_w*1u'", "w='tail_w*1u", "cannot read"),
+    ("ng=tail_nf m=1", "ng=tail_nf junk m=1", "cannot read 'junk' in device XMT"),
+    ("XMT TAIL VTAIL VSS VSS sg13_lv_nmos", "XMT TAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8",
+     "model sky130_fd_pr__nfet_01v8 of XMT is none of the ihp-sg13g2 devices"),
+    ("XMT TAIL VTAIL VSS VSS sg13_lv_nmos", "XMT TAIL VTAIL VSS sg13_lv_nmos",
+     "nmos XMT has 3 terminals, not 4"),
+    (".subckt vga_unit ", ".subckt vga_other ", "holds no .subckt vga_unit"),
+    ("\n.ends\n", "\n.include models.spice\n.ends\n", "cannot read '.include models.spice'"),
+    ("\n.ends\n", "\n", "has no .ends"),
+    ("**** end user architecture code\n", "**** end user architecture code\n+ m=1\n",
+     "continuation line without a statement")])
+def test_unreadable_netlist_is_an_error(tmp_path, old, new, message):
+    path = tmp_path / "vga_unit.spice"
+    path.write_text(replaced(FIXTURES["ihp-sg13g2"].read_text(), old, new))
+    with pytest.raises(TopologyError, match=message):
+        read_netlist(path, "ihp-sg13g2", "vga_unit")
+
+
+def test_missing_netlist_and_unknown_kit_are_errors(tmp_path):
+    with pytest.raises(TopologyError, match="no such netlist"):
+        read_netlist(tmp_path / "absent.spice", "sky130A", "vga_unit")
+    with pytest.raises(KitError, match="unknown kit 'nokit'"):
+        read_netlist(FIXTURES["sky130A"], "nokit", "vga_unit")
+
+
+def built(root, found):
+    for kit, text in found.items():
+        path = root / "build" / KITS[kit].file_name / "netlist" / "vga_unit.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+
+
+@pytest.mark.parametrize("kit, changes, status, line", [
+    (None, [], 0, "vga_unit is one topology on sky130A and ihp-sg13g2, with 7 devices and 12 nets"),
+    ("sky130A", DRAIN_MOVED, 1, "vga_unit is not one topology on sky130A and ihp-sg13g2: "
+                                "ihp-sg13g2 has an nmos XMLP with gate on GLOAD, drain/source on "
+                                "DP and OUTN, body on VSS that sky130A has not")])
+def test_command_prints_one_line_and_its_status(tmp_path, capsys, kit, changes, status, line):
+    built(tmp_path, texts(kit, changes))
+    assert main(["check", "topology", "vga_unit", "--root", str(tmp_path)]) == status
+    assert capsys.readouterr().out == line + "\n"
+
+
+@pytest.mark.parametrize("found, message", [
+    ({"sky130A": texts()["sky130A"]}, "no such netlist"),
+    (texts("ihp-sg13g2", [("ng=tail_nf m=1", "ng=tail_nf junk m=1")]), "cannot read 'junk'")])
+def test_command_stops_on_an_unreadable_netlist(tmp_path, capsys, found, message):
+    built(tmp_path, found)
+    assert main(["check", "topology", "vga_unit", "--root", str(tmp_path)]) == 2
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert message in output.err

@@ -2,9 +2,9 @@
 
 Vastra sizes, draws and signs off the RF variable-gain stages of a direct-conversion transmitter
 on two open kits, sky130A and ihp-sg13g2. The first block is the fine stage of the RF VGA, a bank
-of six current-steering cells built from one unit cell. The unit cell `vga_unit` on sky130A is
-drawn and signed off at present. The rest of the stage, the other kit and the later blocks are
-listed in `signoff/pending`.
+of six current-steering cells built from one unit cell. The unit cell `vga_unit` is drawn and
+signed off on both kits at present, and the project checks that its two netlists are one
+topology. The rest of the stage and the later blocks are listed in `signoff/pending`.
 
 ## Use
 
@@ -16,6 +16,11 @@ configuration:
 Run the tests:
 
     make test
+
+Check that the two kits' netlists of each cell are one topology (devices by role, their
+connections and the ports):
+
+    make check
 
 ## Tools
 
@@ -36,10 +41,10 @@ every failing item is on the pending list, which CI prints at the end of each ru
 
 | folder | holds |
 |---|---|
-| `src/vastra/` | the command, the kit table and the layout generators |
+| `src/vastra/` | the command, the kit table, the layout generators and the topology check |
 | `cells/KIT/` | xschem schematics and the committed `.param` files of sizes |
 | `signoff/` | sign-off configurations, copies of the locked limits, and the pending list |
 | `doc/` | the design review table, CI timing and studies |
-| `tests/` | unit tests |
+| `tests/` | unit tests, with their inputs in `tests/cases/` |
 
 `build/` holds every netlist, GDS and report and is never committed.
