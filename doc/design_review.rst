@@ -4,8 +4,8 @@ Design review of the plan
 The first table holds the review of the plan, which was made before any design work began. Each
 row gives the failing case, its severity, the fix in the plan or the reason for none, and the
 test or run that covers it. So far only the CI budget of R8 is covered, in part, by the CI timing
-record that comes with the sky130A unit cell. Every other row names the part of the work that
-will bring its test. The second table holds a case raised by a second review of the plan.
+record that comes with the unit cells of the two kits. Every other row names the part of the work
+that will bring its test. The second table holds a case raised by a second review of the plan.
 
 .. list-table:: Findings of the review of the plan
    :header-rows: 1
@@ -96,8 +96,8 @@ will bring its test. The second table holds a case raised by a second review of 
      - The budget is kept in core-minutes and timed on two CPUs, with a target of 50 minutes.
        The transient runs at 5 ps over 3.2 ns (8.9 s). The other_kit_table fault runs
        verification at tt with the ac bench only.
-     - Partly covered now by the CI timing record, written with the
-       sky130A unit cell. Each landing that adds a bench or a fault adds its timing there.
+     - Partly covered now by the CI timing record, written with the unit cell of each kit.
+       Each landing that adds a bench or a fault adds its timing there.
    * - R9
      - At code 4 of the coarse stage 15 of 16 units switch, and built from the fine unit code 4
        erred +0.30 dB at tt and +0.47 dB at ss. Its ratio moves by about 8.4·σ_u dB, so the
@@ -125,8 +125,9 @@ will bring its test. The second table holds a case raised by a second review of 
        mismatch budget allows.
      - minor
      - The budget asks for about 3 µm² of tail gate area.
-     - Not built yet. The sizing command (``vastra size``) sizes the tail, and the 40-sample run
-       of the fine-stage benches (ac, op, p1db) measures the result.
+     - Not built yet. The ihp-sg13g2 unit cell starts from a tail of 3 µm² (6 µm by 0.5 µm in
+       two fingers), but the sizing command (``vastra size``) sizes the tail, and the 40-sample
+       run of the fine-stage benches (ac, op, p1db) measures the result.
    * - N1
      - The input common mode should be that of a like stage (about 0.9 V on ihp-sg13g2), with
        on-chip AC coupling.

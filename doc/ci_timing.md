@@ -20,3 +20,22 @@ difference of the time stamps that `.ci/run` prints.
 
 The sign-off step is DRC (KLayout and Magic, about 8 s), LVS and extraction (about 1 s each) of
 one cell. The fine stage's benches, samples and faults will take almost all of its budget.
+
+## Run on commit 7ddd43b
+
+This run adds the ihp-sg13g2 unit cell, its `signoff run`, and the topology check of the two
+kits' netlists. It ran on a clean clone with a copy of the shared folder beside it, so that the
+lock check compared the locked files. No table, bench, sample or fault runs yet.
+
+| step | wall time on two CPUs | budget in the architecture, section 6 |
+|---|---|---|
+| install (package and pytest) | 9 s | 6 core-minutes with the tests |
+| tests (71 cases) | 1 s | included above |
+| netlists and layouts of both kits | 1 s | 2 core-minutes with sizing |
+| topology check | 1 s | not budgeted |
+| `signoff run` of vga_fine_sg13g2 | 21 s | 30 core-minutes for the whole fine stage |
+| `signoff run` of vga_fine_sky130 | 9 s | 30 core-minutes for the whole fine stage |
+| whole run | 42 s (user 49 s, system 4 s) | 50 minutes on two CPUs |
+
+On ihp-sg13g2 the kit's KLayout deck runs its full rule set, which takes 20 s of the 21 s.
+LVS and extraction take about 2 s each.
