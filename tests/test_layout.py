@@ -93,3 +93,26 @@ def test_unit_cell_labels_every_port_on_metal_in_its_top_cell(unit):
                 if drawn.interacting(kdb.Region(spot)).count():
                     labelled.add(shape.text.string)
     assert labelled == set(vga_unit.PORTS)
+
+
+@pytest.mark.parametrize("rules", [rules_sky130, rules_sg13g2])
+def test_pmos_implant_encloses_its_diffusion_and_gates_by_the_kit_rules(tmp_path, rules):
+    d = Drawing(rules, "probe")
+    mos_array(d, "M1", "pmos", 1.0, 0.3, 2, 0, 0, "S", "D", "G")
+    d.write(tmp_path / "probe.gds")
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "probe.gds"))
+    top = layout.top_cell()
+
+    def drawn(name):
+        return kdb.Region(top.begin_shapes_rec(layout.find_layer(*rules.LAYERS[name])))
+
+    implant = drawn(rules.DEVICES["pmos"]["implant"])
+    diffusion = drawn("diff")
+    gate = diffusion & drawn("poly")
+    needed = [(diffusion, rules.RULES["implant_diff_enclosure"][0])]
+    if "implant_gate_enclosure" in rules.RULES:
+        needed.append((gate, rules.RULES["implant_gate_enclosure"][0]))
+    for shapes, enclosure in needed:
+        grown = shapes.sized(int(round(enclosure / layout.dbu)))
+        assert (grown - implant).is_empty()

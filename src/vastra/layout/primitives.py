@@ -281,7 +281,11 @@ def mos_array(d, name, kind, width, length, fingers, x0, y0, source, drain, gate
             d.box("poly", Rect(gx, y0 - overhang, gx + length, y0 - overhang + dummy_height))
 
     # implant and well
-    implant = diffusion.grown(d.rule("implant_diff_enclosure"))
+    enclosure = d.rule("implant_diff_enclosure")
+    if "implant_gate_enclosure" in d.rules.RULES:
+        implant = diffusion.grown(enclosure, max(enclosure, d.rule("implant_gate_enclosure")))
+    else:
+        implant = diffusion.grown(enclosure)
     if device["implant"]:
         d.box(device["implant"], implant)
     if device["well"]:

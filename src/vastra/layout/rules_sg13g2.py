@@ -62,6 +62,7 @@ RULES = {
     "implant_width": (0.31, "pSD.a"),
     "implant_space": (0.31, "pSD.b"),
     "implant_diff_enclosure": (0.18, "pSD.c"),
+    "implant_gate_enclosure": (0.3, "pSD.i"),
     "nwell_width": (0.62, "NW.a"),
     "nwell_pdiff_enclosure": (0.31, "NW.c"),
 }
