@@ -4,7 +4,7 @@ import pytest
 
 from vastra.cli import main
 from vastra.kits import KITS, KitError
-from vastra.topology import TopologyError, first_difference, read_netlist
+from vastra.topology import TopologyError, first_difference, initial, matched, read_netlist
 
 CASES = Path(__file__).parent / "cases" / "topology"
 FIXTURES = {"sky130A": CASES / "vga_unit_sky130.spice",
@@ -126,6 +126,16 @@ def test_symmetric_cell_is_decided_past_colour_refinement(tmp_path, sky130, sg13
     second = resistors(tmp_path, "ihp-sg13g2", sg13g2)
     assert first_difference(first, second) == message
     assert first_difference(second, first) == message
+
+
+# The search is also asked directly, because first_difference names these cases before it
+# searches. Each side must refine to classes of equal counts at every round, or the search
+# would end on the first side's singletons and call the cells one circuit.
+@pytest.mark.parametrize("kit", ["sky130A", "ihp-sg13g2"])
+def test_search_refuses_cells_whose_classes_differ(tmp_path, kit):
+    first, second = netlists(tmp_path, texts(kit, DRAIN_MOVED))
+    assert not matched([first, second], initial([first, second]))
+    assert not matched([second, first], initial([second, first]))
 
 
 @pytest.mark.parametrize("old, new, message", [
