@@ -171,9 +171,11 @@ def cut_rules(d, cut):
 
 
 def local_levels(d):
-    """The conductors between the contact and first metal (sky130A's local interconnect)."""
+    """Each conductor between the contact and first metal (sky130A's local interconnect), with
+    the cut above it."""
     levels = list(d.rules.STACK)
-    return levels[:levels.index("met1")]
+    return [(level, d.rules.STACK[levels[index + 1]][0])
+            for index, level in enumerate(levels[:levels.index("met1")])]
 
 
 def mos_array(d, name, kind, width, length, fingers, x0, y0, source, drain, gate,
@@ -234,12 +236,11 @@ def mos_array(d, name, kind, width, length, fingers, x0, y0, source, drain, gate
         d.box("npc", npc)
         outline_parts.append(npc)
     reach_x = (cuts.x0, cuts.x1)
-    for level in local_levels(d):
+    for level, above in local_levels(d):
         along = d.rule(d.rules.STACK[level][1][1])
         conductor = Rect(cuts.x0, cuts.y0 - along, cuts.x1, cuts.y1 + along)
         d.box(level, conductor)
         reach_x = (conductor.x0, conductor.x1)
-        above = d.rules.STACK[list(d.rules.STACK)[list(d.rules.STACK).index(level) + 1]][0]
         cuts = cut_array(d, above, conductor, *cut_rules(d, above), 0, 0)
     gate_metal = cuts.grown(*(d.rule(r) for r in d.rules.STACK["met1"][1]))
     gate_metal = Rect(min(gate_metal.x0, reach_x[0]), gate_metal.y0,
@@ -256,13 +257,12 @@ def mos_array(d, name, kind, width, length, fingers, x0, y0, source, drain, gate
         strip = Rect(cx - contact / 2, y0, cx + contact / 2, y0 + width)
         cuts = cut_array(d, "contact", strip, contact, contact_space,
                          0, d.rule("diff_contact_enclosure_end"))
-        for level in local_levels(d):
+        for level, above in local_levels(d):
             reach = max(d.rule(d.rules.STACK[level][1][1]),
                         (d.rule(f"{level}_area") / d.rule(f"{level}_width") - cuts.height) / 2
                         + 0.005)
             conductor = Rect(cuts.x0, cuts.y0 - reach, cuts.x1, cuts.y1 + reach)
             d.box(level, conductor)
-            above = d.rules.STACK[list(d.rules.STACK)[list(d.rules.STACK).index(level) + 1]][0]
             cuts = cut_array(d, above, conductor, *cut_rules(d, above), 0, 0)
         across, along = (d.rule(r) for r in d.rules.STACK["met1"][1])
         half = max(half_metal, cuts.width / 2 + across)
@@ -309,7 +309,7 @@ def guard_ring(d, inner, width):
              Rect(outer.x0, inner.y1, outer.x1, outer.y1),
              Rect(outer.x0, inner.y0, inner.x0, inner.y1),
              Rect(inner.x1, inner.y0, outer.x1, inner.y1)]
-    conductors = local_levels(d) + ["met1"]
+    conductors = [level for level, _ in local_levels(d)] + ["met1"]
     for side in sides:
         for layer in ["tap"] + conductors + ([d.rules.TAP_MARKER] if d.rules.TAP_MARKER else []):
             d.box(layer, side)
