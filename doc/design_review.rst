@@ -3,9 +3,9 @@ Design review of the plan
 
 The first table holds the review of the plan, which was made before any design work began. Each
 row gives the failing case, its severity, the fix in the plan or the reason for none, and the
-test or run that covers it. So far only the CI budget of R8 is covered, in part, by the CI timing
-record that comes with the unit cells of the two kits. Every other row names the part of the work
-that will bring its test. The second table holds a case raised by a second review of the plan.
+test or run that covers it. So far R1, R5 and R8 are covered in part, R1 and R5 by the tests of
+the device tables and R8 by the CI timing record. Every other row names the part of the work that
+will bring its test. The second table holds a case raised by a second review of the plan.
 
 .. list-table:: Findings of the review of the plan
    :header-rows: 1
@@ -26,8 +26,11 @@ that will bring its test. The second table holds a case raised by a second revie
        budgets the worst corner at 0.18 dB at schematic level and tt plus 3σ inside 0.35 dB, and
        names ΔC_u·R as the quantity to reduce. The device tables carry the off-state drain
        capacitance.
-     - Not built yet. The device-table command (``vastra lut``) brings the off-state
-       capacitance, and the sizing command (``vastra size``) brings the step-error study.
+     - In part. The device tables carry the off-state drain capacitance of the device as the
+       schematics draw it, and ``test_off_state_drain_capacitance_follows_the_device_as_drawn``
+       in tests/test_lut.py holds it within 2% of a separate AC simulation on both kits and
+       shows that a device drawn without drain area differs by more. The sizing command
+       (``vastra size``) brings the step-error study.
    * - R2
      - A fixed IBIAS loses 1.7 dB of gain across the resistor corner, and ss_rlow gives 5.8 to
        5.9 dB on ihp-sg13g2. Compression was budgeted at ss, the easiest corner, while ff_rhigh
@@ -66,8 +69,11 @@ that will bring its test. The second table holds a case raised by a second revie
        corner. The comparison adds the operating point (pair VGS 0.65 V on ihp-sg13g2 against
        0.87 V on sky130A at gm/ID 9). The fault's patch bypasses the table header check and says
        so.
-     - Not built yet. The device-table command (``vastra lut``) brings the corners. The
-       verification command (``vastra verify``) brings a unit test that each kit's operating
+     - In part. Each table is built at one corner of the limits file, and ``make tables``
+       builds all five. ``test_slow_corner_lowers_and_fast_corner_raises_the_current`` in
+       tests/test_lut.py checks the order of the corners on each kit, and
+       ``test_reader_refuses_another_kit_corner_or_length`` checks that the reader refuses a
+       table of another kit, corner, length or device. The verification command (``vastra verify``) brings a unit test that each kit's operating
        point fails against the other kit's prediction. The faults of the fine configurations
        bring other_kit_table.
    * - R6

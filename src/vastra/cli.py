@@ -5,7 +5,9 @@ from pathlib import Path
 
 from .kits import KITS, KitError, get_kit
 from .layout.primitives import LayoutError
+from .lut import TableError
 from .params import ParamError, read_params
+from .specification import SpecificationError
 from .topology import TopologyError, first_difference, read_netlist
 
 BLOCKS = {"vga-unit": "vga_unit"}
@@ -24,6 +26,16 @@ def layout(args):
     out.parent.mkdir(parents=True, exist_ok=True)
     drawing.write(out)
     print(f"wrote {out}")
+    return 0
+
+
+def table(args):
+    from . import lut
+
+    kit = get_kit(args.kit)
+    path = lut.build(kit, args.device, args.l, args.corner, root=args.root, width=args.w,
+                     fingers=args.nf)
+    print(f"wrote {path}")
     return 0
 
 
@@ -53,6 +65,17 @@ def main(argv=None):
     drawn.add_argument("--root", default=".", help="the project's root folder")
     drawn.set_defaults(run=layout)
 
+    swept = commands.add_parser("lut", help="tabulate one device at one length and corner "
+                                "into build/lut/KIT/")
+    swept.add_argument("--kit", required=True, help="sky130A or ihp-sg13g2")
+    swept.add_argument("--device", required=True, help="the kit's device name")
+    swept.add_argument("--l", type=float, required=True, help="channel length in um")
+    swept.add_argument("--corner", required=True, help="a corner of the kit's limits file")
+    swept.add_argument("--w", type=float, default=1.0, help="width in um (default 1)")
+    swept.add_argument("--nf", type=int, default=1, help="fingers (default 1)")
+    swept.add_argument("--root", default=".", help="the project's root folder")
+    swept.set_defaults(run=table)
+
     checks = commands.add_parser("check", help="run one of the project's own checks")
     check = checks.add_subparsers(dest="check", required=True)
     compared = check.add_parser("topology", help="compare a cell's netlists in "
@@ -64,7 +87,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (KitError, LayoutError, ParamError, TopologyError) as error:
+    except (KitError, LayoutError, ParamError, SpecificationError, TableError,
+            TopologyError) as error:
         print(f"vastra: {error}", file=sys.stderr)
         return 2
 

@@ -18,6 +18,13 @@ class Kit:
     vdd: float
     grid_um: float
     min_length_um: float
+    model_section: str
+    fet_includes: str
+    spiceinit: str
+    devices: dict
+    instance: str
+    operating_point: str
+    quantities: dict
 
 
 KITS = {
@@ -32,6 +39,17 @@ KITS = {
         vdd=1.8,
         grid_um=0.005,
         min_length_um=0.15,
+        model_section="{process}",
+        fet_includes=r"continuous/(parameters_\w+|models_global|models_fet)\.spice",
+        spiceinit="$PDK_ROOT/sky130A/libs.tech/ngspice/spinit",
+        devices={"sky130_fd_pr__nfet_01v8": 1, "sky130_fd_pr__pfet_01v8": -1},
+        # the xschem symbol's drain and source geometry, so that a table sees the device as drawn
+        instance=("L={l} W={w} nf={nf} ad='int((nf+1)/2) * W/nf * 0.29' "
+                  "as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' "
+                  "ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' "
+                  "sa=0 sb=0 sd=0 mult=1 m=1"),
+        operating_point="@m.{instance}.m{device}[{quantity}]",
+        quantities={"id": "id", "vdsat": "vdsat"},
     ),
     "ihp-sg13g2": Kit(
         name="ihp-sg13g2",
@@ -44,6 +62,13 @@ KITS = {
         vdd=1.2,
         grid_um=0.005,
         min_length_um=0.13,
+        model_section="mos_{process}",
+        fet_includes="",
+        spiceinit="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit",
+        devices={"sg13_lv_nmos": 1, "sg13_lv_pmos": -1},
+        instance="w={w}u l={l}u ng={nf} m=1",
+        operating_point="@n.{instance}.n{device}[{quantity}]",
+        quantities={"id": "ids", "vdsat": "vdss"},
     ),
 }
 

@@ -8,10 +8,14 @@ topology. The rest of the stage and the later blocks are listed in `signoff/pend
 
 ## Use
 
-Install the package, build every netlist and layout, and run the sign-off of every
-configuration:
+Install the package, build every device table, netlist and layout, and run the sign-off of
+every configuration:
 
     make install all signoff
+
+Build the device tables alone, one ngspice a core (doc/device_tables.md describes them):
+
+    make tables
 
 Run the tests:
 
@@ -41,10 +45,10 @@ every failing item is on the pending list, which CI prints at the end of each ru
 
 | folder | holds |
 |---|---|
-| `src/vastra/` | the command, the kit table, the layout generators and the topology check |
+| `src/vastra/` | the command, the kit table, the device tables, the layout generators and the topology check |
 | `cells/KIT/` | xschem schematics and the committed `.param` files of sizes |
 | `signoff/` | sign-off configurations, copies of the locked limits, and the pending list |
 | `doc/` | the design review table, CI timing and studies |
 | `tests/` | unit tests, with their inputs in `tests/cases/` |
 
-`build/` holds every netlist, GDS and report and is never committed.
+`build/` holds every table, netlist, GDS and report and is never committed.

@@ -1,0 +1,74 @@
+# Device tables
+
+A device table holds one kit device at one channel length and one corner of the kit's limits
+file, over a grid of VGS, VDS and VBS. Sizing reads the fine stage's devices from these tables.
+
+    vastra lut --kit ihp-sg13g2 --device sg13_lv_nmos --l 0.13 --corner tt
+
+writes `build/lut/sg13g2/sg13_lv_nmos_l0.13_tt.npz`. `make tables` builds every table that the
+fine stage uses, at all five corners, one ngspice a core.
+
+## How a table is made
+
+One batch ngspice with one thread runs in `build/lut/KIT/run/TABLE/`. The deck holds three
+copies of the device at every VGS of the grid. One copy is driven in AC at the gate, one at the
+drain and one at the bulk. The sweep steps VDS and VBS with `alter` and runs one AC analysis at
+10 MHz at each step, so every bias point gets the terminal admittances of all three copies.
+
+The device is drawn as the project's schematics draw it. On sky130A the instance carries the
+drain and source area, perimeter and squares of the kit's xschem symbol, as expressions in W and
+nf. On ihp-sg13g2 the kit's subcircuit computes them from w and ng.
+
+On sky130A the deck loads only the corner's parameter files and the FET models of the kit's
+library, because the whole library takes about 7 s to load. The tests compare the table with the
+full library at three bias points.
+
+## Contents
+
+Capacitances and conductances come from the AC currents at the terminals, not from the model's
+operating-point listing. That listing leaves out the overlap capacitance, and on sky130A it gives
+gm and gds behind the series resistance. The drain current and VDSAT are the model's own
+operating-point values, read from the same analysis.
+
+| column | unit | meaning |
+|---|---|---|
+| id | A | drain current, positive for either polarity |
+| gm, gds, gmb | S | real part of the drain current's response to gate, drain and bulk |
+| vdsat | V | saturation voltage (vdsat on sky130A, vdss of PSP on ihp-sg13g2) |
+| cgg | F | gate capacitance with the other three terminals at AC ground |
+| cgd, cgb | F | the gate charge's response to the drain and to the bulk |
+| cgs | F | cgg less cgd and cgb |
+| cdd | F | drain capacitance with the other three terminals at AC ground |
+| cdb | F | the drain charge's response to the bulk |
+| gm_id | 1/V | gm/ID, empty where ID is not positive |
+| id_w | A/um | ID per um of width |
+| ft | Hz | gm/(2π·cgg) |
+| gain | 1 | gm/gds |
+
+Each column is an array over (VGS, VDS, VBS). `cdd_off` is the drain capacitance with the gate
+at the source, over (VDS, VBS), which the step-error model uses for a load cascode that is
+switched off.
+
+Voltages are magnitudes in the device's own sense, so a PMOS table at VGS = 0.9 V holds the
+device at a gate 0.9 V below its source. VBS is zero or negative (reverse bias).
+
+| axis | sky130A | ihp-sg13g2 |
+|---|---|---|
+| VGS | −0.4 to 1.95 V in 50 mV steps | −0.4 to 1.35 V in 50 mV steps |
+| VDS | 0 to 0.2 V in 50 mV steps, 0.3, 0.45, 0.6 and 0.8 V, 0.2 V steps to 1.8 V, and 1.95 V | the same steps to 1.2 V, and 1.35 V |
+| VBS | 0 to −1.95 V in 7 steps | 0 to −1.35 V in 6 steps |
+| points | 5,040 | 2,592 |
+
+The grid reaches the highest supply of the kit's corners in VGS, VDS and VBS, so that the
+compensation device, with its gate on the output and its source and drain on a line at VCAS,
+can be read from the same table.
+
+## Header and reader
+
+The header names the kit, device, polarity, length, width and fingers, corner, process,
+temperature, supply, the model statements and the ngspice version. Tables are built at a width
+of 1 µm in one finger unless `--w` and `--nf` say otherwise.
+
+`vastra.lut.read_table` refuses a table of another kit, device, length or corner, a table of
+another format, and a file that is cut short or lacks a column. `Table.at` interpolates a column
+linearly between grid points and refuses a bias point outside the grid.
