@@ -113,7 +113,8 @@ def write_deck(kit, device, length, corner, width, fingers, axes, folder):
              for index in range(len(vgs))]
     saved += [operating_point(kit, f"xg{index}", device, quantity)
               for quantity in ("id", "vdsat") for index in range(len(vgs))]
-    lines += [".control", "set num_threads=1", "set appendwrite", "save " + " ".join(saved)]
+    lines += [".control", "set num_threads=1", "set filetype=binary", "set appendwrite",
+              "save " + " ".join(saved)]
     for bulk in vbs:
         for drain in vds:
             for copy in "gdb":

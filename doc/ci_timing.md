@@ -39,3 +39,31 @@ lock check compared the locked files. No table, bench, sample or fault runs yet.
 
 On ihp-sg13g2 the kit's KLayout deck runs its full rule set, which takes 20 s of the 21 s.
 LVS and extraction take about 2 s each.
+
+## Run on commit 50e2d66
+
+This run adds the device tables. `make all` now builds 40 tables before the netlists and
+layouts: four device and length pairs on each kit at each of the five corners. The tests build
+six tables of their own and run three second simulations.
+
+| step | wall time on two CPUs | budget in the architecture, section 6 |
+|---|---|---|
+| install (package and pytest) | 9 s | 6 core-minutes with the tests |
+| tests (104 cases) | 34 s | included above |
+| tables, netlists and layouts of both kits | 88 s | 6 core-minutes for the tables |
+| topology check | 0 s | not budgeted |
+| `signoff run` of vga_fine_sg13g2 | 18 s | 30 core-minutes for the whole fine stage |
+| `signoff run` of vga_fine_sky130 | 10 s | 30 core-minutes for the whole fine stage |
+| whole run | 2 min 39 s (user 3 min 44 s, system 30 s) | 50 minutes on two CPUs |
+
+`make tables` alone, run again on the same clone with `taskset -c 0,1`, took 95 s of wall time
+and 188 core-seconds (user 163 s, system 25 s), or 3.1 of the 6 core-minutes. One table on one
+core (`taskset -c 0`), three runs each, model loading and the Python start included:
+
+| table | seconds | bias points |
+|---|---|---|
+| sky130_fd_pr__nfet_01v8, L = 0.15 um, tt | 6.0 to 6.8 | 5,040 |
+| sg13_lv_nmos, L = 0.13 um, tt | 2.7 to 3.0 | 2,592 |
+
+A sky130A table costs more because its grid reaches the higher supply and holds twice the
+points.
