@@ -15,6 +15,12 @@ from vastra.kits import get_kit
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 PDK_ROOT = os.environ["PDK_ROOT"]
 
+SG13G2 = dict(
+    kit="ihp-sg13g2", length=0.13, off_drain=0.6,
+    library=f".lib {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
+    drawn="w=1u l=0.13u ng=1 m=1",
+    bare="w=1u l=0.13u ng=1 m=1 as=1e-18 ad=1e-18 ps=1e-12 pd=1e-12")
+
 # The second simulation loads the kit's full library, so on sky130A it also shows that the
 # table's smaller model load gives the same device.
 CASES = {
@@ -28,18 +34,10 @@ CASES = {
         bare="L=0.15 W=1 nf=1 nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1",
         listed="@m.xg.msky130_fd_pr__nfet_01v8[gm]"),
     "sg13g2 nmos": dict(
-        kit="ihp-sg13g2", device="sg13_lv_nmos", length=0.13, point=(0.8, 0.6, 0.0),
-        weak=(0.4, 0.45, 0.0), off_drain=0.6,
-        library=f".lib {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
-        drawn="w=1u l=0.13u ng=1 m=1",
-        bare="w=1u l=0.13u ng=1 m=1 as=1e-18 ad=1e-18 ps=1e-12 pd=1e-12",
+        SG13G2, device="sg13_lv_nmos", point=(0.8, 0.6, 0.0), weak=(0.4, 0.45, 0.0),
         listed="@n.xg.nsg13_lv_nmos[gm]"),
     "sg13g2 pmos": dict(
-        kit="ihp-sg13g2", device="sg13_lv_pmos", length=0.13, point=(0.9, 0.6, 0.0),
-        weak=(0.45, 0.45, 0.0), off_drain=0.6,
-        library=f".lib {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
-        drawn="w=1u l=0.13u ng=1 m=1",
-        bare="w=1u l=0.13u ng=1 m=1 as=1e-18 ad=1e-18 ps=1e-12 pd=1e-12",
+        SG13G2, device="sg13_lv_pmos", point=(0.9, 0.6, 0.0), weak=(0.45, 0.45, 0.0),
         listed="@n.xg.nsg13_lv_pmos[gm]"),
 }
 STEP = 0.005
