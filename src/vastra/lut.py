@@ -14,9 +14,9 @@ import numpy as np
 from .specification import read_corners
 
 FREQUENCY = 10e6
-COLUMNS = ("id", "gm", "gds", "gmb", "vdsat", "cgg", "cgs", "cgd", "cgb", "cdd", "cdb",
-           "gm_id", "id_w", "ft", "gain")
-FORMAT = 1
+COLUMNS = ("id", "gm", "gds", "gmb", "vdsat", "cgg", "cgs", "cgd", "cgb", "cdg", "cdd", "cdb",
+           "cbg", "cbd", "cbb", "gm_id", "id_w", "ft", "gain")
+FORMAT = 2
 
 
 class TableError(Exception):
@@ -30,7 +30,7 @@ def grid(highest_vdd):
     the compensation device can be read at a source and drain on VCAS.
     """
     top = math.ceil(highest_vdd / 0.05 - 1e-9) * 0.05
-    vgs = np.arange(-0.4, top + 1e-9, 0.05)
+    vgs = np.arange(-0.7, top + 1e-9, 0.05)
     low = [0, 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.8]
     vds = np.concatenate([low, np.arange(1.0, top - 0.1, 0.2), [top]])
     vbs = -np.linspace(0, top, 6 if top < 1.5 else 7)
@@ -109,7 +109,7 @@ def write_deck(kit, device, length, corner, width, fingers, axes, folder):
     # The AC plot keeps the operating point's saved device quantities, so no op runs. Each
     # plot is written whole and then dropped, because naming vectors or keeping old plots
     # makes every write slower.
-    saved = [f"i(v{terminal}{copy}{index})" for copy in "gdb" for terminal in "gd"
+    saved = [f"i(v{terminal}{copy}{index})" for copy in "gdb" for terminal in "gdb"
              for index in range(len(vgs))]
     saved += [operating_point(kit, f"xg{index}", device, quantity)
               for quantity in ("id", "vdsat") for index in range(len(vgs))]
@@ -264,8 +264,12 @@ def reduce(kit, device, axes, plots, width):
         "cgg": admittance("g", "g").imag / omega,
         "cgd": -admittance("g", "d").imag / omega,
         "cgb": -admittance("g", "b").imag / omega,
+        "cdg": -gate.imag / omega,
         "cdd": drain.imag / omega,
         "cdb": -bulk.imag / omega,
+        "cbg": -admittance("b", "g").imag / omega,
+        "cbd": -admittance("b", "d").imag / omega,
+        "cbb": admittance("b", "b").imag / omega,
     }
     data["cgs"] = data["cgg"] - data["cgd"] - data["cgb"]
     with np.errstate(divide="ignore", invalid="ignore"):
@@ -311,18 +315,21 @@ class Table:
         return _interpolate(self.cdd_off, (self.vds, self.vbs), (vds, vbs))
 
 
+def _axis_weights(axis, value):
+    """The two grid indices around a value on an axis, with their weights."""
+    ascending = axis if axis[-1] > axis[0] else axis[::-1]
+    if not ascending[0] - 1e-9 <= value <= ascending[-1] + 1e-9:
+        raise TableError(f"bias {value:g} V lies outside the table's {axis[0]:g} to "
+                         f"{axis[-1]:g} V")
+    upper = int(np.clip(np.searchsorted(ascending, value), 1, len(axis) - 1))
+    fraction = (value - ascending[upper - 1]) / (ascending[upper] - ascending[upper - 1])
+    if ascending is not axis:
+        upper, fraction = len(axis) - upper, 1 - fraction
+    return ((upper - 1, 1 - fraction), (upper, fraction))
+
+
 def _interpolate(values, axes, point):
-    weights = []
-    for axis, value in zip(axes, point):
-        ascending = axis if axis[-1] > axis[0] else axis[::-1]
-        if not ascending[0] - 1e-9 <= value <= ascending[-1] + 1e-9:
-            raise TableError(f"bias {value:g} V lies outside the table's {axis[0]:g} to "
-                             f"{axis[-1]:g} V")
-        upper = int(np.clip(np.searchsorted(ascending, value), 1, len(axis) - 1))
-        fraction = (value - ascending[upper - 1]) / (ascending[upper] - ascending[upper - 1])
-        if ascending is not axis:
-            upper, fraction = len(axis) - upper, 1 - fraction
-        weights.append(((upper - 1, 1 - fraction), (upper, fraction)))
+    weights = [_axis_weights(axis, value) for axis, value in zip(axes, point)]
     total = 0.0
     for corner in np.ndindex(*(2,) * len(axes)):
         index = tuple(weights[axis][side][0] for axis, side in enumerate(corner))

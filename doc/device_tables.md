@@ -39,11 +39,18 @@ operating-point values, read from the same analysis.
 | cgd, cgb | F | the gate charge's response to the drain and to the bulk |
 | cgs | F | cgg less cgd and cgb |
 | cdd | F | drain capacitance with the other three terminals at AC ground |
-| cdb | F | the drain charge's response to the bulk |
+| cdg, cdb | F | the drain charge's response to the gate and to the bulk |
+| cbb | F | bulk capacitance with the other three terminals at AC ground |
+| cbg, cbd | F | the bulk charge's response to the gate and to the drain |
 | gm_id | 1/V | gm/ID, empty where ID is not positive |
 | id_w | A/um | ID per um of width |
 | ft | Hz | gm/(2π·cgg) |
 | gain | 1 | gm/gds |
+
+The conductances and capacitances are the admittance matrix of gate, drain and bulk with the
+source as reference, so a circuit with the source off ground, such as a cascode, can be solved
+from the table. A transcapacitance cxy is minus the imaginary part of the current into x per
+volt on y, divided by the angular frequency.
 
 Each column is an array over (VGS, VDS, VBS). `cdd_off` is the drain capacitance with the gate
 at the source, over (VDS, VBS), which the step-error model uses for a load cascode that is
@@ -54,14 +61,15 @@ device at a gate 0.9 V below its source. VBS is zero or negative (reverse bias).
 
 | axis | sky130A | ihp-sg13g2 |
 |---|---|---|
-| VGS | −0.4 to 1.95 V in 50 mV steps | −0.4 to 1.35 V in 50 mV steps |
+| VGS | −0.7 to 1.95 V in 50 mV steps | −0.7 to 1.35 V in 50 mV steps |
 | VDS | 0 to 0.2 V in 50 mV steps, 0.3, 0.45, 0.6 and 0.8 V, 0.2 V steps to 1.8 V, and 1.95 V | the same steps to 1.2 V, and 1.35 V |
 | VBS | 0 to −1.95 V in 7 steps | 0 to −1.35 V in 6 steps |
-| points | 5,040 | 2,592 |
+| points | 5,670 | 3,024 |
 
 The grid reaches the highest supply of the kit's corners in VGS, VDS and VBS, so that the
 compensation device, with its gate on the output and its source and drain on a line at VCAS,
-can be read from the same table.
+can be read from the same table. It reaches −0.7 V in VGS because a load cascode that is switched
+off has its gate at ground and its source at the pair's drain, up to about 0.65 V higher.
 
 ## Header and reader
 
