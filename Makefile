@@ -20,30 +20,33 @@ LAYOUTS := $(foreach kit,$(KITS),$(CELLS:%=$(BUILD)/$(kit)/gds/%.gds))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# device tables: the fine stage's devices and lengths, with the unit cell's tail length, at
-# every corner of the kit's limits file
-tail_length = $(shell sed -n 's/.*tail_l=\([0-9.]*\).*/\1/p' cells/$(1)/vga_unit.param)
-corners = $(shell awk '/^\[/ { inside = ($$0 == "[[corner]]") } \
-	inside && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' signoff/vga_fine_$(1).limits.toml)
-DEVICES_sky130 := sky130_fd_pr__nfet_01v8:0.15 sky130_fd_pr__nfet_01v8:0.3 \
-	sky130_fd_pr__pfet_01v8:0.15 sky130_fd_pr__nfet_01v8:$(call tail_length,sky130)
-DEVICES_sg13g2 := sg13_lv_nmos:0.13 sg13_lv_nmos:0.26 sg13_lv_pmos:0.13 \
-	sg13_lv_nmos:$(call tail_length,sg13g2)
+# device tables: every device and length that sizing may choose, at every corner of the kit's
+# limits file, as `vastra size --tables` lists them
+SPEC := specs/vga_fine.toml
 LUT_SOURCES := src/vastra/lut.py src/vastra/kits.py src/vastra/specification.py
-table = $(BUILD)/lut/$(1)/$(word 1,$(subst :, ,$(2)))_l$(word 2,$(subst :, ,$(2)))_$(3).npz
-TABLES := $(foreach kit,$(KITS),$(foreach device,$(sort $(DEVICES_$(kit))),\
-	$(foreach corner,$(call corners,$(kit)),$(call table,$(kit),$(device),$(corner)))))
+table_list = $(shell $(VASTRA) size vga-fine --kit $(KIT_$(1)) --spec $(SPEC) --tables)
+table = $(BUILD)/lut/$(1)/$(word 1,$(subst :, ,$(2)))_l$(word 2,$(subst :, ,$(2)))_$(word 3,$(subst :, ,$(2))).npz
+$(foreach kit,$(KITS),$(eval TABLES_$(kit) := $(call table_list,$(kit))))
+TABLES := $(foreach kit,$(KITS),$(foreach entry,$(TABLES_$(kit)),$(call table,$(kit),$(entry))))
 
-.PHONY: install all tables netlist layout check signoff test clean
+SIZE_SOURCES := src/vastra/size.py src/vastra/resistor.py src/vastra/mismatch.py $(LUT_SOURCES)
+PREDICTIONS := $(foreach kit,$(KITS),$(BUILD)/$(kit)/vga_fine.prediction.json)
+
+.PHONY: install all tables size netlist layout check signoff test clean
 
 install:
 	$(PYTHON) -m pip install --quiet --editable '.[test]'
 
-all: tables netlist layout
+all: tables size netlist layout
 
 # one ngspice with one thread a table, one table a core
 tables:
 	$(MAKE) -j$(JOBS) $(TABLES)
+
+# sizing writes the sizes, the bias include and the prediction of each kit; the committed
+# copies in cells/KIT/ are what the schematics and layouts include
+size: tables
+	$(MAKE) -j$(JOBS) $(PREDICTIONS)
 
 netlist: $(NETLISTS)
 
@@ -64,13 +67,18 @@ endef
 $(foreach kit,$(KITS),$(eval $(call kit_rules,$(kit))))
 
 define table_rule
-$(call table,$(1),$(2),$(3)): $(LUT_SOURCES) signoff/vga_fine_$(1).limits.toml
+$(call table,$(1),$(2)): $(LUT_SOURCES) signoff/vga_fine_$(1).limits.toml
 	$(VASTRA) lut --kit $(KIT_$(1)) --device $(word 1,$(subst :, ,$(2))) \
-		--l $(word 2,$(subst :, ,$(2))) --corner $(3)
+		--l $(word 2,$(subst :, ,$(2))) --corner $(word 3,$(subst :, ,$(2)))
 endef
-$(foreach kit,$(KITS),$(foreach device,$(sort $(DEVICES_$(kit))),\
-	$(foreach corner,$(call corners,$(kit)),\
-	$(eval $(call table_rule,$(kit),$(device),$(corner))))))
+$(foreach kit,$(KITS),$(foreach entry,$(TABLES_$(kit)),$(eval $(call table_rule,$(kit),$(entry)))))
+
+define size_rule
+$(BUILD)/$(1)/vga_fine.prediction.json: $(SPEC) $(SIZE_SOURCES) signoff/vga_fine_$(1).limits.toml \
+		$(foreach entry,$(TABLES_$(1)),$(call table,$(1),$(entry)))
+	$(VASTRA) size vga-fine --kit $(KIT_$(1)) --spec $(SPEC)
+endef
+$(foreach kit,$(KITS),$(eval $(call size_rule,$(kit))))
 
 # the two kits' netlists of each cell must be one topology
 check: netlist
@@ -80,7 +88,8 @@ check: netlist
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test:
+# some tests read the device tables
+test: tables
 	$(PYTHON) -m pytest -q tests
 
 clean:

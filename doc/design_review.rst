@@ -155,6 +155,104 @@ will bring its test. The second table holds a case raised by a second review of 
        ``vga_fine_sky130:*`` listed and a failing spec row ended SIGNOFF FAIL.
      - No project test is needed, because the behaviour belongs to signoff.
 
+.. list-table:: Findings of the review of the change after study F2, and of the layout floorplan
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - Identifier
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - C1
+     - The VCAS window at ss_rlow on ihp-sg13g2 is 70 mV wide just under a 1.08 V supply, and a
+       replica cascode that tracks VGS narrows it. A ±50 mV tolerance in verification was wider
+       than the window.
+     - serious
+     - VCAS is referenced to ground and held at the centre of the window that every corner
+       shares, within ±25 mV, generator included. Sizing gives its distance to both edges at
+       every corner, and verification holds it to 20 mV.
+     - In part. The sizing command (``vastra size``) places VCAS at the centre of the common
+       window and refuses a point where VCAS lies less than 25 mV inside any corner's window
+       (``test_vcas_one_millivolt_outside_its_band_is_refused_and_inside_passes`` in
+       tests/test_size.py). The predicted windows are in the sizing results below. The DC study
+       of the fine-stage schematic and the 20 mV tolerance of ``vastra verify`` are not built yet.
+   * - C2
+     - The compensation device's on-state capacitance was not budgeted. At 0.13 µm length it
+       takes the ss bandwidth from 4.4 to about 3.2 GHz.
+     - serious
+     - The on-state capacitance enters both poles before and after the device is sized, the
+       tables give its gate capacitance with source and drain at VCAS and at ground, and a
+       narrow, long device is preferred.
+     - In part. Sizing reads the device's gate capacitance from the tables at its bias, on and
+       off, in both poles and in the step error. ``test_compensation_device_capacitance_on_sg13g2``
+       in tests/test_lut.py holds those two table values within 3% of an AC simulation. The ac
+       bench's bandwidth at ss is not built yet.
+   * - C3
+     - Sizing the compensation at the slow corners over-corrects the cold ones, because its
+       swing rises 15 to 19% from ss to ff at −40 °C.
+     - minor
+     - The compensation is sized against every corner, centred between ss_rlow and ff_rhigh.
+     - Sizing sets the compensation width so that the worst step errors at ss_rlow and
+       ff_rhigh are equal and opposite, and checks every corner (results below).
+   * - C4
+     - On sky130A the compensation device costs bandwidth, and it stays depleted only while VCAS
+       is near VDD.
+     - minor
+     - VCAS stays within 400 mV of VDD on sky130A, and R trades gain margin for bandwidth.
+     - Sizing takes VDD less 400 mV as the lower edge of each sky130A corner's VCAS window. With
+       VDD at 1.60 V at ss and 1.95 V at ff, the common window is 1.55 to 1.60 V, so VCAS at
+       1.575 V has exactly 25 mV to each edge and no slack. The on-state capacitance is read from
+       the tables at the output's real voltage.
+   * - C5
+     - A longer tail at the same width goes further into triode (on ihp-sg13g2 at 60 µA,
+       18 × 0.75 µm has a VDSAT of 0.216 V at a VDS of 0.113 V at ss).
+     - minor
+     - W and L grow together, and the mismatch coefficient comes from a tail of the chosen W/L.
+     - Sizing keeps the tail's W/L from its VDSAT and takes the shortest tail length whose
+       200-sample Monte Carlo (``vastra.mismatch``) meets 2% with 5% to spare. The Monte Carlo
+       is compared with a hand calculation in tests/test_mismatch.py.
+   * - L1
+     - 20 fF of output wiring a side cannot be reached at a 10 µm pitch. A naive 6 × 7 array
+       carries 40 to 50 fF a side on sky130A.
+     - serious
+     - The allowance comes from floorplan arithmetic, with row pairs mirrored about a shared
+       output channel and a grounded shield between OUTP and OUTN.
+     - In part. specs/vga_fine.toml holds the run length (312 µm) and the capacitance per µm
+       of each kit, which give 25.3 fF a side on sky130A and 20.6 fF on ihp-sg13g2 in the layout
+       pole. The layout's extracted capacitance report is not built yet.
+   * - L2
+     - sky130A binds the bandwidth, not ihp-sg13g2: 40 fF of wiring gives 2.68 GHz at ss.
+     - serious
+     - Sizing holds a post-layout pole with the allowance to 3.1 GHz at ss, which lowers R on
+       sky130A.
+     - Sizing refuses a point whose layout pole at ss is under 3.1 GHz
+       (``test_a_figure_just_past_its_target_is_refused_by_row_and_corner``). On sky130A that
+       pole binds the unit current (results below).
+   * - L3
+     - An allowance inside the prediction breaks the comparison in verification, because the
+       schematic has no wiring.
+     - serious
+     - Sizing writes a schematic pole, which verification compares, and a post-layout pole.
+     - In part. The prediction holds ``bandwidth_ghz`` without wiring and ``layout_pole_ghz``
+       with it, and ``test_gain_and_poles_match_the_hand_calculation`` checks both against
+       1/(2π·R·C_out). The comparison in ``vastra verify`` is not built yet.
+   * - L4
+     - Removing the per-unit ring breaks the signed-off unit cell, which passes the latch-up
+       rule only through its own ring.
+     - serious
+     - Every unit carries a contacted substrate-tap rail along its VSS edge, shared where units
+       abut, and the array's outer ring is the one that guard_ring_removed deletes.
+     - Not built yet. The fine stage's layout.
+   * - L5
+     - Minimum-width output trunks on ihp-sg13g2 drop about 25 mV to the far unit, which takes
+       the output margin at ss below 0.2 V.
+     - minor
+     - Spine and resistor link at least 1 µm wide, resistors tapped at the middle, and the far
+       unit's drop in the headroom check.
+     - Sizing subtracts I·R/8 of a 1 µm trunk (specs/vga_fine.toml) from the output's headroom
+       at every corner. The trunk itself is not drawn yet.
+
 .. list-table:: Cases from a second review of the plan
    :header-rows: 1
    :widths: 6 32 8 32 22

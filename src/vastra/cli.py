@@ -6,11 +6,15 @@ from pathlib import Path
 from .kits import KITS, KitError, get_kit
 from .layout.primitives import LayoutError
 from .lut import TableError
+from .mismatch import MismatchError
+from .resistor import ResistorError
+from .size import SizingError
 from .params import ParamError, read_params
-from .specification import SpecificationError
+from .specification import SpecificationError, read_corners
 from .topology import TopologyError, first_difference, read_netlist
 
 BLOCKS = {"vga-unit": "vga_unit"}
+SIZED = ("vga-fine",)
 
 
 def layout(args):
@@ -36,6 +40,27 @@ def table(args):
     path = lut.build(kit, args.device, args.l, args.corner, root=args.root, width=args.w,
                      fingers=args.nf)
     print(f"wrote {path}")
+    return 0
+
+
+def sizing(args):
+    from . import size
+
+    kit = get_kit(args.kit)
+    if args.block not in SIZED:
+        raise size.SizingError(f"unknown block '{args.block}': the blocks are "
+                               f"{', '.join(SIZED)}")
+    if args.tables:
+        spec = size.read_spec(Path(args.root) / args.spec, kit)
+        corners = read_corners(args.root, kit)
+        for device, length, corner in size.required_tables(kit, spec, corners):
+            print(f"{device}:{length:g}:{corner}")
+        return 0
+    run = size.Run(kit, Path(args.root) / args.spec, args.root)
+    result = run.size()
+    command = f"vastra size {args.block} --kit {kit.name} --spec {args.spec}"
+    for path in run.write(result, command):
+        print(f"wrote {path}")
     return 0
 
 
@@ -76,6 +101,17 @@ def main(argv=None):
     swept.add_argument("--root", default=".", help="the project's root folder")
     swept.set_defaults(run=table)
 
+    sized = commands.add_parser("size", help="size a block from the device tables into "
+                                "build/KIT/")
+    sized.add_argument("block", help="block to size: " + ", ".join(SIZED))
+    sized.add_argument("--kit", required=True, help="sky130A or ihp-sg13g2")
+    sized.add_argument("--spec", required=True, help="the block's design inputs, "
+                       "specs/BLOCK.toml")
+    sized.add_argument("--tables", action="store_true",
+                       help="list the device tables that sizing reads, and size nothing")
+    sized.add_argument("--root", default=".", help="the project's root folder")
+    sized.set_defaults(run=sizing)
+
     checks = commands.add_parser("check", help="run one of the project's own checks")
     check = checks.add_subparsers(dest="check", required=True)
     compared = check.add_parser("topology", help="compare a cell's netlists in "
@@ -88,7 +124,7 @@ def main(argv=None):
     try:
         return args.run(args)
     except (KitError, LayoutError, ParamError, SpecificationError, TableError,
-            TopologyError) as error:
+            TopologyError, SizingError, ResistorError, MismatchError) as error:
         print(f"vastra: {error}", file=sys.stderr)
         return 2
 

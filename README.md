@@ -8,14 +8,22 @@ topology. The rest of the stage and the later blocks are listed in `signoff/pend
 
 ## Use
 
-Install the package, build every device table, netlist and layout, and run the sign-off of
-every configuration:
+Install the package, build every device table, size the fine stage, build every netlist and
+layout, and run the sign-off of every configuration:
 
     make install all signoff
 
 Build the device tables alone, one ngspice a core (doc/device_tables.md describes them):
 
     make tables
+
+Size the fine stage on both kits from the tables (doc/sizing.md describes the model):
+
+    make size
+
+Sizing writes into build/KIT/. The copies in cells/KIT/ are what the schematics, layouts and
+benches include, and sign-off fails while they differ from the fresh build, so copy the new
+files there after a change that moves the sizes.
 
 Run the tests:
 
@@ -45,8 +53,9 @@ every failing item is on the pending list, which CI prints at the end of each ru
 
 | folder | holds |
 |---|---|
-| `src/vastra/` | the command, the kit table, the device tables, the layout generators and the topology check |
-| `cells/KIT/` | xschem schematics and the committed `.param` files of sizes |
+| `src/vastra/` | the command, the kit table, the device tables, sizing, the layout generators and the topology check |
+| `cells/KIT/` | xschem schematics and the committed copies of the sizes and the bias include |
+| `specs/` | what each block's design adds to its specification |
 | `signoff/` | sign-off configurations, copies of the locked limits, and the pending list |
 | `doc/` | the design review table, CI timing and studies |
 | `tests/` | unit tests, with their inputs in `tests/cases/` |
