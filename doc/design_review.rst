@@ -3,9 +3,11 @@ Design review of the plan
 
 The first table holds the review of the plan, which was made before any design work began. Each
 row gives the failing case, its severity, the fix in the plan or the reason for none, and the
-test or run that covers it. So far R1, R5 and R8 are covered in part, R1 and R5 by the tests of
-the device tables and R8 by the CI timing record. Every other row names the part of the work that
-will bring its test. The second table holds a case raised by a second review of the plan.
+test or run that covers it. The device tables, sizing and the CI timing record cover several rows
+in part, and sizing's predictions are in the last section. Every row not yet covered names the
+part of the work that will bring its test. The second table holds the review of the change
+after study F2 and of the layout floorplan, and the third a case raised by a second review of
+the plan.
 
 .. list-table:: Findings of the review of the plan
    :header-rows: 1
@@ -30,7 +32,9 @@ will bring its test. The second table holds a case raised by a second review of 
        schematics draw it, and ``test_off_state_drain_capacitance_follows_the_device_as_drawn``
        in tests/test_lut.py holds it within 2% of a separate AC simulation on both kits and
        shows that a device drawn without drain area differs by more. The sizing command
-       (``vastra size``) brings the step-error study.
+       (``vastra size``) predicts both error terms of every code at every corner from the
+       units' admittances on and off, and chooses against them (results below). The step
+       errors are not simulated yet.
    * - R2
      - A fixed IBIAS loses 1.7 dB of gain across the resistor corner, and ss_rlow gives 5.8 to
        5.9 dB on ihp-sg13g2. Compression was budgeted at ss, the easiest corner, while ff_rhigh
@@ -39,8 +43,9 @@ will bring its test. The second table holds a case raised by a second review of 
      - IBIAS is the chip's resistor-tracking reference, modelled in the benches by an ideal
        voltage over the kit's resistor of the load's width. Each row is budgeted at the corner
        where it binds (the architecture, section 1.4).
-     - Not built yet. The sizing command (``vastra size``) predicts each corner, and the
-       verification command (``vastra verify``) compares each corner.
+     - In part. The sizing command (``vastra size``) sets the drop from the gain at ss_rlow and
+       the pair's density from the 1 dB point at ff_rhigh, and predicts every corner (results
+       below). The verification command (``vastra verify``) is not built yet.
    * - R3
      - At 1.08 V and ss on ihp-sg13g2 the stack needs 0.15 V of tail, 0.25 V of pair and 0.67 V
        of cascode VGS. With VCAS at 1.0 V the pair gets 0.20 V, below its 0.225 V VDSAT, and the
@@ -48,15 +53,18 @@ will bring its test. The second table holds a case raised by a second review of 
      - serious
      - The stack counts gate voltages. VCAS comes from the replica branch and is referenced to
        VDD. A DC study at ss and ff_rhigh settles the stack before sizing.
-     - Not built yet. The sizing command (``vastra size``) brings the DC study, and its result
-       will be recorded in this document.
+     - In part. Sizing solves the stack at every corner from the tables and refuses a point
+       where a node runs out of headroom (``test_the_stack_is_refused_where_a_node_runs_out_of_headroom``).
+       The predicted stack is in the results below. The DC study of the schematic is not built
+       yet.
    * - R4
      - A plain diode reference sits at VDS = VGS (0.31 to 0.49 V) while the tails sit at 0.14 to
        0.15 V. The tail current fell 14 to 25% short, and with a 2 µm² unit the ss_rlow gain was
        5.90 dB.
      - serious
      - IBIAS feeds a replica unit whose tail sits at the real tails' drain voltage, and the
-       sizing reads the tail current at the tail's real VDS.
+       sizing reads the tail current at the tail's real VDS. Sizing reads each tail's gate
+       voltage at its own VDS and corner.
      - Not built yet. The op bench of the fine-stage benches (ac, op, p1db), with its current
        compared against the prediction by the verification command (``vastra verify``).
    * - R5
@@ -93,7 +101,9 @@ will bring its test. The second table holds a case raised by a second review of 
      - serious
      - Pair length is a sizing variable, chosen against the step error at the cold corners with
        R high.
-     - Not built yet. The sizing command (``vastra size``), in its step-error study.
+     - In part. On sky130A sizing compares pair lengths of 0.15 and 0.3 µm against every
+       corner's step error, ff_rhigh included (results below). On ihp-sg13g2 it keeps 0.13 µm,
+       because study F2 found a longer pair worse. The errors are not simulated yet.
    * - R8
      - CI could not finish in 60 minutes on two cores. The work that runs one worker a core came
        to about 99 minutes there, and one p1db amplitude at 1 ps over 6 ns took 106 s on
@@ -117,23 +127,25 @@ will bring its test. The second table holds a case raised by a second review of 
        wrote the committed copy in place.
      - minor
      - Sizing writes its output under build, and ``rebuilt`` compares the committed copy with it.
-     - Not built yet. The sizing command (``vastra size``), with the check in the fine-stage
-       layout and sign-off configuration.
+     - Sizing writes under build, and each fine configuration's ``[[rebuilt]]`` entries hold the
+       committed vga_fine.param, vga_unit.param and vga_fine.bias.sp equal to the fresh build.
+       Both passed in the CI run of the sizing commit.
    * - M2
      - IBIAS and the input common mode came from a hand-kept include.
      - minor
      - Sizing writes them to the bias include, and the configuration names that file under
        ``[spice] include``.
-     - Not built yet. The sizing command (``vastra size``) and the fine-stage layout and
-       sign-off configuration.
+     - In part. Sizing writes vga_fine.bias.sp with the reference voltage, the reference
+       resistor, the input common mode and VCAS. Naming it under ``[spice] include`` comes with
+       the op bench.
    * - M3
      - A 2 µm² tail on ihp-sg13g2 gives σ_u ≈ 3.6% at gm/ID 13, above the 2.9% that the
        mismatch budget allows.
      - minor
      - The budget asks for about 3 µm² of tail gate area.
-     - Not built yet. The ihp-sg13g2 unit cell starts from a tail of 3 µm² (6 µm by 0.5 µm in
-       two fingers), but the sizing command (``vastra size``) sizes the tail, and the 40-sample
-       run of the fine-stage benches (ac, op, p1db) measures the result.
+     - In part. Sizing takes the tail's length from a 200-sample Monte Carlo of one tail at
+       its W/L, aiming at 2% (results below). The 40-sample run of the fine-stage benches is not
+       built yet.
    * - N1
      - The input common mode should be that of a like stage (about 0.9 V on ihp-sg13g2), with
        on-chip AC coupling.
@@ -141,7 +153,7 @@ will bring its test. The second table holds a case raised by a second review of 
      - For one stage the input common mode is an operating condition, set by sizing and stated
        in the datasheet. AC coupling would cost about 0.5 dB of gain on ihp-sg13g2 by estimate
        (1 pF in series against about 60 fF of gate). The chain release decides the coupling.
-     - Not built yet. The sizing command (``vastra size``) writes the input common mode.
+     - Sizing writes the input common mode into vga_fine.bias.sp (results below).
    * - N2
      - ``signoff sim`` has no seed option, so ``--seed 7`` does nothing.
      - not taken
@@ -283,3 +295,367 @@ each reset draws the same sequence again. The sign-off command's help on the spe
 that each of its runs is one sample, with a fixed seed, and keeps its mismatch across alterparam
 and reset. The ac bench must still carry the test above, because the equality rests on the seed
 and not on the bench.
+
+Sizing results
+--------------
+
+The figures below are predictions from the device tables, not simulations. They were written by
+``vastra size vga-fine --kit KIT --spec specs/vga_fine.toml`` on commit 2382ac6, and the tables
+were made from build/KIT/vga_fine.prediction.json by doc/studies/prediction_tables.py. The
+simulations that check them come with the fine-stage schematic and its benches.
+
+Every row of the specification is met at every corner with the margins of specs/vga_fine.toml,
+as far as the prediction goes. The binding figures differ by kit.
+
+- On sky130A the layout pole at ss binds the unit current (3.13 GHz against 3.1 GHz), and the
+  VCAS window is 1.55 to 1.60 V at ff and ss, so VCAS at 1.575 V has exactly the 25 mV of review
+  finding C1 to each edge and no slack (C4).
+- On ihp-sg13g2 the stack binds. VCAS lies 33 mV inside the ss_rlow window, and the tail sits
+  69 mV short of its VDSAT at ss_rlow against the 70 mV that specs/vga_fine.toml allows. The tail
+  is 80.8 µm by 0.5 µm, because in weak inversion its VDSAT no longer falls with width and
+  sizing stops at the density where gm/ID reaches nine tenths of its greatest value. Its
+  17 fingers take the unit cell to 422 µm² in one row, so 43 units in that form would come to
+  about 18,200 µm² of the 20,000 µm² area row.
+- On both kits the capacitive step-error term is negative at code 5 once the compensation is in,
+  and it offsets the resistive term of +0.08 to +0.18 dB.
+
+.. list-table:: Chosen point
+   :header-rows: 1
+
+   * - Quantity
+     - sky130A
+     - ihp-sg13g2
+   * - unit current at tt
+     - 59.0 µA
+     - 49.8 µA
+   * - load drop
+     - 0.374 V
+     - 0.312 V
+   * - load resistor
+     - 5.73 × 4.06 µm, 302 Ω at tt
+     - 2 × 2.035 µm, 298 Ω at tt
+   * - pair
+     - 1.01 × 0.15 µm, 1 finger
+     - 1.105 × 0.13 µm, 1 finger
+   * - cascodes
+     - 1.01 × 0.15 µm, 1 finger
+     - 1.105 × 0.13 µm, 1 finger
+   * - tail
+     - 11.94 × 0.5 µm, 3 fingers
+     - 80.835 × 0.5 µm, 17 fingers
+   * - compensation
+     - 0.68 × 0.15 µm, 1 finger
+     - 0.34 × 0.26 µm, 1 finger
+   * - tail current spread (200 samples, seed 7)
+     - 1.89%
+     - 1.52%
+   * - input common mode
+     - 1.157 V
+     - 0.770 V
+   * - VCAS
+     - 1.5750 V
+     - 1.0432 V
+   * - reference
+     - 0.4 V over 5.73 × 118.565 µm
+     - 0.4 V over 2 × 61.875 µm
+
+.. list-table:: Predicted figures on sky130A
+   :header-rows: 1
+
+   * - Corner
+     - Gain
+     - Bandwidth (schematic, layout)
+     - Worst step error
+     - Code 5 terms (resistive, capacitive)
+     - Supply current
+     - Input 1 dB point
+     - Phase spread
+   * - tt
+     - 8.91 dB
+     - 4.66, 3.85 GHz
+     - -0.013 dB (code 5)
+     - +0.082, -0.095 dB
+     - 2.65 mA
+     - 229 mV
+     - 1.35°
+   * - ss
+     - 8.05 dB
+     - 3.75, 3.13 GHz
+     - -0.028 dB (code 5)
+     - +0.076, -0.104 dB
+     - 2.26 mA
+     - 255 mV
+     - 1.31°
+   * - ss_rlow
+     - 6.60 dB
+     - 4.89, 4.10 GHz
+     - +0.025 dB (code 5)
+     - +0.088, -0.063 dB
+     - 3.00 mA
+     - 311 mV
+     - 1.07°
+   * - ff
+     - 9.61 dB
+     - 5.86, 4.79 GHz
+     - +0.023 dB (code 5)
+     - +0.102, -0.079 dB
+     - 3.16 mA
+     - 209 mV
+     - 1.30°
+   * - ff_rhigh
+     - 10.81 dB
+     - 4.45, 3.63 GHz
+     - -0.024 dB (code 5)
+     - +0.106, -0.130 dB
+     - 2.39 mA
+     - 176 mV
+     - 1.60°
+
+.. list-table:: Predicted stack at code 0 on sky130A
+   :header-rows: 1
+
+   * - Corner
+     - Tail node
+     - Pair drain
+     - Output
+     - Headroom of tail, pair, cascode, output
+     - VCAS window
+     - VCAS above the low edge, below the high edge
+   * - tt
+     - 0.203 V
+     - 0.600 V
+     - 1.426 V
+     - 66, 262, 702, 414 mV
+     - 1.400 to 1.800 V
+     - 175, 225 mV
+   * - ss
+     - 0.199 V
+     - 0.578 V
+     - 1.226 V
+     - 35, 209, 484, 256 mV
+     - 1.313 to 1.600 V
+     - 262, 25 mV
+   * - ss_rlow
+     - 0.163 V
+     - 0.545 V
+     - 1.226 V
+     - -27, 192, 499, 318 mV
+     - 1.333 to 1.600 V
+     - 242, 25 mV
+   * - ff
+     - 0.214 V
+     - 0.629 V
+     - 1.576 V
+     - 100, 311, 858, 517 mV
+     - 1.550 to 1.950 V
+     - 25, 375 mV
+   * - ff_rhigh
+     - 0.239 V
+     - 0.653 V
+     - 1.576 V
+     - 138, 320, 844, 460 mV
+     - 1.550 to 1.950 V
+     - 25, 375 mV
+
+.. list-table:: Candidates compared on sky130A
+   :header-rows: 1
+
+   * - Pair
+     - Cascode, width against the pair
+     - Compensation length
+     - Tail node at ss
+     - Worst step error
+     - Outcome
+   * - 0.15 µm
+     - 0.15 µm, 0.6
+     - 0.15 µm
+     - 0.2 V
+     - -0.040 dB (ss)
+     - meets every target
+   * - 0.15 µm
+     - 0.15 µm, 1
+     - 0.15 µm
+     - 0.2 V
+     - -0.029 dB (ss)
+     - meets every target
+   * - 0.15 µm
+     - 0.3 µm, 0.6
+     - 0.15 µm
+     - 0.2 V
+     - +0.234 dB (ss_rlow)
+     - supply_current at tt: 4.78 mA against 3.60 mA
+   * - 0.15 µm
+     - 0.3 µm, 1
+     - 0.15 µm
+     - 0.2 V
+     - -0.050 dB (ff_rhigh)
+     - meets every target
+   * - 0.3 µm
+     - 0.15 µm, 0.6
+     - 0.15 µm
+     - 0.2 V
+     - +0.049 dB (ss_rlow)
+     - meets every target
+   * - 0.3 µm
+     - 0.15 µm, 1
+     - 0.15 µm
+     - 0.2 V
+     - -0.043 dB (ff_rhigh)
+     - supply_current at tt: 3.95 mA against 3.60 mA
+   * - 0.3 µm
+     - 0.3 µm, 0.6
+     - 0.15 µm
+     - 0.2 V
+     - +0.058 dB (ss_rlow)
+     - supply_current at ff: 3.67 mA against 3.60 mA
+   * - 0.3 µm
+     - 0.3 µm, 1
+     - 0.15 µm
+     - 0.2 V
+     - +0.047 dB (ss_rlow)
+     - supply_current at tt: 4.22 mA against 3.60 mA
+
+.. list-table:: Predicted figures on ihp-sg13g2
+   :header-rows: 1
+
+   * - Corner
+     - Gain
+     - Bandwidth (schematic, layout)
+     - Worst step error
+     - Code 5 terms (resistive, capacitive)
+     - Supply current
+     - Input 1 dB point
+     - Phase spread
+   * - tt
+     - 8.40 dB
+     - 4.07, 3.56 GHz
+     - -0.021 dB (code 5)
+     - +0.113, -0.134 dB
+     - 2.24 mA
+     - 193 mV
+     - 1.83°
+   * - ss
+     - 7.35 dB
+     - 3.60, 3.16 GHz
+     - +0.061 dB (code 5)
+     - +0.171, -0.110 dB
+     - 2.04 mA
+     - 214 mV
+     - 1.61°
+   * - ss_rlow
+     - 6.66 dB
+     - 4.27, 3.76 GHz
+     - +0.097 dB (code 5)
+     - +0.180, -0.084 dB
+     - 2.44 mA
+     - 233 mV
+     - 1.43°
+   * - ff
+     - 8.74 dB
+     - 4.53, 3.95 GHz
+     - -0.047 dB (code 5)
+     - +0.088, -0.135 dB
+     - 2.46 mA
+     - 189 mV
+     - 1.90°
+   * - ff_rhigh
+     - 9.33 dB
+     - 3.83, 3.33 GHz
+     - -0.094 dB (code 5)
+     - +0.083, -0.177 dB
+     - 2.06 mA
+     - 176 mV
+     - 2.11°
+
+.. list-table:: Predicted stack at code 0 on ihp-sg13g2
+   :header-rows: 1
+
+   * - Corner
+     - Tail node
+     - Pair drain
+     - Output
+     - Headroom of tail, pair, cascode, output
+     - VCAS window
+     - VCAS above the low edge, below the high edge
+   * - tt
+     - 0.111 V
+     - 0.374 V
+     - 0.888 V
+     - -8, 57, 316, 113 mV
+     - 0.975 to 1.177 V
+     - 69, 134 mV
+   * - ss
+     - 0.106 V
+     - 0.363 V
+     - 0.768 V
+     - -47, 35, 188, 27 mV
+     - 0.999 to 1.076 V
+     - 44, 32 mV
+   * - ss_rlow
+     - 0.086 V
+     - 0.346 V
+     - 0.768 V
+     - -69, 26, 196, 58 mV
+     - 1.010 to 1.080 V
+     - 33, 37 mV
+   * - ff
+     - 0.130 V
+     - 0.396 V
+     - 1.008 V
+     - 32, 66, 422, 203 mV
+     - 0.965 to 1.280 V
+     - 78, 237 mV
+   * - ff_rhigh
+     - 0.146 V
+     - 0.411 V
+     - 1.008 V
+     - 50, 75, 417, 174 mV
+     - 0.954 to 1.246 V
+     - 89, 203 mV
+
+.. list-table:: Candidates compared on ihp-sg13g2
+   :header-rows: 1
+
+   * - Pair
+     - Cascode, width against the pair
+     - Compensation length
+     - Tail node at ss
+     - Worst step error
+     - Outcome
+   * - 0.13 µm
+     - 0.13 µm, 0.6
+     - 0.26 µm
+     - 0.1 V
+     - -0.155 dB (ff_rhigh)
+     - VCAS window at ss: VCAS 1.077 V lies 3 mV inside 1.057 to 1.080 V, against 25 mV
+   * - 0.13 µm
+     - 0.13 µm, 0.6
+     - 0.26 µm
+     - 0.11 V
+     - not reached
+     - the pair's drain: the pair leaves saturation at every VCAS up to VDD at ss_rlow
+   * - 0.13 µm
+     - 0.13 µm, 0.6
+     - 0.26 µm
+     - 0.12 V
+     - not reached
+     - the pair's drain: the pair leaves saturation at every VCAS up to VDD at ss
+   * - 0.13 µm
+     - 0.13 µm, 1
+     - 0.26 µm
+     - 0.1 V
+     - +0.092 dB (ss_rlow)
+     - stack at the tail at ss_rlow: -81 mV of headroom against -70 mV
+   * - 0.13 µm
+     - 0.13 µm, 1
+     - 0.26 µm
+     - 0.11 V
+     - +0.096 dB (ss_rlow)
+     - meets every target
+   * - 0.13 µm
+     - 0.13 µm, 1
+     - 0.26 µm
+     - 0.12 V
+     - +0.100 dB (ss_rlow)
+     - VCAS window at ss: VCAS 1.047 V lies 24 mV inside 1.010 to 1.071 V, against 25 mV
+
