@@ -67,3 +67,35 @@ core (`taskset -c 0`), three runs each, model loading and the Python start inclu
 
 A sky130A table costs more because its grid reaches the higher supply and holds twice the
 points.
+
+## Run on commit 2382ac6
+
+This run adds sizing, and the tables now hold the whole admittance matrix and gate voltages down
+to −0.7 V. `make all` builds 45 tables, sizes the fine stage on both kits, and then draws the
+netlists and layouts. The tests now run after `make all`, because some of them read the tables.
+
+| step | wall time on two CPUs | budget in the architecture, section 6 |
+|---|---|---|
+| install (package and pytest) | 14 s | 6 core-minutes with the tests |
+| tables, sizing, netlists and layouts of both kits | 4 min 34 s | 6 core-minutes for the tables, 2 for sizing, netlists and layouts |
+| tests (196 cases) | 1 min 23 s | included in the first row |
+| topology check | 2 s | not budgeted |
+| `signoff run` of vga_fine_sg13g2 | 21 s | 30 core-minutes for the whole fine stage |
+| `signoff run` of vga_fine_sky130 | 11 s | 30 core-minutes for the whole fine stage |
+| whole run | 6 min 45 s (user 9 min 37 s, system 55 s) | 50 minutes on two CPUs |
+
+On the same clone, with the tables and sizing outputs removed, `taskset -c 0,1 make tables` took
+143 s of wall time and 282 core-seconds (4.7 of the 6 core-minutes), and `make size` then took
+132 s and 211 core-seconds (3.5 core-minutes). Sizing alone is over the 2 core-minutes that the
+architecture gives to sizing, netlists and layouts together, because each kit compares six or
+eight candidates with a full prediction at five corners each.
+
+One table on one core (`taskset -c 4`, two runs each, on commit 7fb1fdf, which builds the same
+tables, while the clone's timing ran on two other cores):
+
+| table | seconds | bias points |
+|---|---|---|
+| sky130_fd_pr__nfet_01v8, L = 0.15 um, tt | 7.9 to 9.1 | 5,670 |
+| sg13_lv_nmos, L = 0.13 um, tt | 3.7 to 3.8 | 3,024 |
+
+The sky130A table is within its 10 s budget by about a second. Its ngspice run alone took 6.9 s.
