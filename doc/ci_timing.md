@@ -80,8 +80,7 @@ netlists and layouts. The tests now run after `make all`, because some of them r
 | tables, sizing, netlists and layouts of both kits | 4 min 34 s | 6 core-minutes for the tables, 2 for sizing, netlists and layouts |
 | tests (196 cases) | 1 min 23 s | included in the first row |
 | topology check | 2 s | not budgeted |
-| `signoff run` of vga_fine_sg13g2 | 21 s | 30 core-minutes for the whole fine stage |
-| `signoff run` of vga_fine_sky130 | 11 s | 30 core-minutes for the whole fine stage |
+| `signoff run` of both configurations | 32 s | 30 core-minutes for each kit's fine stage |
 | whole run | 6 min 45 s (user 9 min 37 s, system 55 s) | 50 minutes on two CPUs |
 
 On the same clone, with the tables and sizing outputs removed, `taskset -c 0,1 make tables` took
