@@ -45,7 +45,8 @@ def stage(folder, spec, capacitance=5e-15, wiring=20e-15, **options):
 
 
 def hand(design, capacitance):
-    """Gain, resistance, output capacitance of the square-law stage at code 0, by hand."""
+    """Pair gm, load resistance and output capacitance of the square-law stage at code 0, from
+    the closed-form square law."""
     ohms = design.drop / (21 * design.unit_current)
     overdrive = math.sqrt(design.unit_current / 2 / design.pair_w / LAW.K)
     gm = 2 * LAW.K * overdrive * design.pair_w

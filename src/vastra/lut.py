@@ -58,6 +58,15 @@ def model_lines(kit, process):
 
     # The full sky130A library takes about 7 s to load, nearly all of it models that a FET does
     # not use, so the section's parameters and FET files are included alone.
+    _, lines = section_lines(library, section, kit.fet_includes)
+    if not any(line.startswith(".include") for line in lines):
+        raise TableError(f"{library}: no FET models in section '{section}'")
+    return lines
+
+
+def section_lines(library, section, keep, rename=lambda name: name):
+    """Whether a library has the section, and the section's .param lines and the includes whose
+    renamed file matches `keep`, with whole paths."""
     lines, inside = [], False
     for line in library.read_text().splitlines():
         words = line.split()
@@ -67,11 +76,11 @@ def model_lines(kit, process):
             break
         elif inside and words[:1] == [".param"]:
             lines.append(line)
-        elif inside and words[:1] == [".include"] and re.fullmatch(kit.fet_includes, words[1]):
-            lines.append(f".include {library.parent / words[1]}")
-    if not any(line.startswith(".include") for line in lines):
-        raise TableError(f"{library}: no FET models in section '{section}'")
-    return lines
+        elif inside and words[:1] == [".include"]:
+            name = rename(words[1].strip("\"'"))
+            if re.fullmatch(keep, name):
+                lines.append(f".include {library.parent / name}")
+    return inside, lines
 
 
 def instance_line(kit, name, nodes, device, width, length, fingers):

@@ -5,7 +5,7 @@ import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
-from .lut import FREQUENCY, TableError, _expand, read_raw, run_ngspice
+from .lut import FREQUENCY, TableError, _expand, read_raw, run_ngspice, section_lines
 from .specification import SpecificationError, read_corners
 
 
@@ -179,21 +179,12 @@ def model_lines(kit, corner):
     if not library.is_file():
         raise ResistorError(f"{library}: no such model library")
     section, res, cap = corner["process"], corner["res"], corner["cap"]
-    lines, inside = [], False
-    for line in library.read_text().splitlines():
-        words = line.split()
-        if words[:1] == [".lib"] and words[1:] == [section]:
-            inside = True
-        elif words[:1] == [".endl"] and inside:
-            break
-        elif inside and words[:1] == [".param"]:
-            lines.append(line)
-        elif inside and words[:1] == [".include"]:
-            name = words[1].strip("\"'")
-            if res != "typ":
-                name = name.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{cap}")
-            if re.fullmatch(SKY130_INCLUDES, name):
-                lines.append(f".include {library.parent / name}")
+
+    def rename(name):
+        if res == "typ":
+            return name
+        return name.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{cap}")
+    inside, lines = section_lines(library, section, SKY130_INCLUDES, rename)
     if not inside:
         raise ResistorError(f"{library}: no section '{section}' for corner '{corner['name']}'")
     included = [Path(line.split()[1]) for line in lines if line.startswith(".include")]
