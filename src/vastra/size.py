@@ -836,15 +836,12 @@ class Run:
             count = fingers(width, finger)
             devices[role] = (snap(width / count, kit.grid_um) * count, length, count)
         unit = "".join(f".param {role}_w={value[0]:.6g} {role}_l={value[1]:.6g} "
-                       f"{role}_nf={value[2]}\n" for role, value in devices.items()
-                       if role != "compensation")
+                       f"{role}_nf={value[2]}\n" for role, value in devices.items())
         resistor = result["resistor"]
         counts = " ".join(f"cell{index}_units={count}"
                           for index, count in enumerate(self.spec["counts"]))
         least, shortest = self.own["least_width_um"], self.own["pair_lengths"][0]
-        fine = (unit + f".param compensation_w={devices['compensation'][0]:.6g} "
-                f"compensation_l={devices['compensation'][1]:.6g} compensation_nf=1\n"
-                f".param resistor_w={resistor['width_um']:.6g} "
+        fine = (unit + f".param resistor_w={resistor['width_um']:.6g} "
                 f"resistor_l={resistor['length_um']:.6g} "
                 f"resistor_segments={resistor['segments']}\n"
                 f".param {counts} replica_units=1\n"

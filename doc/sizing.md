@@ -8,7 +8,7 @@ devices from the tables of `vastra lut`. It writes four files into build/K/.
 | file | holds |
 |---|---|
 | vga_fine.param | pair, cascode, tail and compensation W, L and fingers, the load resistor, the unit counts, the replica and the inverters |
-| vga_unit.param | the unit cell's pair, cascode and tail, from the same run |
+| vga_unit.param | the unit cell's pair, cascode, tail and compensation device, from the same run |
 | vga_fine.bias.sp | the reference voltage, the input common mode, VCAS, and the reference resistor that the benches put under IBIAS |
 | vga_fine.prediction.json | every figure at every corner and code, the operating point, the VCAS windows, the tail's mismatch and the trials |
 
