@@ -659,3 +659,88 @@ as far as the prediction goes. The binding figures differ by kit.
      - +0.100 dB (ss_rlow)
      - VCAS window at ss: VCAS 1.047 V lies 24 mV inside 1.010 to 1.071 V, against 25 mV
 
+
+Trials towards the bias
+-----------------------
+
+The bias of section 1.3 is not drawn yet. One realisation of VCAS was tried first on ihp-sg13g2,
+where the window is narrowest: a PMOS copy of IBIAS from VDD into an rppd of the reference's
+type, sized for 1.043 V at the tt current. The ratio of the two resistors holds VCAS against the
+resistor corner, but the copy does not hold its current. doc/studies/vcas_mirror.py ran one
+operating point at each corner (ngspice 45, on commit fd2a11d) and gave these VCAS:
+
+.. list-table:: VCAS from a PMOS copy into rppd on ihp-sg13g2
+   :header-rows: 1
+
+   * - PMOS W/L (um)
+     - corner
+     - VDD
+     - VCAS
+   * - 4/0.5
+     - tt
+     - 1.2 V
+     - 0.922 V
+   * - 4/0.5
+     - ss
+     - 1.08 V
+     - 0.844 V
+   * - 4/0.5
+     - ss_rlow
+     - 1.08 V
+     - 0.830 V
+   * - 4/0.5
+     - ff
+     - 1.32 V
+     - 0.975 V
+   * - 4/0.5
+     - ff_rhigh
+     - 1.32 V
+     - 0.981 V
+   * - 40/0.5
+     - tt
+     - 1.2 V
+     - 0.962 V
+   * - 40/0.5
+     - ss
+     - 1.08 V
+     - 0.923 V
+   * - 40/0.5
+     - ss_rlow
+     - 1.08 V
+     - 0.918 V
+   * - 40/0.5
+     - ff
+     - 1.32 V
+     - 0.985 V
+   * - 40/0.5
+     - ff_rhigh
+     - 1.32 V
+     - 0.986 V
+   * - 40/2
+     - tt
+     - 1.2 V
+     - 0.979 V
+   * - 40/2
+     - ss
+     - 1.08 V
+     - 0.899 V
+   * - 40/2
+     - ss_rlow
+     - 1.08 V
+     - 0.889 V
+   * - 40/2
+     - ff
+     - 1.32 V
+     - 1.014 V
+   * - 40/2
+     - ff_rhigh
+     - 1.32 V
+     - 1.015 V
+
+Only the two ff corners of the longest copy reach the common window of 1.010 to 1.076 V, and
+every other case falls below it, by up to 180 mV at ss_rlow and by 31 mV at tt even with the
+longest copy. The copy's drain sits 0.2 to 0.4 V below its diode's, so its current falls short,
+and at ss the copy is pressed into triode 37 mV under VDD. A copy in saturation cannot reach 1.043 V from
+a 1.08 V supply, so VCAS on ihp-sg13g2 needs a loop whose output device may work in triode, as
+section 1.3 allows. That loop, the replica's tail loop and the stage's schematic are the next
+work.
