@@ -739,8 +739,8 @@ operating point at each corner (ngspice 45, on commit fd2a11d) and gave these VC
 
 Only the two ff corners of the longest copy reach the common window of 1.010 to 1.076 V, and
 every other case falls below it, by up to 180 mV at ss_rlow and by 31 mV at tt even with the
-longest copy. The copy's drain sits 0.2 to 0.4 V below its diode's, so its current falls short,
-and at ss the copy is pressed into triode 37 mV under VDD. A copy in saturation cannot reach 1.043 V from
+longest copy. The copy works at a source-drain voltage well under its diode's, so its current falls
+short, and at 1.043 V and ss it would have only 37 mV. A copy in saturation cannot reach 1.043 V from
 a 1.08 V supply, so VCAS on ihp-sg13g2 needs a loop whose output device may work in triode, as
 section 1.3 allows. That loop, the replica's tail loop and the stage's schematic are the next
 work.
