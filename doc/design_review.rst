@@ -744,3 +744,67 @@ short, and at 1.043 V and ss it would have only 37 mV. A copy in saturation cann
 a 1.08 V supply, so VCAS on ihp-sg13g2 needs a loop whose output device may work in triode, as
 section 1.3 allows. That loop, the replica's tail loop and the stage's schematic are the next
 work.
+
+A second trial held the replica's tail current on ihp-sg13g2. IBIAS flows into the replica's
+cascode drain, a 1 µm source follower from that node drives the tail-gate line, and one
+diode-connected tail finger loads the line. VCM and VCAS were ideal at the committed bias
+include. doc/studies/tail_loop.py ran one operating point at each corner (ngspice 45, on commit
+a2e3e86) and printed the replica's nodes beside sizing's prediction:
+
+.. list-table:: The replica tail loop on ihp-sg13g2 against the prediction
+   :header-rows: 1
+
+   * - corner
+     - tail node
+     - predicted
+     - pair drain
+     - predicted
+     - tail gate
+     - predicted
+     - cascode drain
+   * - tt
+     - 0.112 V
+     - 0.111 V
+     - 0.368 V
+     - 0.374 V
+     - 0.281 V
+     - 0.299 V
+     - 0.772 V
+   * - ss
+     - 0.109 V
+     - 0.106 V
+     - 0.364 V
+     - 0.363 V
+     - 0.248 V
+     - 0.274 V
+     - 0.727 V
+   * - ss_rlow
+     - 0.088 V
+     - 0.086 V
+     - 0.347 V
+     - 0.346 V
+     - 0.264 V
+     - 0.290 V
+     - 0.763 V
+   * - ff
+     - 0.128 V
+     - 0.130 V
+     - 0.382 V
+     - 0.396 V
+     - 0.282 V
+     - 0.293 V
+     - 0.756 V
+   * - ff_rhigh
+     - 0.145 V
+     - 0.146 V
+     - 0.397 V
+     - 0.411 V
+     - 0.274 V
+     - 0.286 V
+     - 0.735 V
+
+The loop settles at every corner with the replica's cascode saturated. The tail node lies
+within 3 mV of the prediction and the pair's drain within 14 mV. The tail gate sits 11 to 26 mV
+below the prediction, inside the 50 mV tolerance of the operating point, but the gap is the
+largest of the three and points at the tail table's interpolation in weak inversion. The loop's
+stability with the decoupled tail line is not studied yet.
