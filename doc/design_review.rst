@@ -803,7 +803,7 @@ a2e3e86) and printed the replica's nodes beside sizing's prediction:
      - 0.286 V
      - 0.735 V
 
-The loop settles at every corner with the replica's cascode saturated. The tail node lies
+The loop settles at every corner, with 0.36 to 0.40 V across the replica's cascode. The tail node lies
 within 3 mV of the prediction and the pair's drain within 14 mV. The tail gate sits 11 to 26 mV
 below the prediction, inside the 50 mV tolerance of the operating point, but the gap is the
 largest of the three and points at the tail table's interpolation in weak inversion. The loop's
