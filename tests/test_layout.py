@@ -1,7 +1,10 @@
+from dataclasses import astuple
+
 import klayout.db as kdb
 import pytest
 
 from conftest import gates
+from vastra.cli import main
 from vastra.kits import get_kit
 from vastra.layout import rules_sg13g2, rules_sky130, vga_unit
 from vastra.layout.primitives import Drawing, LayoutError, mos_array
@@ -51,6 +54,24 @@ def test_finger_counts_that_are_no_positive_integer_are_refused(fingers):
         mos_array(d, "M1", "nmos", 1.0, 0.13, fingers, 0, 0, "S", "D", "G")
 
 
+@pytest.mark.parametrize("rules", [rules_sky130, rules_sg13g2])
+def test_gate_below_mirrors_the_device_about_its_diffusion(tmp_path, rules):
+    upright = mos_array(Drawing(rules, "probe"), "M1", "nmos", 0.68, 0.26, 2, 0, 0.5, "S", "D",
+                        "G")
+    d = Drawing(rules, "probe")
+    mirrored = mos_array(d, "M1", "nmos", 0.68, 0.26, 2, 0, 0.5, "S", "D", "G", gate_below=True)
+    assert astuple(mirrored.diffusion) == pytest.approx(astuple(upright.diffusion))
+    assert upright.terminals[0].metal.y0 > upright.diffusion.y1
+    assert mirrored.terminals[0].metal.y1 < mirrored.diffusion.y0
+    assert mirrored.outline.y1 - mirrored.diffusion.y1 == pytest.approx(
+        upright.diffusion.y0 - upright.outline.y0)
+
+    d.write(tmp_path / "probe.gds")
+    found = gates(tmp_path / "probe.gds", rules)
+    assert [(round(length, 6), round(width, 6)) for _, _, length, width in found] == [
+        (0.26, 0.68)] * 2
+
+
 @pytest.fixture(scope="module", params=sorted(KITS))
 def unit(tmp_path_factory, request):
     kit = get_kit(request.param)
@@ -65,11 +86,42 @@ def test_unit_cell_gates_follow_the_param_file(unit):
     path, params, rules = unit
     found = gates(path, rules)
     expected = []
-    for _, group, *_ in vga_unit.DEVICES:
+    for _, group, *_ in vga_unit.DEVICES + vga_unit.COMPENSATION:
         fingers = int(params[f"{group}_nf"])
         expected += [(params[f"{group}_l"], params[f"{group}_w"] / fingers)] * fingers
     drawn = [(round(length, 6), round(width, 6)) for _, _, length, width in found]
     assert sorted(drawn) == sorted((round(l, 6), round(w, 6)) for l, w in expected)
+
+
+def test_unit_cell_holds_two_compensation_gates_of_the_param_file(unit):
+    path, params, rules = unit
+    fingers = int(params["compensation_nf"])
+    size = (round(params["compensation_l"], 6), round(params["compensation_w"] / fingers, 6))
+    drawn = [(round(length, 6), round(width, 6)) for _, _, length, width in gates(path, rules)]
+    assert drawn.count(size) == 2 * fingers
+
+
+@pytest.mark.parametrize("kit", sorted(KITS))
+def test_drawing_without_compensation_sizes_is_refused(tmp_path, capsys, root, kit):
+    name = get_kit(kit).file_name
+    committed = (root / "cells" / name / "vga_unit.param").read_text().splitlines()
+    param = tmp_path / "cells" / name / "vga_unit.param"
+    param.parent.mkdir(parents=True)
+    param.write_text("\n".join(line for line in committed if "compensation" not in line) + "\n")
+
+    assert main(["layout", "vga-unit", "--kit", kit, "--root", str(tmp_path)]) == 2
+    assert capsys.readouterr().err == (f"vastra: the sizes of vga_unit on {kit} hold no "
+                                       "compensation_w, compensation_l, compensation_nf\n")
+    assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("kit", sorted(KITS))
+def test_compensation_that_does_not_fit_above_the_row_is_refused(root, kit):
+    kit = get_kit(kit)
+    params = read_params(root / "cells" / kit.file_name / "vga_unit.param")
+    with pytest.raises(LayoutError, match="MCN: fingers of .* do not fit between the gate "
+                                          "straps of MLP and MP"):
+        vga_unit.draw(kit, dict(params, compensation_l=1.0))
 
 
 def test_unit_cell_labels_every_port_on_metal_in_its_top_cell(unit):

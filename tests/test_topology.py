@@ -22,9 +22,11 @@ SG13G2_XMDP = "XMDP VDD GDUMP DP VSS sg13_lv_nmos w='cascode_w*1u' l='cascode_l*
 
 RENAMED = [(" DP ", " pair_drain ", 3), (" DN ", " n7 ", 3), (" TAIL ", " tail ", 3),
            ("XMDP ", "XM1 "), ("XMLP ", "XM2 "), ("XMP ", "XM3 "), ("XMT ", "XM4 "),
-           ("XMN ", "XM5 "), ("XMLN ", "XM6 "), ("XMDN ", "XM7 ")]
+           ("XMN ", "XM5 "), ("XMLN ", "XM6 "), ("XMDN ", "XM7 "), ("XMCN ", "XM8 "),
+           ("XMCP ", "XM9 ")]
 DRAIN_MOVED = [("XMLP OUTN GLOAD", "XMLP OUTP GLOAD")]
 INPUTS_SWAPPED = [("XMP DP INP", "XMP DP INN"), ("XMN DN INN", "XMN DN INP")]
+COMPENSATION_CROSSED = [("XMCN GLOAD OUTN GLOAD", "XMCN GLOAD OUTP GLOAD")]
 VTAIL_DROPPED = [(" VTAIL GLOAD GDUMP\n", " GLOAD GDUMP\n")]
 
 
@@ -80,6 +82,9 @@ def test_one_topology_passes_in_both_orders(tmp_path, kit, changes):
                                 "ihp-sg13g2 matches"),
     ("ihp-sg13g2", INPUTS_SWAPPED, "sky130A has a net DP, on XMDP, XMLP and XMP, that no net of "
                                    "ihp-sg13g2 matches"),
+    ("ihp-sg13g2", COMPENSATION_CROSSED, "sky130A has an nmos XMCN with gate on OUTN, "
+                                         "drain/source on GLOAD and GLOAD, body on VSS that "
+                                         "ihp-sg13g2 has not"),
     ("ihp-sg13g2", [(".subckt vga_unit INP INN", ".subckt vga_unit INN INP")],
      "the ports are in another order: port 1 is INP on sky130A and INN on ihp-sg13g2"),
     ("sky130A", VTAIL_DROPPED, "ihp-sg13g2 has port VTAIL that sky130A has not"),
@@ -172,7 +177,7 @@ def built(root, found):
 
 
 @pytest.mark.parametrize("kit, changes, status, line", [
-    (None, [], 0, "vga_unit is one topology on sky130A and ihp-sg13g2, with 7 devices and 12 nets"),
+    (None, [], 0, "vga_unit is one topology on sky130A and ihp-sg13g2, with 9 devices and 12 nets"),
     ("sky130A", DRAIN_MOVED, 1, "vga_unit is not one topology on sky130A and ihp-sg13g2: "
                                 "ihp-sg13g2 has an nmos XMLP with gate on GLOAD, drain/source on "
                                 "DP and OUTN, body on VSS that sky130A has not")])

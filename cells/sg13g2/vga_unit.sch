@@ -88,6 +88,30 @@ C {lab_pin.sym} 820 -330 2 0 {name=lMDNVDD20-30 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 -300 0 0 {name=lMDNGDUMP-200 sig_type=std_logic lab=GDUMP}
 C {lab_pin.sym} 820 -270 2 0 {name=lMDNDN2030 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 820 -300 2 0 {name=lMDNVSS200 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -500 0 0 {name=MCN
+l="'compensation_l*1u'"
+w="'compensation_w*1u'"
+ng=compensation_nf
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -530 2 0 {name=lMCNGLOAD20-30 sig_type=std_logic lab=GLOAD}
+C {lab_pin.sym} 180 -500 0 0 {name=lMCNOUTN-200 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 220 -470 2 0 {name=lMCNGLOAD2030 sig_type=std_logic lab=GLOAD}
+C {lab_pin.sym} 220 -500 2 0 {name=lMCNVSS200 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -500 0 0 {name=MCP
+l="'compensation_l*1u'"
+w="'compensation_w*1u'"
+ng=compensation_nf
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -530 2 0 {name=lMCPGLOAD20-30 sig_type=std_logic lab=GLOAD}
+C {lab_pin.sym} 580 -500 0 0 {name=lMCPOUTP-200 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 620 -470 2 0 {name=lMCPGLOAD2030 sig_type=std_logic lab=GLOAD}
+C {lab_pin.sym} 620 -500 2 0 {name=lMCPVSS200 sig_type=std_logic lab=VSS}
 C {ipin.sym} -300 -400 0 0 {name=p1 lab=INP}
 C {ipin.sym} -300 -360 0 0 {name=p2 lab=INN}
 C {opin.sym} -300 -320 0 0 {name=p3 lab=OUTP}

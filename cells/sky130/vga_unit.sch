@@ -130,6 +130,42 @@ C {lab_pin.sym} 820 -330 2 0 {name=lMDNVDD20-30 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 -300 0 0 {name=lMDNGDUMP-200 sig_type=std_logic lab=GDUMP}
 C {lab_pin.sym} 820 -270 2 0 {name=lMDNDN2030 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 820 -300 2 0 {name=lMDNVSS200 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -500 0 0 {name=MCN
+L=compensation_l
+W=compensation_w
+nf=compensation_nf
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -530 2 0 {name=lMCNGLOAD20-30 sig_type=std_logic lab=GLOAD}
+C {lab_pin.sym} 180 -500 0 0 {name=lMCNOUTN-200 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 220 -470 2 0 {name=lMCNGLOAD2030 sig_type=std_logic lab=GLOAD}
+C {lab_pin.sym} 220 -500 2 0 {name=lMCNVSS200 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -500 0 0 {name=MCP
+L=compensation_l
+W=compensation_w
+nf=compensation_nf
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -530 2 0 {name=lMCPGLOAD20-30 sig_type=std_logic lab=GLOAD}
+C {lab_pin.sym} 580 -500 0 0 {name=lMCPOUTP-200 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 620 -470 2 0 {name=lMCPGLOAD2030 sig_type=std_logic lab=GLOAD}
+C {lab_pin.sym} 620 -500 2 0 {name=lMCPVSS200 sig_type=std_logic lab=VSS}
 C {ipin.sym} -300 -400 0 0 {name=p1 lab=INP}
 C {ipin.sym} -300 -360 0 0 {name=p2 lab=INN}
 C {opin.sym} -300 -320 0 0 {name=p3 lab=OUTP}

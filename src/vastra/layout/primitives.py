@@ -179,13 +179,37 @@ def local_levels(d):
 
 
 def mos_array(d, name, kind, width, length, fingers, x0, y0, source, drain, gate,
-              dummies=True):
+              dummies=True, gate_below=False):
     """Fingers of one transistor with shared diffusion, contacted on every diffusion column.
 
     The diffusion's lower left corner is at (x0, y0). Columns alternate source and drain from
     the left. The gates join in a poly bar above the diffusion, contacted to first metal along
     its length. Dummy poly lines of the gate's length stand beyond each end of the diffusion.
+    With `gate_below` the device is mirrored about its diffusion's centre line, so that the bar
+    and the gate contact lie below the diffusion.
     """
+    if gate_below:
+        upright = Drawing(d.rules, name)
+        drawn = mos_array(upright, name, kind, width, length, fingers, x0, y0, source, drain,
+                          gate, dummies)
+        axis = 2 * y0 + width
+        mirror = kdb.Trans(kdb.Trans.M0, 0, d.dbu(axis))
+        # keys that share a layer number, such as diff and tap on ihp-sg13g2, share one shape
+        # list, which is copied once
+        copied = set()
+        for key, index in upright.layers.items():
+            if index not in copied:
+                copied.add(index)
+                d.cell.shapes(d.layers[key]).insert(upright.cell.shapes(index), mirror)
+
+        def mirrored(rect):
+            return Rect(rect.x0, axis - rect.y1, rect.x1, axis - rect.y0)
+
+        return Device(name, kind, width, length, fingers, mirrored(drawn.diffusion),
+                      mirrored(drawn.outline),
+                      [Terminal(terminal.net, mirrored(terminal.metal))
+                       for terminal in drawn.terminals])
+
     device = d.rules.DEVICES[kind]
     if fingers < 1 or int(fingers) != fingers:
         raise LayoutError(f"{name}: finger count {fingers} is not a positive integer")
