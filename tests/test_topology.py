@@ -4,7 +4,8 @@ import pytest
 
 from vastra.cli import main
 from vastra.kits import KITS, KitError
-from vastra.topology import TopologyError, first_difference, initial, matched, read_netlist
+from vastra.topology import (TopologyError, first_difference, initial, matched, read_netlist,
+                             sources)
 
 CASES = Path(__file__).parent / "cases" / "topology"
 FIXTURES = {"sky130A": CASES / "vga_unit_sky130.spice",
@@ -169,9 +170,9 @@ def test_missing_netlist_and_unknown_kit_are_errors(tmp_path):
         read_netlist(FIXTURES["sky130A"], "nokit", "vga_unit")
 
 
-def built(root, found):
+def built(root, found, cell="vga_unit"):
     for kit, text in found.items():
-        path = root / "build" / KITS[kit].file_name / "netlist" / "vga_unit.spice"
+        path = root / "build" / KITS[kit].file_name / "netlist" / f"{cell}.spice"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
 
@@ -196,3 +197,105 @@ def test_command_stops_on_an_unreadable_netlist(tmp_path, capsys, found, message
     output = capsys.readouterr()
     assert output.out == ""
     assert message in output.err
+
+
+# A cell of two instances of one subcircuit, each a PMOS inverter with a resistor after it
+STAGES = {"sky130A": CASES / "stage_sky130.spice", "ihp-sg13g2": CASES / "stage_sg13g2.spice"}
+SECOND_ON_VDD = [("x2 MID OUT VDD VSS VCAS unit", "x2 MID OUT VDD VSS VDD unit")]
+UNIT_LINE = ".subckt unit IN OUT VDD VSS VCAS\n"
+
+
+def stages(tmp_path, kit=None, changes=()):
+    """Both kits' stage netlists read, with the changes made to one kit's copy."""
+    read = []
+    for name, fixture in STAGES.items():
+        text = fixture.read_text()
+        if name == kit:
+            for change in changes:
+                text = replaced(text, *change)
+        path = tmp_path / f"{name}.spice"
+        path.write_text(text)
+        read.append(read_netlist(path, name, "stage"))
+    return read
+
+
+@pytest.mark.parametrize("kit, changes", [(None, []), ("ihp-sg13g2", [("m=a", "m='a'")])])
+def test_hierarchical_cell_is_one_topology(tmp_path, kit, changes):
+    first, second = stages(tmp_path, kit, changes)
+    assert [device.name for device in first.devices] == ["x1.XMP", "x1.XMN", "x1.XR1", "x2.XMP",
+                                                         "x2.XMN", "x2.XR1"]
+    assert first.devices[2].nets == ("MID", "x1.DRAIN", "VSS")
+    assert first_difference(first, second) is None
+    assert first_difference(second, first) is None
+
+
+@pytest.mark.parametrize("kit, changes, message", [
+    ("sky130A", SECOND_ON_VDD, "sky130A has a pmos x2.XMP with gate on MID, drain/source on VDD "
+                               "and x2.DRAIN, body on VDD that ihp-sg13g2 has not"),
+    ("ihp-sg13g2", SECOND_ON_VDD, "sky130A has a pmos x2.XMP with gate on MID, drain/source on "
+                                  "VCAS and x2.DRAIN, body on VDD that ihp-sg13g2 has not"),
+    ("ihp-sg13g2", [("m=a", "m=b")], "sky130A has a pmos x1.XMP with m=a, gate on IN, "
+                                     "drain/source on VCAS and x1.DRAIN, body on VDD that "
+                                     "ihp-sg13g2 has not")])
+def test_hierarchical_difference_is_named(tmp_path, kit, changes, message):
+    first, second = stages(tmp_path, kit, changes)
+    assert first_difference(first, second) == message
+    assert first_difference(second, first) == message
+
+
+def test_multiplier_is_the_product_along_the_path(tmp_path):
+    changes = [("x2 MID OUT VDD VSS VCAS unit m=1", "x2 MID OUT VDD VSS VCAS unit m=2"),
+               ("ng=1 m=1\nXMN", "ng=1 m=3\nXMN")]
+    _, second = stages(tmp_path, "ihp-sg13g2", changes)
+    assert [device.multiplier for device in second.devices] == ["3*a", "a", "a", "6", "2", "2"]
+
+
+@pytest.mark.parametrize("changes, message", [
+    ([("VCAS unit m=1", "VCAS other m=1")],
+     "model other of x2 is none of the ihp-sg13g2 devices sg13_lv_nmos, sg13_lv_pmos and rppd, "
+     "and no .subckt of the netlist"),
+    ([(UNIT_LINE, UNIT_LINE + "x9 IN OUT VDD VSS VCAS unit m=1\n")],
+     "instance x1.x9 of .subckt unit lies inside .subckt unit itself, a recursive definition"),
+    ([(UNIT_LINE, UNIT_LINE + "x9 IN OUT VDD VSS VCAS inner m=1\n"),
+      ("* expanding", ".subckt inner IN OUT VDD VSS VCAS\nx8 IN OUT VDD VSS VCAS unit\n.ends\n"
+                      "* expanding")],
+     "instance x1.x9.x8 of .subckt unit lies inside .subckt unit itself"),
+    ([("VCAS unit m=1", "unit m=1")], "instance x2 has 4 nodes, and .subckt unit has 5 ports")])
+def test_unreadable_hierarchy_is_an_error(tmp_path, changes, message):
+    with pytest.raises(TopologyError, match=message):
+        stages(tmp_path, "ihp-sg13g2", changes)
+
+
+SOURCE_ADDED = [(UNIT_LINE, UNIT_LINE + "V1 VCAS VDD 0\n")]
+CONTROLLED_ADDED = [("VCAS unit m=1\n", "VCAS unit m=1\nE1 OUT 0 MID 0 2\n")]
+
+
+@pytest.mark.parametrize("kit, changes, status, lines", [
+    (None, [], 0, ["stage holds no source or behavioural element on sky130A and ihp-sg13g2"]),
+    ("sky130A", SOURCE_ADDED, 1, ["stage holds a voltage source x1.V1 on sky130A ({sky130}:13)",
+                                  "stage holds a voltage source x2.V1 on sky130A ({sky130}:13)"]),
+    ("ihp-sg13g2", CONTROLLED_ADDED, 1, ["stage holds a voltage-controlled voltage source E1 on "
+                                         "ihp-sg13g2 ({sg13g2}:7)"])])
+def test_source_scan_names_each_source(tmp_path, capsys, kit, changes, status, lines):
+    found = {}
+    for name, fixture in STAGES.items():
+        text = fixture.read_text()
+        for change in changes if name == kit else []:
+            text = replaced(text, *change)
+        found[name] = text
+    built(tmp_path, found, "stage")
+
+    netlists = {kit.file_name: tmp_path / "build" / kit.file_name / "netlist" / "stage.spice"
+                for kit in KITS.values()}
+    assert main(["check", "sources", "stage", "--root", str(tmp_path)]) == status
+    assert capsys.readouterr().out.splitlines() == [line.format(**netlists) for line in lines]
+
+
+def test_source_scan_stops_on_a_missing_netlist(tmp_path, capsys):
+    built(tmp_path, {"sky130A": STAGES["sky130A"].read_text()}, "stage")
+    assert main(["check", "sources", "stage", "--root", str(tmp_path)]) == 2
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "no such netlist" in output.err
+    with pytest.raises(TopologyError, match="no such netlist"):
+        sources(tmp_path / "absent.spice", "sky130A", "stage")

@@ -11,7 +11,7 @@ from .resistor import ResistorError
 from .size import SizingError
 from .params import ParamError, read_params
 from .specification import SpecificationError, read_corners
-from .topology import TopologyError, first_difference, read_netlist
+from .topology import TopologyError, first_difference, read_netlist, sources
 
 BLOCKS = {"vga-unit": "vga_unit"}
 SIZED = ("vga-fine",)
@@ -80,6 +80,20 @@ def topology(args):
     return 0
 
 
+def scan(args):
+    found = []
+    for kit in KITS.values():
+        path = Path(args.root) / "build" / kit.file_name / "netlist" / f"{args.cell}.spice"
+        for name, kind, line in sources(path, kit.name, args.cell):
+            found.append(f"{args.cell} holds a {kind} {name} on {kit.name} ({path}:{line})")
+
+    if found:
+        print("\n".join(found))
+        return 1
+    print(f"{args.cell} holds no source or behavioural element on {' and '.join(KITS)}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="vastra", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -119,6 +133,12 @@ def main(argv=None):
     compared.add_argument("cell", help="cell to compare, as named in its .subckt line")
     compared.add_argument("--root", default=".", help="the project's root folder")
     compared.set_defaults(run=topology)
+
+    scanned = check.add_parser("sources", help="find sources and behavioural elements in a "
+                               "cell's netlists in build/KIT/netlist/ on the two kits")
+    scanned.add_argument("cell", help="cell to scan, as named in its .subckt line")
+    scanned.add_argument("--root", default=".", help="the project's root folder")
+    scanned.set_defaults(run=scan)
 
     args = parser.parse_args(argv)
     try:

@@ -1,7 +1,9 @@
-"""The check that the netlists of one cell on the two kits are one topology.
+"""The checks that the netlists of one cell on the two kits are one topology and hold no source.
 
-Ports are matched by name. Internal nets and devices are matched by structure, because their
-names may differ between the kits, and device sizes are not compared.
+The instances of subcircuits that a netlist defines are flattened into the cell first. Ports are
+matched by name. Internal nets and devices are matched by structure, because their names may
+differ between the kits. Device sizes are not compared, but multipliers are, each device's being
+the product of the m values written along its path of instances.
 """
 import re
 from collections import Counter
@@ -29,6 +31,16 @@ TOKEN = re.compile(r"""(?:'[^']*'|"[^"]*"|\{[^}]*\}|[^\s'"{}])+""")
 SPACE = re.compile(r"\s*")
 NAME = re.compile(r"""[^\s='"{}]+""")
 PARAMETER = re.compile(r"[A-Za-z_]\w*=.+")
+NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+
+# ngspice takes both as the global ground, so they keep their name inside a subcircuit
+GROUND = ("0", "gnd")
+
+# Elements that a block must not hold, by the first letter of their name
+SOURCES = {"v": "voltage source", "i": "current source",
+           "e": "voltage-controlled voltage source", "f": "current-controlled current source",
+           "g": "voltage-controlled current source", "h": "current-controlled voltage source",
+           "b": "behavioural source"}
 
 
 @dataclass(frozen=True)
@@ -37,6 +49,7 @@ class Device:
     role: str
     nets: tuple
     line: int
+    multiplier: str = "1"
 
 
 @dataclass(frozen=True)
@@ -52,6 +65,40 @@ class Netlist:
         for device in self.devices:
             found.update(dict.fromkeys(device.nets))
         return list(found)
+
+
+@dataclass(frozen=True)
+class Subcircuit:
+    name: str
+    ports: tuple
+    elements: tuple
+
+
+@dataclass(frozen=True)
+class Place:
+    """Where an instance of a subcircuit stands in the cell: the path of instance names, the
+    cell's nets on its ports, the multipliers written along the path and the subcircuits on it."""
+    prefix: str
+    connections: dict
+    factors: tuple
+    chain: tuple
+
+    def net(self, name):
+        if name.lower() in GROUND:
+            return name
+        return self.connections.get(name, self.prefix + name)
+
+
+@dataclass(frozen=True)
+class Element:
+    name: str
+    words: tuple
+    line: int
+    place: Place
+
+    @property
+    def source(self):
+        return SOURCES.get(self.words[0][0].lower())
 
 
 def role_of(kit, model):
@@ -107,69 +154,37 @@ def tokens(path, number, text):
     return found
 
 
-def read_device(where, number, words, kit):
-    name, rest = words[0], words[1:]
-    positional = list(takewhile(lambda word: not PARAMETER.fullmatch(word), rest))
-    parameters = rest[len(positional):]
-    unread = [word for word in positional if not NAME.fullmatch(word)]
-    unread += [word for word in parameters if not PARAMETER.fullmatch(word)]
-    if unread:
-        raise TopologyError(f"{where}: cannot read '{unread[0]}' in device {name}")
-    if not positional:
-        raise TopologyError(f"{where}: device {name} has no model")
-
-    *nets, model = positional
-    role = role_of(kit, model)
-    if role is None:
-        raise TopologyError(f"{where}: model {model} of {name} is none of the {kit.name} devices "
-                            f"{kit.nmos}, {kit.pmos} and {kit.resistor}")
-    needed = len(TERMINALS[role])
-    if len(nets) != needed:
-        raise TopologyError(f"{where}: {role} {name} has {len(nets)} terminals, not {needed}")
-    return Device(name, role, tuple(nets), number)
-
-
-def read_netlist(path, kit_name, cell):
-    """Read the subckt of a cell from an xschem netlist of one kit."""
-    kit = get_kit(kit_name)
-    path = Path(path)
+def subcircuits(path, cell):
+    """Every .subckt of the file by name, which must include the cell's."""
     found = statements(path)
-
     opened = [number for number, words in found if words[0].lower() == ".subckt"
               and words[1:2] == [cell]]
     if not opened:
         raise TopologyError(f"{path}: holds no .subckt {cell}")
-    if len(opened) > 1:
-        raise TopologyError(f"{path}:{opened[1]}: a second .subckt {cell}")
 
-    ports, devices, inside = None, [], False
+    defined, name, ports, elements = {}, None, (), []
     for index, (number, words) in enumerate(found):
         where = f"{path}:{number}"
         keyword = words[0].lower()
-        if number == opened[0]:
-            ports = read_ports(where, words[2:])
-            inside = True
-        elif keyword == ".ends" and inside and words[1:] in ([], [cell]):
-            inside = False
+        if keyword == ".subckt" and name is None and len(words) > 1:
+            if words[1] in defined:
+                raise TopologyError(f"{where}: a second .subckt {words[1]}")
+            name, ports, elements = words[1], read_ports(where, words[2:]), []
+        elif keyword == ".ends" and name is not None and words[1:] in ([], [name]):
+            defined[name] = Subcircuit(name, ports, tuple(elements))
+            name = None
         elif keyword == ".param":
             continue
-        elif keyword == ".end" and not inside and len(words) == 1 and index == len(found) - 1:
+        elif keyword == ".end" and name is None and len(words) == 1 and index == len(found) - 1:
             continue
-        elif inside and words[0][0].isalpha():
-            devices.append(read_device(where, number, words, kit))
+        elif name is not None and words[0][0].isalpha():
+            elements.append((number, tuple(words)))
         else:
-            place = "inside" if inside else "outside"
-            raise TopologyError(f"{where}: cannot read '{' '.join(words)}' {place} .subckt {cell}")
-    if inside:
-        raise TopologyError(f"{path}: .subckt {cell} has no .ends")
-    if not devices:
-        raise TopologyError(f"{path}: .subckt {cell} holds no device")
-
-    names = Counter(device.name for device in devices)
-    twice = [name for name, count in names.items() if count > 1]
-    if twice:
-        raise TopologyError(f"{path}: device {twice[0]} is named twice")
-    return Netlist(kit.name, path, ports, tuple(devices))
+            place = f"inside .subckt {name}" if name else f"outside .subckt {cell}"
+            raise TopologyError(f"{where}: cannot read '{' '.join(words)}' {place}")
+    if name is not None:
+        raise TopologyError(f"{path}: .subckt {name} has no .ends")
+    return defined
 
 
 def read_ports(where, words):
@@ -180,6 +195,135 @@ def read_ports(where, words):
     if twice:
         raise TopologyError(f"{where}: port {twice[0]} is listed twice")
     return tuple(words)
+
+
+def split(where, words):
+    """An element's nodes and model, and its parameters."""
+    name, rest = words[0], words[1:]
+    positional = list(takewhile(lambda word: not PARAMETER.fullmatch(word), rest))
+    parameters = rest[len(positional):]
+    unread = [word for word in positional if not NAME.fullmatch(word)]
+    unread += [word for word in parameters if not PARAMETER.fullmatch(word)]
+    if unread:
+        raise TopologyError(f"{where}: cannot read '{unread[0]}' in device {name}")
+    if not positional:
+        raise TopologyError(f"{where}: device {name} has no model")
+    return positional, parameters
+
+
+def multiplier(where, name, parameters):
+    """The m of an element as written, without enclosing quotes or braces and without spaces."""
+    found = [word.split("=", 1)[1] for word in parameters if word.split("=", 1)[0].lower() == "m"]
+    if len(found) > 1:
+        raise TopologyError(f"{where}: m of {name} is given twice")
+    written = found[0] if found else "1"
+    if written[:1] + written[-1:] in ("''", '""', "{}"):
+        written = written[1:-1]
+    return "".join(written.split())
+
+
+def product(factors):
+    """The product of multipliers, with the numbers multiplied and the expressions kept as
+    written, in a fixed order."""
+    number, expressions = 1.0, []
+    for factor in factors:
+        if NUMBER.fullmatch(factor):
+            number *= float(factor)
+        else:
+            expressions.append(factor if re.fullmatch(r"\w+", factor) else f"({factor})")
+    if not expressions:
+        return f"{number:g}"
+    return "*".join(([] if number == 1 else [f"{number:g}"]) + sorted(expressions))
+
+
+def unknown_model(where, name, model, kit, called):
+    message = (f"{where}: model {model} of {name} is none of the {kit.name} devices {kit.nmos}, "
+               f"{kit.pmos} and {kit.resistor}")
+    if called:
+        message += ", and no .subckt of the netlist"
+    return TopologyError(message)
+
+
+def flattened(path, kit_name, cell):
+    """The ports of a cell and its elements, with every instance of a subcircuit of the same
+    file replaced by the subcircuit's elements."""
+    kit = get_kit(kit_name)
+    path = Path(path)
+    defined = subcircuits(path, cell)
+    found = []
+    expand(path, kit, defined, defined[cell], Place("", {}, (), (cell,)), found)
+    return defined[cell].ports, found
+
+
+def expand(path, kit, defined, subcircuit, place, found):
+    for number, words in subcircuit.elements:
+        where = f"{path}:{number}"
+        name = place.prefix + words[0]
+        if words[0][0].lower() in SOURCES:
+            found.append(Element(name, words, number, place))
+            continue
+
+        positional, parameters = split(where, words)
+        *nets, model = positional
+        if words[0][0].lower() == "x" and model in defined:
+            inner = defined[model]
+            if model in place.chain:
+                raise TopologyError(f"{where}: instance {name} of .subckt {model} lies inside "
+                                    f".subckt {model} itself, a recursive definition")
+            if len(nets) != len(inner.ports):
+                raise TopologyError(f"{where}: instance {name} has {len(nets)} nodes, and "
+                                    f".subckt {model} has {len(inner.ports)} ports")
+            connections = {port: place.net(net) for port, net in zip(inner.ports, nets)}
+            factors = place.factors + (multiplier(where, name, parameters),)
+            expand(path, kit, defined, inner,
+                   Place(name + ".", connections, factors, place.chain + (model,)), found)
+        elif role_of(kit, model) is None:
+            called = words[0][0].lower() == "x" and len(defined) > 1
+            raise unknown_model(where, name, model, kit, called)
+        else:
+            found.append(Element(name, words, number, place))
+
+
+def read_device(path, element, kit):
+    where = f"{path}:{element.line}"
+    positional, parameters = split(where, element.words)
+    *nets, model = positional
+    role = role_of(kit, model)
+    if role is None:
+        raise unknown_model(where, element.name, model, kit, False)
+    needed = len(TERMINALS[role])
+    if len(nets) != needed:
+        raise TopologyError(f"{where}: {role} {element.name} has {len(nets)} terminals, not "
+                            f"{needed}")
+    factors = element.place.factors + (multiplier(where, element.name, parameters),)
+    return Device(element.name, role, tuple(element.place.net(net) for net in nets),
+                  element.line, product(factors))
+
+
+def read_netlist(path, kit_name, cell):
+    """Read the subckt of a cell from an xschem netlist of one kit, with the subcircuits that it
+    instantiates flattened into it."""
+    kit = get_kit(kit_name)
+    path = Path(path)
+    ports, elements = flattened(path, kit.name, cell)
+    devices = [read_device(path, element, kit) for element in elements]
+    if not devices:
+        raise TopologyError(f"{path}: .subckt {cell} holds no device")
+
+    names = Counter(device.name for device in devices)
+    twice = [name for name, count in names.items() if count > 1]
+    if twice:
+        raise TopologyError(f"{path}: device {twice[0]} is named twice")
+    return Netlist(kit.name, path, ports, tuple(devices))
+
+
+def sources(path, kit_name, cell):
+    """The sources and behavioural elements that stand in a cell or in the subcircuits that it
+    instantiates, each as its name in the cell, its kind and its line."""
+    path = Path(path)
+    _, elements = flattened(path, kit_name, cell)
+    return [(element.name, element.source, element.line) for element in elements
+            if element.source]
 
 
 def first_difference(first, second):
@@ -222,7 +366,7 @@ def initial(sides):
     for netlist in sides:
         nets = {net: ("port", net) if net in netlist.ports else ("internal", "")
                 for net in netlist.nets}
-        keys.append(([device.role for device in netlist.devices], nets))
+        keys.append(([(device.role, device.multiplier) for device in netlist.devices], nets))
     return relabelled(keys)
 
 
@@ -366,7 +510,7 @@ def net_difference(sides, colours):
 
 def described(device):
     kinds = TERMINALS[device.role]
-    parts = []
+    parts = [] if device.multiplier == "1" else [f"m={device.multiplier}"]
     for kind in DESCRIBED:
         nets = sorted(net for found, net in zip(kinds, device.nets) if found == kind)
         if nets:
