@@ -3,7 +3,8 @@ export PDK_ROOT ?= /opt/pdk
 JOBS ?= $(shell nproc)
 VASTRA ?= PYTHONPATH=src $(PYTHON) -m vastra
 BUILD := build
-CELLS := vga_unit
+CELLS := vga_unit vga_fine
+DRAWN := vga_unit
 KIT_sky130 := sky130A
 KIT_sg13g2 := ihp-sg13g2
 XSCHEMRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -13,10 +14,10 @@ KITS := sky130 sg13g2
 # xschem needs a configuration folder of its own, and undo kept in memory, or runs that start
 # together fail
 XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
-XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
+XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x
 
 NETLISTS := $(foreach kit,$(KITS),$(CELLS:%=$(BUILD)/$(kit)/netlist/%.spice))
-LAYOUTS := $(foreach kit,$(KITS),$(CELLS:%=$(BUILD)/$(kit)/gds/%.gds))
+LAYOUTS := $(foreach kit,$(KITS),$(DRAWN:%=$(BUILD)/$(kit)/gds/%.gds))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -56,9 +57,14 @@ $(XSCHEM_HOME)/.xschem:
 	mkdir -p $@
 
 define kit_rules
+# the fine stage holds the unit cell, whose symbol lies beside the schematics
+$(BUILD)/$(1)/netlist/vga_fine.spice: cells/$(1)/vga_unit.sch cells/$(1)/vga_unit.param \
+	cells/$(1)/vga_unit.sym
+
 $(BUILD)/$(1)/netlist/%.spice: cells/$(1)/%.sch cells/$(1)/%.param | $(XSCHEM_HOME)/.xschem
 	mkdir -p $$(@D)
-	$(XSCHEM) --rcfile $(XSCHEMRC_$(1)) -o $$(@D) -N $$(@F) $$<
+	$(XSCHEM) --rcfile $(XSCHEMRC_$(1)) --tcl 'set undo_type memory; set top_is_subckt 1; \
+		append XSCHEM_LIBRARY_PATH :$(abspath cells/$(1))' -o $$(@D) -N $$(@F) $$<
 	grep -q '^\.subckt $$* ' $$@
 
 $(BUILD)/$(1)/gds/vga_unit.gds: cells/$(1)/vga_unit.param $(wildcard src/vastra/*.py src/vastra/layout/*.py)
@@ -80,9 +86,11 @@ $(BUILD)/$(1)/vga_fine.prediction.json: $(SPEC) $(SIZE_SOURCES) signoff/vga_fine
 endef
 $(foreach kit,$(KITS),$(eval $(call size_rule,$(kit))))
 
-# the two kits' netlists of each cell must be one topology
+# the two kits' netlists of each cell must hold no source and be one topology. The scan runs
+# first, because the topology check would report a source as an unknown device.
 check: netlist
-	for cell in $(CELLS); do $(VASTRA) check topology $$cell || exit 1; done
+	for cell in $(CELLS); do $(VASTRA) check sources $$cell && $(VASTRA) check topology $$cell \
+		|| exit 1; done
 
 # signoff exits 0 on PASS and OPEN, and non-zero on FAIL and ERROR
 signoff: all

@@ -25,6 +25,10 @@ KIT_KEYS = ("pair_lengths", "cascode_lengths", "tail_lengths", "compensation_len
             "trunk_ohm_per_square", "trunk_width_um", "trunk_length_um")
 
 
+BIAS_KEYS = ("mirror", "follower", "amplifier_input", "amplifier_load", "amplifier_tail", "pass",
+             "divider", "decoupling")
+
+
 class SizingError(Exception):
     """A specification that cannot be read, a missing table, or a target out of reach."""
 
@@ -53,6 +57,9 @@ def read_spec(path, kit):
     missing = [key for key in KIT_KEYS if key not in own]
     if missing:
         raise SizingError(f"{path}: [kit.{kit.name}] lacks {', '.join(missing)}")
+    missing = [key for key in BIAS_KEYS if not isinstance(own.get("bias", {}).get(key), list)]
+    if missing:
+        raise SizingError(f"{path}: [kit.{kit.name}.bias] lacks {', '.join(missing)}")
     return spec
 
 
@@ -822,6 +829,38 @@ class Run:
     def check(self, result):
         return check(result, self.spec, self.limits)
 
+    def bias_lines(self, design, devices):
+        """Sizes of the bias: the PMOS mirror on IBIAS, the tail-line follower and its sink,
+        the VCAS error amplifier, pass device and divider, the VCAS reference resistor, and
+        the decoupling."""
+        kit, bias = self.kit, self.own["bias"]
+        most = self.own["finger_width_um"]
+        tail_w, tail_l, tail_nf = devices["tail"]
+        lines = [_device_line(kit, role, *bias[role], most) for role in
+                 ("mirror", "follower", "amplifier_input", "amplifier_load", "amplifier_tail",
+                  "pass", "decoupling")]
+        lines.append(f"sink_w={tail_w / tail_nf:.6g} sink_l={tail_l:.6g} sink_nf=1")
+
+        # VCAS is the reference voltage times the divider's ratio, so the reference resistor
+        # carries one unit current at tt at the divided VCAS
+        width, top, bottom = bias["divider"]
+        try:
+            measured = {length: self.resistor.measure(kit, [self.corners["tt"]], width, length,
+                                                      self.root)["tt"].ohms
+                        for length in (top, bottom)}
+            ratio = measured[bottom] / (measured[top] + measured[bottom])
+            reference = self.resistor.length_for(kit, self.corners["tt"],
+                                                 self.resistor.snap_width(
+                                                     kit, self.own["resistor_width_um"]),
+                                                 design.vcas * ratio / design.unit_current,
+                                                 self.root)
+        except self.resistor.ResistorError as error:
+            raise SizingError(str(error)) from None
+        lines.append(f"divider_w={width:.6g} divider_top_l={top:.6g} "
+                     f"divider_bottom_l={bottom:.6g}")
+        lines.append(f"vcas_reference_l={reference:.6g}")
+        return "".join(f".param {line}\n" for line in lines)
+
     def write(self, result, command):
         """Write the sizes, the bias include and the prediction, each moved into place only
         once all are written."""
@@ -846,7 +885,10 @@ class Run:
                 f"resistor_segments={resistor['segments']}\n"
                 f".param {counts} replica_units=1\n"
                 f".param inverter_nmos_w={least:.6g} inverter_nmos_l={shortest:.6g} "
-                f"inverter_pmos_w={2 * least:.6g} inverter_pmos_l={shortest:.6g}\n")
+                f"inverter_nmos_nf=1 inverter_pmos_w={2 * least:.6g} "
+                f"inverter_pmos_l={shortest:.6g} inverter_pmos_nf=1\n")
+
+        fine += self.bias_lines(design, devices)
 
         reference_v = self.spec["bias"]["reference_v"]
         reference_l = self.resistor.length_for(kit, self.corners["tt"], resistor["width_um"],
@@ -882,6 +924,12 @@ class Run:
         for name in outputs:
             os.replace(folder / (name + ".partial"), folder / name)
         return [folder / name for name in outputs]
+
+
+def _device_line(kit, role, width, length, most):
+    count = fingers(width, most)
+    width = snap(width / count, kit.grid_um) * count
+    return f"{role}_w={width:.6g} {role}_l={length:.6g} {role}_nf={count}"
 
 
 def _plain(value):

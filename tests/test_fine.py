@@ -1,0 +1,144 @@
+import csv
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from vastra import resistor
+from vastra.kits import KITS
+from vastra.params import read_params
+from vastra.topology import first_difference, read_netlist, sources
+
+# the thermometer code of the architecture, section 1.1: units on the load at codes 0 to 5,
+# kept here apart from the sizing input
+UNITS_ON_LOAD = [42, 38, 34, 30, 27, 24]
+DUMPED_BY = {"B0": "XC5", "B1": "XC4", "B2": "XC3", "B3": "XC2", "B4": "XC1"}
+
+
+def netlist(root, kit):
+    return root / "build" / kit.file_name / "netlist" / "vga_fine.spice"
+
+
+def code_table(text, counts, bench):
+    """Units on the load at each code, from the netlist's inverters and the bench's sources."""
+    cells = dict(re.findall(r"^(XC\d) .* vga_unit m=(\w+)", text, re.M))
+    gates = dict(re.findall(r"^XC(\d) (?:\S+ ){7}(\S+) ", text, re.M))
+    drivers = {}
+    for cell, line in gates.items():
+        inverter = re.search(rf"^XMLN\S* {re.escape(line)} (\S+) ", text, re.M)
+        if inverter:
+            drivers[inverter.group(1)] = f"XC{cell}"
+    levels = dict(re.findall(r"^V(B\d) \S+ 0 \{vdd\*\(code>=(\d)\)\}", bench, re.M))
+    table, dumped = [], {}
+    for code in range(6):
+        high = [pin for pin, least in levels.items() if code >= int(least)]
+        dumped[code] = sorted(drivers[pin] for pin in high)
+        table.append(sum(int(counts[cells[cell]]) for cell in cells
+                         if cell not in dumped[code]))
+    return table, drivers
+
+
+@pytest.mark.parametrize("kit", KITS.values(), ids=lambda kit: kit.file_name)
+def test_each_code_dumps_the_cells_of_the_architecture(root, kit):
+    text = netlist(root, kit).read_text()
+    counts = read_params(root / "cells" / kit.file_name / "vga_fine.param")
+    bench = (root / "benches" / "op.sp").read_text()
+    table, drivers = code_table(text, {key: int(value) for key, value in counts.items()}, bench)
+    assert table == UNITS_ON_LOAD
+    assert drivers == DUMPED_BY
+
+
+@pytest.mark.parametrize("kit", KITS.values(), ids=lambda kit: kit.file_name)
+def test_swapped_code_bits_are_seen(root, kit):
+    text = netlist(root, kit).read_text()
+    swapped = re.sub(r"^(XMLN\S* \S+) B1 ", r"\1 BX ", text, flags=re.M)
+    swapped = re.sub(r"^(XMLN\S* \S+) B2 ", r"\1 B1 ", swapped, flags=re.M)
+    swapped = re.sub(r"^(XMLN\S* \S+) BX ", r"\1 B2 ", swapped, flags=re.M)
+    counts = read_params(root / "cells" / kit.file_name / "vga_fine.param")
+    bench = (root / "benches" / "op.sp").read_text()
+    _, drivers = code_table(swapped, {key: int(value) for key, value in counts.items()}, bench)
+    assert drivers != DUMPED_BY
+
+
+def test_the_two_kits_are_one_topology_and_an_inverter_on_vdd_is_not(root, tmp_path):
+    sides = [read_netlist(netlist(root, kit), kit.name, "vga_fine") for kit in KITS.values()]
+    assert first_difference(*sides) is None
+
+    kit = KITS["sky130A"]
+    text = netlist(root, kit).read_text()
+    moved, count = re.subn(r"^(XMLP1 GLOAD1 B4) VCAS ", r"\1 VDD ", text, flags=re.M)
+    assert count == 1
+    copy = tmp_path / "vga_fine.spice"
+    copy.write_text(moved)
+    changed = read_netlist(copy, kit.name, "vga_fine")
+    assert first_difference(changed, sides[1])
+
+
+def test_no_source_inside_the_block_and_an_added_one_is_found(root, tmp_path):
+    for kit in KITS.values():
+        assert sources(netlist(root, kit), kit.name, "vga_fine") == []
+    kit = KITS["ihp-sg13g2"]
+    text = netlist(root, kit).read_text()
+    copy = tmp_path / "vga_fine.spice"
+    added, count = re.subn(r"^(XMP VCAS .*)$", r"\1\nVFAKE VCAS VSS 1.0", text, flags=re.M)
+    assert count == 1
+    copy.write_text(added)
+    assert sources(copy, kit.name, "vga_fine")
+
+
+def op_current(project, kit):
+    """All current from VDD at code 0 and tt, from the op bench through signoff."""
+    out = project / "build" / "op"
+    run = subprocess.run(["signoff", "sim", f"signoff/vga_fine_{kit.file_name}.toml", "op",
+                          "--corner", "tt", "--schematic", "--out", str(out)], cwd=project,
+                         capture_output=True, text=True)
+    # signoff sim exits 1 when a row is missed, which a broken copy may do
+    assert run.returncode in (0, 1), run.stdout[-2000:] + run.stderr[-2000:]
+    with open(out / "spec" / "values.csv") as stream:
+        rows = [row for row in csv.DictReader(stream)
+                if row.get("row") == "supply_current" and row.get("where") == "tt"]
+    assert len(rows) == 6, "the op bench printed no idd_ma for each code"
+    return float(rows[0]["value"])
+
+
+def hand_sum(root, kit, spec_branches):
+    """Units times the unit current, plus the bias branches, with IBIAS at tt."""
+    bias = read_params_lines(root / "cells" / kit.file_name / "vga_fine.bias.sp")
+    counts = read_params(root / "cells" / kit.file_name / "vga_fine.param")
+    tt = {"name": "tt", "process": "tt", "vdd": kit.vdd, "temp": 25}
+    ohms = resistor.measure(kit, [tt], bias["reference_w"], bias["reference_l"], root)["tt"].ohms
+    units = sum(int(counts[f"cell{index}_units"]) for index in range(6))
+    return (units + spec_branches) * bias["vref"] / ohms * 1e3
+
+
+def read_params_lines(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        if line.startswith(".param"):
+            values.update((name, float(value)) for name, value in
+                          re.findall(r"(\w+)=([-+0-9.eE]+)", line))
+    return values
+
+
+@pytest.mark.parametrize("kit", KITS.values(), ids=lambda kit: kit.file_name)
+def test_supply_current_agrees_with_a_hand_sum_and_a_doubled_cell_does_not(root, tmp_path, kit):
+    import tomllib
+    branches = tomllib.loads((root / "specs" / "vga_fine.toml").read_text())["bias"]["branches"]
+    expected = hand_sum(root, kit, branches)
+
+    project = tmp_path / "project"
+    for folder in ("cells", "benches", "signoff"):
+        shutil.copytree(root / folder, project / folder)
+    (project / "build" / kit.file_name / "netlist").mkdir(parents=True)
+    shutil.copy(netlist(root, kit), project / "build" / kit.file_name / "netlist")
+    shutil.copy(root / "build" / kit.file_name / "netlist" / "vga_unit.spice",
+                project / "build" / kit.file_name / "netlist")
+    assert op_current(project, kit) == pytest.approx(expected, rel=0.10)
+
+    built = project / "build" / kit.file_name / "netlist" / "vga_fine.spice"
+    text = built.read_text()
+    doubled, count = re.subn(r"cell0_units=24", "cell0_units=48", text)
+    assert count == 1
+    built.write_text(doubled)
+    assert op_current(project, kit) != pytest.approx(expected, rel=0.10)

@@ -3,8 +3,10 @@
 Vastra sizes, draws and signs off the RF variable-gain stages of a direct-conversion transmitter
 on two open kits, sky130A and ihp-sg13g2. The first block is the fine stage of the RF VGA, a bank
 of six current-steering cells built from one unit cell. The unit cell `vga_unit` is drawn and
-signed off on both kits at present, and the project checks that its two netlists are one
-topology. The rest of the stage and the later blocks are listed in `signoff/pending`.
+signed off on both kits at present. The whole stage `vga_fine` is drawn in xschem on both kits
+(doc/vga_fine.md) and judged on its schematic by the op bench. The project checks that the two
+kits' netlists of each cell are one topology. The rest of the stage and the later blocks are
+listed in `signoff/pending`.
 
 ## Use
 
@@ -29,8 +31,8 @@ Run the tests:
 
     make test
 
-Check that the two kits' netlists of each cell are one topology (devices by role, their
-connections and the ports):
+Check that no cell holds an ideal or controlled source, and that the two kits' netlists of each
+cell are one topology (devices by role, their connections, multipliers and the ports):
 
     make check
 
@@ -57,7 +59,8 @@ every failing item is on the pending list, which CI prints at the end of each ru
 | `cells/KIT/` | xschem schematics and the committed copies of the sizes and the bias include |
 | `specs/` | what each block's design adds to its specification |
 | `signoff/` | sign-off configurations, copies of the locked limits, and the pending list |
-| `doc/` | the design review table, CI timing and studies |
+| `doc/` | the stage's description, the design review, sizing, device tables, CI timing and studies |
+| `benches/` | the ngspice benches that signoff runs on each configuration |
 | `tests/` | unit tests, with their inputs in `tests/cases/` |
 
 `build/` holds every table, netlist, GDS and report and is never committed.

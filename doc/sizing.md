@@ -7,7 +7,7 @@ devices from the tables of `vastra lut`. It writes four files into build/K/.
 
 | file | holds |
 |---|---|
-| vga_fine.param | pair, cascode, tail and compensation W, L and fingers, the load resistor, the unit counts, the replica and the inverters |
+| vga_fine.param | pair, cascode, tail and compensation W, L and fingers, the load resistor, the unit counts, the replica, the inverters, and the bias devices of specs/vga_fine.toml with the VCAS reference resistor's length |
 | vga_unit.param | the unit cell's pair, cascode, tail and compensation device, from the same run |
 | vga_fine.bias.sp | the reference voltage, the input common mode, VCAS, and the reference resistor that the benches put under IBIAS |
 | vga_fine.prediction.json | every figure at every corner and code, the operating point, the VCAS windows, the tail's mismatch and the trials |
@@ -61,6 +61,10 @@ node at ss) is solved by fixed-point passes.
 6. The compensation width is set so that the worst step errors at ss_rlow and ff_rhigh are
    equal and opposite (review finding C3), or to the least width where the error is already
    negative.
+
+The bias devices are not sized by the model. Their sizes come from specs/vga_fine.toml, and
+sizing sets only the VCAS reference resistor's length, from the divider's ratio measured at tt,
+so that VCAS sits at the centre of the common window at the tt unit current.
 
 Every candidate is checked against every target at every corner, and the one with the least
 worst step error, then the least current, is kept. The tail's length is then the shortest of
