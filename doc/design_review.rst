@@ -137,7 +137,7 @@ the plan.
      - Sizing writes them to the bias include, and the configuration names that file under
        ``[spice] include``.
      - Sizing writes vga_fine.bias.sp with the reference voltage, the reference resistor, the
-       input common mode, VCAS and the bias devices' sizes, and both fine configurations name it
+       input common mode and VCAS, and both fine configurations name it
        under ``[spice] include``, where the op bench reads it.
    * - M3
      - A 2 µm² tail on ihp-sg13g2 gives σ_u ≈ 3.6% at gm/ID 13, above the 2.9% that the
