@@ -7,7 +7,7 @@ import pytest
 
 from vastra import resistor
 from vastra.kits import KITS
-from vastra.params import read_params
+from vastra.params import read_param_lines, read_params
 from vastra.topology import first_difference, read_netlist, sources
 
 # the thermometer code of the architecture, section 1.1: units on the load at codes 0 to 5,
@@ -104,21 +104,12 @@ def op_current(project, kit):
 
 def hand_sum(root, kit, spec_branches):
     """Units times the unit current, plus the bias branches, with IBIAS at tt."""
-    bias = read_params_lines(root / "cells" / kit.file_name / "vga_fine.bias.sp")
+    bias = read_param_lines(root / "cells" / kit.file_name / "vga_fine.bias.sp")
     counts = read_params(root / "cells" / kit.file_name / "vga_fine.param")
     tt = {"name": "tt", "process": "tt", "vdd": kit.vdd, "temp": 25}
     ohms = resistor.measure(kit, [tt], bias["reference_w"], bias["reference_l"], root)["tt"].ohms
     units = sum(int(counts[f"cell{index}_units"]) for index in range(6))
     return (units + spec_branches) * bias["vref"] / ohms * 1e3
-
-
-def read_params_lines(path):
-    values = {}
-    for line in path.read_text().splitlines():
-        if line.startswith(".param"):
-            values.update((name, float(value)) for name, value in
-                          re.findall(r"(\w+)=([-+0-9.eE]+)", line))
-    return values
 
 
 @pytest.mark.parametrize("kit", KITS.values(), ids=lambda kit: kit.file_name)

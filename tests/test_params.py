@@ -1,6 +1,6 @@
 import pytest
 
-from vastra.params import ParamError, read_params
+from vastra.params import ParamError, read_param_lines, read_params
 
 
 def test_reads_name_number_pairs(tmp_path):
@@ -21,3 +21,22 @@ def test_garbled_file_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ParamError):
         read_params(path)
+
+
+def test_param_lines_of_an_include_with_other_statements(tmp_path):
+    path = tmp_path / "bias.sp"
+    path.write_text("* a bias include\n.param vref=0.4 vcm=0.77\n.subckt reference plus minus\n"
+                    "XR plus minus 0 rppd w=2u l=60u\n.ends\n")
+    assert read_param_lines(path) == {"vref": 0.4, "vcm": 0.77}
+
+
+def test_param_lines_fail_on_a_garbled_line_or_none(tmp_path):
+    path = tmp_path / "bias.sp"
+    path.write_text(".param vref=0.4 vcm\n")
+    with pytest.raises(ParamError, match="cannot read"):
+        read_param_lines(path)
+    path.write_text(".subckt reference plus minus\n.ends\n")
+    with pytest.raises(ParamError, match="no .param line"):
+        read_param_lines(path)
+    with pytest.raises(ParamError, match="no such include"):
+        read_param_lines(tmp_path / "absent.sp")

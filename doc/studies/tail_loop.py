@@ -18,7 +18,7 @@ import tempfile
 import tomllib
 from pathlib import Path
 
-from vastra.params import read_params
+from vastra.params import read_param_lines, read_params
 
 ROOT = Path(__file__).resolve().parents[2]
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
@@ -50,7 +50,7 @@ print v(ro) v(vtail) v(tail) v(dp)
 def main():
     limits = tomllib.loads((ROOT / "signoff/vga_fine_sg13g2.limits.toml").read_text())
     sizes = read_params(ROOT / "cells/sg13g2/vga_fine.param")
-    bias = read_params_lines(ROOT / "cells/sg13g2/vga_fine.bias.sp")
+    bias = read_param_lines(ROOT / "cells/sg13g2/vga_fine.bias.sp")
     prediction = json.loads((ROOT / "build/sg13g2/vga_fine.prediction.json").read_text())
     values = dict(sizes, **bias, finger=round(sizes["tail_w"] / sizes["tail_nf"], 3),
                   tail_nf=int(sizes["tail_nf"]))
@@ -72,16 +72,6 @@ def main():
         print(f"| {corner['name']} | {node['tail']:.3f} V | {point['tail_node']:.3f} V | "
               f"{node['dp']:.3f} V | {point['pair_drain']:.3f} V | {node['vtail']:.3f} V | "
               f"{point['tail_vgs']:.3f} V | {node['ro']:.3f} V |")
-
-
-def read_params_lines(path):
-    """The .param values of the bias include, without its subcircuit."""
-    values = {}
-    for line in path.read_text().splitlines():
-        if line.startswith(".param"):
-            values.update((name, float(value)) for name, value in
-                          re.findall(r"(\w+)=([-+0-9.eE]+)", line))
-    return values
 
 
 if __name__ == "__main__":

@@ -30,3 +30,23 @@ def read_params(path):
     if not values:
         raise ParamError(f"{path}: holds no .param line")
     return values
+
+
+def read_param_lines(path):
+    """The .param values of a SPICE include that holds other statements too, such as the bias
+    include with its reference subcircuit."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParamError(f"{path}: no such include")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.lower().startswith(".param"):
+            continue
+        body = line[len(".param"):].strip()
+        found = ASSIGNMENT.findall(body)
+        if not found or ASSIGNMENT.sub("", body).strip():
+            raise ParamError(f"{path}:{number}: cannot read '{body}' as name=number pairs")
+        values.update((name, float(value)) for name, value in found)
+    if not values:
+        raise ParamError(f"{path}: holds no .param line")
+    return values
