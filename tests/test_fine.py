@@ -2,6 +2,7 @@ import csv
 import re
 import shutil
 import subprocess
+import tomllib
 
 import pytest
 
@@ -114,7 +115,6 @@ def hand_sum(root, kit, spec_branches):
 
 @pytest.mark.parametrize("kit", KITS.values(), ids=lambda kit: kit.file_name)
 def test_supply_current_agrees_with_a_hand_sum_and_a_doubled_cell_does_not(root, tmp_path, kit):
-    import tomllib
     branches = tomllib.loads((root / "specs" / "vga_fine.toml").read_text())["bias"]["branches"]
     expected = hand_sum(root, kit, branches)
 
