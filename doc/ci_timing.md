@@ -98,3 +98,22 @@ tables, while the clone's timing ran on two other cores):
 | sg13_lv_nmos, L = 0.13 um, tt | 3.7 to 3.8 | 3,024 |
 
 The sky130A table is within its 10 s budget by about a second. Its ngspice run alone took 6.9 s.
+
+## Run on commit 3f6ac4f
+
+This run adds the fine stage's schematic on both kits, the source scan and the hierarchical
+topology check of both cells, and the op bench, which each configuration runs on the schematic at
+the five corners.
+
+| step | wall time on two CPUs | budget in the architecture, section 6 |
+|---|---|---|
+| install (package and pytest) | 12 s | 6 core-minutes with the tests |
+| tables, sizing, netlists and layouts of both kits | 4 min 44 s | 6 core-minutes for the tables, 2 for sizing, netlists and layouts |
+| tests (227 cases) | 1 min 58 s | included in the first row |
+| source scan and topology check of both cells | 6 s | not budgeted |
+| `signoff run` of both configurations | 57 s | 30 core-minutes for each kit's fine stage |
+| whole run | 7 min 57 s (user 11 min 25 s, system 55 s) | 50 minutes on two CPUs |
+
+Within sign-off the op bench at five corners took 26 s on ihp-sg13g2 and 19 s on sky130A, as the
+spec group's times in signoff's output give them. The tests grew by about 35 s, most of it the
+four op runs of the supply-current test in tests/test_fine.py.
