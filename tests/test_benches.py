@@ -1,0 +1,125 @@
+import importlib.util
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def ac_post():
+    spec = importlib.util.spec_from_file_location("ac_post", ROOT / "benches" / "ac_post.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+POST = ac_post()
+UNITS = (42, 38, 34, 30, 27, 24)
+
+
+def log(gains, phases=None, repeat=None):
+    phases = phases or [0.0] * len(gains)
+    lines = []
+    for index, (gain, phase) in enumerate(zip(gains, phases)):
+        lines.append(f"code_gain_db = {gain:.10e}")
+        lines.append(f"code_phase_deg = {phase:.10e}")
+        if index == 0:
+            lines.append(f"code_gain_db = {repeat if repeat is not None else gain:.10e}")
+            lines.append(f"code_phase_deg = {phase:.10e}")
+    return "\n".join(lines) + "\n"
+
+
+def exact(offsets=None):
+    offsets = offsets or {}
+    return [8.0 + 20 * math.log10(units / 42) + offsets.get(code, 0.0)
+            for code, units in enumerate(UNITS)]
+
+
+def test_exact_unit_ratios_give_no_step_error():
+    errors, worst, spread = POST.figures(log(exact()))
+    assert errors == pytest.approx([0.0] * 5, abs=1e-9)
+    assert worst == pytest.approx(0.0, abs=1e-9)
+    assert spread == 0.0
+
+
+def test_a_raised_code_shows_as_its_error_and_the_worst():
+    errors, worst, _ = POST.figures(log(exact({3: 0.26})))
+    assert errors[2] == pytest.approx(0.26)
+    assert worst == pytest.approx(0.26)
+
+
+@pytest.mark.parametrize("offsets", [{1: -0.30, 5: 0.20}, {1: 0.20, 5: -0.30}])
+def test_the_signed_worst_is_the_largest_magnitude_in_either_order(offsets):
+    _, worst, _ = POST.figures(log(exact(offsets)))
+    assert worst == pytest.approx(-0.30)
+
+
+@pytest.mark.parametrize("phases", [[-40, -41, -42, -43, -44, -45.5], [-45.5, -44, -43, -42, -41, -40]])
+def test_phase_spread_is_largest_less_smallest_in_either_order(phases):
+    _, _, spread = POST.figures(log(exact(), phases))
+    assert spread == pytest.approx(5.5)
+
+
+def test_code_zero_measured_twice_must_agree():
+    with pytest.raises(ValueError, match="code 0 gave"):
+        POST.figures(log(exact(), repeat=8.01))
+
+
+def test_a_missing_code_fails():
+    text = log(exact())
+    cut = "\n".join(text.splitlines()[:-2]) + "\n"
+    with pytest.raises(ValueError, match="expected 7 gains"):
+        POST.figures(cut)
+
+
+def tanh_stage(folder, gain, limit):
+    """A behavioural stage for the p1db bench, written here as a test input: each output is
+    limit*tanh(gain*vd/limit)/2 about 1 V, so it compresses like tanh."""
+    (folder / "stage.sp").write_text(
+        ".subckt vga_fine INP INN OUTP OUTN B0 B1 B2 B3 B4 IBIAS VDD VSS\n"
+        f"BP OUTP VSS V=1 + {limit / 2}*tanh({gain}*(V(INP)-V(INN))/{limit})\n"
+        f"BN OUTN VSS V=1 - {limit / 2}*tanh({gain}*(V(INP)-V(INN))/{limit})\n"
+        "RI IBIAS VSS 1k\n"
+        ".ends\n"
+        ".subckt vga_fine_reference plus minus\nR1 plus minus 8k\n.ends\n")
+
+
+def run_p1db(folder):
+    deck = ("* p1db bench on a test stage\n.param vdd=1.2 vcm=0.6 vref=0.4\n"
+            ".include stage.sp\n" + (ROOT / "benches" / "p1db.sp").read_text().split("\n", 1)[1])
+    (folder / "deck.sp").write_text(deck)
+    shown = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                           text=True, check=True)
+    found = re.search(r"^vin_1db_mv = (\S+)", shown.stdout, re.M)
+    return float(found.group(1)) if found else None
+
+
+def tanh_point(gain, limit):
+    """The peak differential input of a 1 dB loss of tanh's fundamental, by numbers."""
+    angle = np.linspace(0, 2 * math.pi, 4096, endpoint=False)
+
+    def ratio(amplitude):
+        out = limit * np.tanh(gain * amplitude * np.sin(angle) / limit)
+        return 2 * np.mean(out * np.sin(angle)) / (gain * amplitude)
+
+    low, high = 1e-4, 1.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if ratio(middle) > 10 ** (-1 / 20) else (low, middle)
+    return low * 1e3
+
+
+def test_p1db_bisection_finds_the_tanh_point(tmp_path):
+    tanh_stage(tmp_path, gain=2.0, limit=0.5)
+    assert run_p1db(tmp_path) == pytest.approx(tanh_point(2.0, 0.5), rel=0.02)
+
+
+def test_p1db_prints_nothing_for_a_stage_that_never_compresses(tmp_path):
+    tanh_stage(tmp_path, gain=2.0, limit=100.0)
+    assert run_p1db(tmp_path) is None
