@@ -33,7 +33,7 @@ TABLES := $(foreach kit,$(KITS),$(foreach entry,$(TABLES_$(kit)),$(call table,$(
 SIZE_SOURCES := src/vastra/size.py src/vastra/resistor.py src/vastra/mismatch.py $(LUT_SOURCES)
 PREDICTIONS := $(foreach kit,$(KITS),$(BUILD)/$(kit)/vga_fine.prediction.json)
 
-.PHONY: install all tables size netlist layout check signoff test clean
+.PHONY: install all tables size netlist layout check verify mc signoff test clean
 
 install:
 	$(PYTHON) -m pip install --quiet --editable '.[test]'
@@ -91,6 +91,17 @@ $(foreach kit,$(KITS),$(eval $(call size_rule,$(kit))))
 check: netlist
 	for cell in $(CELLS); do $(VASTRA) check sources $$cell && $(VASTRA) check topology $$cell \
 		|| exit 1; done
+
+# the benches on the schematic against sizing's prediction, at the corners where it binds
+verify: netlist size
+	$(foreach kit,$(KITS),$(VASTRA) verify vga-fine --kit $(KIT_$(kit)) --corners tt,ss &&) true
+
+# more mismatch samples than CI runs: make mc KIT=sg13g2 SEED=7 RUNS=300
+KIT ?= sky130
+SEED ?= 7
+RUNS ?= 300
+mc: netlist size
+	$(VASTRA) verify vga-fine --kit $(KIT_$(KIT)) --corners tt --mc $(RUNS) --seed $(SEED)
 
 # signoff exits 0 on PASS and OPEN, and non-zero on FAIL and ERROR
 signoff: all

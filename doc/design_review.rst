@@ -33,8 +33,9 @@ the plan.
        in tests/test_lut.py holds it within 2% of a separate AC simulation on both kits and
        shows that a device drawn without drain area differs by more. The sizing command
        (``vastra size``) predicts both error terms of every code at every corner from the
-       units' admittances on and off, and chooses against them (results below). The step
-       errors are not simulated yet.
+       units' admittances on and off, and chooses against them (results below). On the
+       schematic the ac bench gives a worst corner of −0.112 dB on ihp-sg13g2 (ff_rhigh) and
+       −0.042 dB on sky130A (ss), inside the 0.18 dB plan (schematic figures below).
    * - R2
      - A fixed IBIAS loses 1.7 dB of gain across the resistor corner, and ss_rlow gives 5.8 to
        5.9 dB on ihp-sg13g2. Compression was budgeted at ss, the easiest corner, while ff_rhigh
@@ -43,9 +44,10 @@ the plan.
      - IBIAS is the chip's resistor-tracking reference, modelled in the benches by an ideal
        voltage over the kit's resistor of the load's width. Each row is budgeted at the corner
        where it binds (the architecture, section 1.4).
-     - In part. The sizing command (``vastra size``) sets the drop from the gain at ss_rlow and
-       the pair's density from the 1 dB point at ff_rhigh, and predicts every corner (results
-       below). The verification command (``vastra verify``) is not built yet.
+     - The sizing command (``vastra size``) sets the drop from the gain at ss_rlow and the
+       pair's density from the 1 dB point at ff_rhigh. The ac and p1db benches measure every
+       corner on the schematic, and ``make verify`` in CI compares tt and ss with the
+       prediction (schematic figures below).
    * - R3
      - At 1.08 V and ss on ihp-sg13g2 the stack needs 0.15 V of tail, 0.25 V of pair and 0.67 V
        of cascode VGS. With VCAS at 1.0 V the pair gets 0.20 V, below its 0.225 V VDSAT, and the
@@ -93,8 +95,10 @@ the plan.
      - The patch edits the committed .param after sizing (24 to 12 units, R and unit current
        kept). Code 1 then errs −0.37 dB, caught by the step-error row, and by the gain row on a
        kit whose gain margin is under 2.92 dB. The fault stays open while its catcher row is open.
-     - Not built yet. The faults of the fine configurations, with each kit's margins recorded
-       in this document.
+     - cell24_cut_to_12 patches the committed vga_fine.param and is caught on both kits by
+       step_error on the schematic (−3.15 dB at ss on sky130A). The gain margins at ss_rlow are
+       0.84 dB on ihp-sg13g2 and 0.61 dB on sky130A, both under 2.92 dB, so the gain row would
+       catch it too.
    * - R7
      - The sky130A step error at −40 °C was blamed on VCAS, but sweeping VCAS from 1.0 to 1.6 V
        left +0.56 to +0.64 dB with wide devices. The error is the cold pair's output conductance,
@@ -102,9 +106,10 @@ the plan.
      - serious
      - Pair length is a sizing variable, chosen against the step error at the cold corners with
        R high.
-     - In part. On sky130A sizing compares pair lengths of 0.15 and 0.3 µm against every
-       corner's step error, ff_rhigh included (results below). On ihp-sg13g2 it keeps 0.13 µm,
-       because study F2 found a longer pair worse. The errors are not simulated yet.
+     - On sky130A sizing compares pair lengths of 0.15 and 0.3 µm against every corner's step
+       error, ff_rhigh included (results below). On ihp-sg13g2 it keeps 0.13 µm, because study
+       F2 found a longer pair worse. On the schematic the cold corners err −0.027 dB (sky130A,
+       ff_rhigh) and −0.112 dB (ihp-sg13g2, ff_rhigh).
    * - R8
      - CI could not finish in 60 minutes on two cores. The work that runs one worker a core came
        to about 99 minutes there, and one p1db amplitude at 1 ps over 6 ns took 106 s on
@@ -286,7 +291,9 @@ the plan.
        driven from voltage sources changed with alter, without reset, or the run must keep its
        draw across reset. The ac bench must carry a test that code 0 measured twice in one
        sample gives the same gain.
-     - Not built yet. The fine-stage benches (ac, op, p1db) must bring that test.
+     - The ac bench measures code 0 twice in each sample, and benches/ac_post.py refuses a
+       sample whose two gains differ by more than 0.001 dB. All 40 samples of both kits passed
+       in the sign-off runs of commit e02e4b3.
 
 The case was tried on one sky130A nfet_01v8 of 1 µm by 0.15 µm at tt_mm with the deck
 doc/studies/mismatch_reset.sp (ngspice 45), which prints the drain current twice and then after
@@ -1125,3 +1132,114 @@ doc/studies/op_against_prediction.py compared the op bench with sizing's predict
 
 Every figure lies within the tolerances of specs/vga_fine.toml. The largest distance is VCAS on
 ihp-sg13g2 at tt, 9.8 mV against 20 mV, for the reason above.
+
+Schematic figures from the benches
+----------------------------------
+
+The ac and p1db benches ran on the schematic with ``signoff sim signoff/vga_fine_KIT.toml ac
+p1db --schematic --samples 0`` on commit e02e4b3, and the op bench's current is the largest over
+the six codes from the DC study's run. The rows are the specification's. Every binding row is
+met at every corner on both kits. The input capacitance, a stretch row, is not.
+
+.. list-table:: The schematic of vga_fine on sky130A
+   :header-rows: 1
+
+   * - Corner
+     - Gain
+     - Bandwidth
+     - Worst step error
+     - Phase spread
+     - Input capacitance
+     - Input 1 dB point
+   * - tt
+     - 9.02 dB
+     - 4.64 GHz
+     - −0.020 dB
+     - 1.35°
+     - 63.1 fF
+     - 245 mV
+   * - ss
+     - 8.11 dB
+     - 3.74 GHz
+     - −0.042 dB
+     - 1.35°
+     - 61.3 fF
+     - 264 mV
+   * - ss_rlow
+     - 6.61 dB
+     - 4.85 GHz
+     - +0.006 dB
+     - 1.12°
+     - 61.8 fF
+     - 305 mV
+   * - ff
+     - 9.73 dB
+     - 5.83 GHz
+     - +0.021 dB
+     - 1.28°
+     - 64.9 fF
+     - 230 mV
+   * - ff_rhigh
+     - 10.93 dB
+     - 4.43 GHz
+     - −0.027 dB
+     - 1.58°
+     - 64.5 fF
+     - 192 mV
+
+.. list-table:: The schematic of vga_fine on ihp-sg13g2
+   :header-rows: 1
+
+   * - Corner
+     - Gain
+     - Bandwidth
+     - Worst step error
+     - Phase spread
+     - Input capacitance
+     - Input 1 dB point
+   * - tt
+     - 8.60 dB
+     - 4.05 GHz
+     - −0.044 dB
+     - 1.85°
+     - 105.7 fF
+     - 227 mV
+   * - ss
+     - 7.44 dB
+     - 3.58 GHz
+     - +0.028 dB
+     - 1.65°
+     - 99.4 fF
+     - 236 mV
+   * - ss_rlow
+     - 6.84 dB
+     - 4.24 GHz
+     - +0.069 dB
+     - 1.44°
+     - 100.9 fF
+     - 248 mV
+   * - ff
+     - 9.07 dB
+     - 4.51 GHz
+     - −0.064 dB
+     - 1.91°
+     - 111.6 fF
+     - 223 mV
+   * - ff_rhigh
+     - 9.54 dB
+     - 3.81 GHz
+     - −0.112 dB
+     - 2.13°
+     - 110.2 fF
+     - 217 mV
+
+The sign-off runs of the same commit drew 40 mismatch samples at tt. The signed worst step
+error's mean less and plus three sigma was −0.079 and −0.002 dB on ihp-sg13g2 and −0.193 and
++0.143 dB on sky130A, against ±0.35 dB.
+
+The figures lie close to the prediction of build/KIT/vga_fine.prediction.json. Gain is 0.01 to
+0.33 dB above it, bandwidth within 1% below it, and the worst step error within 0.04 dB on both
+kits. The 1 dB point is up to 41 mV above the prediction's, and 6 mV below it on sky130A at
+ss_rlow, where the prediction is not the binding corner. The quasi-static pair with an ideal
+tail is a rough model of compression and errs mostly on the safe side at ff_rhigh. The input capacitance is 61 to 65 fF on sky130A and 99 to 112 fF on ihp-sg13g2,
+against the stretch row's 50 fF, because each input drives the gates of 43 pairs.

@@ -9,6 +9,7 @@ from .lut import TableError
 from .mismatch import MismatchError
 from .resistor import ResistorError
 from .size import SizingError
+from .verify import VerifyError
 from .params import ParamError, read_params
 from .specification import SpecificationError, read_corners
 from .topology import TopologyError, first_difference, read_netlist, sources
@@ -62,6 +63,17 @@ def sizing(args):
     for path in run.write(result, command):
         print(f"wrote {path}")
     return 0
+
+
+def verification(args):
+    from . import verify
+
+    kit = get_kit(args.kit)
+    if args.block not in SIZED:
+        raise verify.VerifyError(f"unknown block '{args.block}': the blocks are "
+                                 f"{', '.join(SIZED)}")
+    corners = [corner for corner in args.corners.split(",") if corner]
+    return verify.verify(kit, args.root, corners, args.mc, args.seed)
 
 
 def topology(args):
@@ -126,6 +138,17 @@ def main(argv=None):
     sized.add_argument("--root", default=".", help="the project's root folder")
     sized.set_defaults(run=sizing)
 
+    verified = commands.add_parser("verify", help="run a block's benches through signoff and "
+                                   "compare them with the prediction")
+    verified.add_argument("block", help="block to verify: " + ", ".join(SIZED))
+    verified.add_argument("--kit", required=True, help="sky130A or ihp-sg13g2")
+    verified.add_argument("--corners", default="tt,ss,ss_rlow,ff,ff_rhigh",
+                          help="corners, with commas between them")
+    verified.add_argument("--mc", type=int, default=0, help="mismatch samples at tt")
+    verified.add_argument("--seed", type=int, default=7, help="seed of the mismatch samples")
+    verified.add_argument("--root", default=".", help="the project's root folder")
+    verified.set_defaults(run=verification)
+
     checks = commands.add_parser("check", help="run one of the project's own checks")
     check = checks.add_subparsers(dest="check", required=True)
     compared = check.add_parser("topology", help="compare a cell's netlists in "
@@ -144,7 +167,7 @@ def main(argv=None):
     try:
         return args.run(args)
     except (KitError, LayoutError, ParamError, SpecificationError, TableError,
-            TopologyError, SizingError, ResistorError, MismatchError) as error:
+            TopologyError, SizingError, ResistorError, MismatchError, VerifyError) as error:
         print(f"vastra: {error}", file=sys.stderr)
         return 2
 
