@@ -27,6 +27,15 @@ Sizing writes into build/KIT/. The copies in cells/KIT/ are what the schematics,
 benches include, and sign-off fails while they differ from the fresh build, so copy the new
 files there after a change that moves the sizes.
 
+Run the fine stage's op and ac benches on the schematic at tt and ss through signoff, and compare
+them with sizing's prediction within the tolerances of specs/vga_fine.toml:
+
+    make verify
+
+Run more mismatch samples than CI does, for one kit and seed:
+
+    make mc KIT=sg13g2 SEED=7 RUNS=300
+
 Run the tests:
 
     make test
