@@ -123,3 +123,40 @@ def test_p1db_bisection_finds_the_tanh_point(tmp_path):
 def test_p1db_prints_nothing_for_a_stage_that_never_compresses(tmp_path):
     tanh_stage(tmp_path, gain=2.0, limit=100.0)
     assert run_p1db(tmp_path) is None
+
+
+def linear_stage(folder, ohms, farads):
+    """A linear stage for the ac bench, written here as a test input: a transconductance into
+    a resistor to 1 V on each output, so that the pole is 1/(2*pi*R*C) with the bench's load."""
+    (folder / "stage.sp").write_text(
+        ".subckt tail_node TAIL VSS\nRT TAIL VSS 1k\n.ends\n"
+        ".subckt vga_fine INP INN OUTP OUTN B0 B1 B2 B3 B4 IBIAS VDD VSS\n"
+        "VONE one VSS 1\n"
+        "GP OUTP one INP INN 1m\nGN OUTN one INN INP 1m\n"
+        f"RP OUTP one {ohms}\nRN OUTN one {ohms}\n"
+        f"CP OUTP VSS {farads - 50e-15}\nCN OUTN VSS {farads - 50e-15}\n"
+        "XC0 TAIL VSS tail_node\nRV VCAS VSS 1k\nRI IBIAS VSS 1k\n"
+        ".ends\n"
+        ".subckt vga_fine_reference plus minus\nR1 plus minus 8k\n.ends\n")
+
+
+def run_ac(folder):
+    deck = ("* ac bench on a test stage\n.param vdd=1.2 vcm=0.6 vref=0.4\n"
+            ".include stage.sp\n" + (ROOT / "benches" / "ac.sp").read_text().split("\n", 1)[1])
+    (folder / "deck.sp").write_text(deck)
+    shown = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                           text=True, check=True)
+    return {name: float(value) for name, value in
+            re.findall(r"^(\w+) = (\S+)", shown.stdout, re.M)}, shown.stdout
+
+
+def test_ac_bench_bandwidth_of_a_fixed_rc_load(tmp_path):
+    ohms, farads = 1000.0, 80e-15
+    linear_stage(tmp_path, ohms, farads)
+    figures, text = run_ac(tmp_path)
+    assert figures["bw_ghz"] == pytest.approx(1 / (2 * math.pi * ohms * farads) / 1e9, rel=0.03)
+    # each side carries gm*vd into R, so the differential gain is 2*gm*R
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(2e-3 * ohms), abs=0.02)
+    errors, worst, spread = POST.figures(text)
+    assert worst == pytest.approx(-20 * math.log10(24 / 42), abs=0.01)
+    assert spread == pytest.approx(0.0, abs=1e-6)

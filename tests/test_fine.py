@@ -1,4 +1,5 @@
 import csv
+import json
 import re
 import shutil
 import subprocess
@@ -6,7 +7,7 @@ import tomllib
 
 import pytest
 
-from vastra import resistor
+from vastra import lut, resistor
 from vastra.kits import KITS
 from vastra.params import read_param_lines, read_params
 from vastra.topology import first_difference, read_netlist, sources
@@ -133,3 +134,24 @@ def test_supply_current_agrees_with_a_hand_sum_and_a_doubled_cell_does_not(root,
     assert count == 1
     built.write_text(doubled)
     assert op_current(project, kit) != pytest.approx(expected, rel=0.10)
+
+
+@pytest.mark.parametrize("kit", KITS.values(), ids=lambda kit: kit.file_name)
+def test_input_capacitance_against_the_pair_gates_of_the_tables(root, tmp_path, kit):
+    out = tmp_path / "ac"
+    done = subprocess.run(["signoff", "sim", f"signoff/vga_fine_{kit.file_name}.toml", "ac",
+                           "--corner", "tt", "--schematic", "--samples", "0", "--out", str(out)],
+                          cwd=root, capture_output=True, text=True)
+    assert done.returncode in (0, 1), done.stdout[-2000:]
+    log = (out / "spec" / "ac" / "tt" / "run.log").read_text()
+    printed = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)", log, re.M)}
+
+    # each input drives 42 unit pairs and the replica's, whose drain swings against the gate,
+    # so the gate-drain part counts twice
+    sizes = read_params(root / "cells" / kit.file_name / "vga_fine.param")
+    point = json.loads((root / "build" / kit.file_name / "vga_fine.prediction.json")
+                       .read_text())["corners"]["tt"]["operating_point"]
+    table = lut.load(root, kit, kit.nmos, sizes["pair_l"], "tt")
+    bias = (printed["pair_vgs_v"], point["pair_drain"] - printed["tail_v"], -printed["tail_v"])
+    gate = (table.at("cgg", *bias) + table.at("cgd", *bias)) * sizes["pair_w"]
+    assert printed["cin_ff"] == pytest.approx(43 * gate * 1e15, rel=0.20)
