@@ -84,9 +84,11 @@ the plan.
        builds all five. ``test_slow_corner_lowers_and_fast_corner_raises_the_current`` in
        tests/test_lut.py checks the order of the corners on each kit, and
        ``test_reader_refuses_another_kit_corner_or_length`` checks that the reader refuses a
-       table of another kit, corner, length or device. The verification command (``vastra verify``) brings a unit test that each kit's operating
-       point fails against the other kit's prediction. The faults of the fine configurations
-       bring other_kit_table.
+       table of another kit, corner, length or device. The fault other_kit_table patches sizing
+       to read the other kit's tables of the nearest lengths past the header check. On both kits
+       sizing then refuses every candidate (no design closes), so the fault is caught by
+       sizing's own check and never reaches the operating-point comparison of ``vastra
+       verify``, which ``make verify`` runs on the clean design at tt and ss.
    * - R6
      - cell24_cut_to_12 could not register, because the step-error row failed on the clean
        design of both kits. Patching the sizing input would let sizing re-solve R for 30 units,
