@@ -90,14 +90,21 @@ def tanh_stage(folder, gain, limit):
         ".subckt vga_fine_reference plus minus\nR1 plus minus 8k\n.ends\n")
 
 
-def run_p1db(folder):
-    deck = ("* p1db bench on a test stage\n.param vdd=1.2 vcm=0.6 vref=0.4\n"
-            ".include stage.sp\n" + (ROOT / "benches" / "p1db.sp").read_text().split("\n", 1)[1])
+def run_bench(folder, bench):
+    """A project bench on the test stage of stage.sp, with the parameters that signoff gives,
+    returning its printed figures and its output."""
+    deck = (f"* {bench} bench on a test stage\n.param vdd=1.2 vcm=0.6 vref=0.4\n"
+            ".include stage.sp\n" + (ROOT / "benches" / f"{bench}.sp").read_text()
+            .split("\n", 1)[1])
     (folder / "deck.sp").write_text(deck)
     shown = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
                            text=True, check=True)
-    found = re.search(r"^vin_1db_mv = (\S+)", shown.stdout, re.M)
-    return float(found.group(1)) if found else None
+    return {name: float(value) for name, value in
+            re.findall(r"^(\w+) = (\S+)", shown.stdout, re.M)}, shown.stdout
+
+
+def run_p1db(folder):
+    return run_bench(folder, "p1db")[0].get("vin_1db_mv")
 
 
 def tanh_point(gain, limit):
@@ -140,20 +147,10 @@ def linear_stage(folder, ohms, farads):
         ".subckt vga_fine_reference plus minus\nR1 plus minus 8k\n.ends\n")
 
 
-def run_ac(folder):
-    deck = ("* ac bench on a test stage\n.param vdd=1.2 vcm=0.6 vref=0.4\n"
-            ".include stage.sp\n" + (ROOT / "benches" / "ac.sp").read_text().split("\n", 1)[1])
-    (folder / "deck.sp").write_text(deck)
-    shown = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                           text=True, check=True)
-    return {name: float(value) for name, value in
-            re.findall(r"^(\w+) = (\S+)", shown.stdout, re.M)}, shown.stdout
-
-
 def test_ac_bench_bandwidth_of_a_fixed_rc_load(tmp_path):
     ohms, farads = 1000.0, 80e-15
     linear_stage(tmp_path, ohms, farads)
-    figures, text = run_ac(tmp_path)
+    figures, text = run_bench(tmp_path, "ac")
     assert figures["bw_ghz"] == pytest.approx(1 / (2 * math.pi * ohms * farads) / 1e9, rel=0.03)
     # each side carries gm*vd into R, so the differential gain is 2*gm*R
     assert figures["gain_db"] == pytest.approx(20 * math.log10(2e-3 * ohms), abs=0.02)

@@ -44,13 +44,18 @@ def table(args):
     return 0
 
 
+def sized_block(args, error):
+    """The kit of a command on a sized block, or the error that names the blocks."""
+    kit = get_kit(args.kit)
+    if args.block not in SIZED:
+        raise error(f"unknown block '{args.block}': the blocks are {', '.join(SIZED)}")
+    return kit
+
+
 def sizing(args):
     from . import size
 
-    kit = get_kit(args.kit)
-    if args.block not in SIZED:
-        raise size.SizingError(f"unknown block '{args.block}': the blocks are "
-                               f"{', '.join(SIZED)}")
+    kit = sized_block(args, size.SizingError)
     if args.tables:
         spec = size.read_spec(Path(args.root) / args.spec, kit)
         corners = read_corners(args.root, kit)
@@ -68,10 +73,7 @@ def sizing(args):
 def verification(args):
     from . import verify
 
-    kit = get_kit(args.kit)
-    if args.block not in SIZED:
-        raise verify.VerifyError(f"unknown block '{args.block}': the blocks are "
-                                 f"{', '.join(SIZED)}")
+    kit = sized_block(args, verify.VerifyError)
     corners = [corner for corner in args.corners.split(",") if corner]
     return verify.verify(kit, args.root, corners, args.mc, args.seed)
 
