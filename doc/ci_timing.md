@@ -117,3 +117,25 @@ the five corners.
 Within sign-off the op bench at five corners took 26 s on ihp-sg13g2 and 19 s on sky130A, as the
 spec group's times in signoff's output give them. The tests grew by about 35 s, most of it the
 four op runs of the supply-current test in tests/test_fine.py.
+
+## Run on commit 25f5474
+
+This run adds the ac and p1db benches at five corners on the schematic of both kits, the
+40-sample Monte Carlo of the ac bench at tt, the three faults of each fine configuration, and the
+prediction step (`make verify` at tt and ss on both kits).
+
+| step | wall time on two CPUs | budget in the architecture, section 6 |
+|---|---|---|
+| install (package and pytest) | 12 s | 6 core-minutes with the tests |
+| tables, sizing, netlists and layouts of both kits | 4 min 49 s | 6 core-minutes for the tables, 2 for sizing, netlists and layouts |
+| tests (257 cases) | 2 min 12 s | included in the first row |
+| source scan and topology check of both cells | 5 s | not budgeted |
+| prediction (`make verify`) | 30 s | not budgeted |
+| `signoff run` of both configurations | 8 min 22 s | 30 core-minutes for each kit's fine stage |
+| whole run | 16 min 10 s | 50 minutes on two CPUs |
+
+Within sign-off the spec group (op, ac and p1db at five corners and the 40 samples) took 225 s
+on ihp-sg13g2 and 189 s on sky130A, and the three faults 38 s and 43 s, as signoff's output gives
+them. The fine stage's sign-off on each kit is therefore about 5 minutes of wall time on two
+CPUs, well inside its 30 core-minutes, because the stage has no layout yet and extraction adds
+nothing.
