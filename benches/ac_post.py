@@ -23,7 +23,11 @@ def figures(text):
     errors = [gains[code] - gains[0] - 20 * math.log10(UNITS[code] / UNITS[0])
               for code in range(1, len(UNITS))]
     worst = max(errors, key=abs)
-    spread = max(phases) - min(phases)
+
+    # relative to code 0 and wrapped into (-180, 180], so that codes either side of the
+    # +-180 degree seam read as neighbours
+    relative = [180.0 - (180.0 - (phase - phases[0])) % 360.0 for phase in phases]
+    spread = max(relative) - min(relative)
     return errors, worst, spread
 
 

@@ -66,6 +66,13 @@ def test_phase_spread_is_largest_less_smallest_in_either_order(phases):
     assert spread == pytest.approx(5.5)
 
 
+@pytest.mark.parametrize("phases", [[179, -179, 180, -180, 179.5, -179.5],
+                                    [-179, 179, -180, 180, -179.5, 179.5]])
+def test_phase_spread_across_the_seam_is_the_short_way_round(phases):
+    _, _, spread = POST.figures(log(exact(), phases))
+    assert spread == pytest.approx(2.0)
+
+
 def test_code_zero_measured_twice_must_agree():
     with pytest.raises(ValueError, match="code 0 gave"):
         POST.figures(log(exact(), repeat=8.01))
