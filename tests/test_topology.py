@@ -268,27 +268,148 @@ def test_unreadable_hierarchy_is_an_error(tmp_path, changes, message):
 
 SOURCE_ADDED = [(UNIT_LINE, UNIT_LINE + "V1 VCAS VDD 0\n")]
 CONTROLLED_ADDED = [("VCAS unit m=1\n", "VCAS unit m=1\nE1 OUT 0 MID 0 2\n")]
+RULE = ("a signed-off block holds only subcircuit calls of the kit's devices and of the project's "
+        "cells")
+CLEAN = "holds only calls of each kit's devices and of its netlist's own subcircuits on sky130A " \
+        "and ihp-sg13g2: no source, passive, code model or other element"
 
 
-@pytest.mark.parametrize("kit, changes, status, lines", [
-    (None, [], 0, ["stage holds no source or behavioural element on sky130A and ihp-sg13g2"]),
-    ("sky130A", SOURCE_ADDED, 1, ["stage holds a voltage source x1.V1 on sky130A ({sky130}:13)",
-                                  "stage holds a voltage source x2.V1 on sky130A ({sky130}:13)"]),
-    ("ihp-sg13g2", CONTROLLED_ADDED, 1, ["stage holds a voltage-controlled voltage source E1 on "
-                                         "ihp-sg13g2 ({sg13g2}:7)"])])
-def test_source_scan_names_each_source(tmp_path, capsys, kit, changes, status, lines):
+def stage_texts(kit=None, changes=()):
+    """Both kits' stage netlists, with the changes made to one kit's copy or, with no kit, to
+    both."""
     found = {}
     for name, fixture in STAGES.items():
         text = fixture.read_text()
-        for change in changes if name == kit else []:
+        for change in changes if kit in (None, name) else []:
             text = replaced(text, *change)
         found[name] = text
-    built(tmp_path, found, "stage")
+    return found
 
-    netlists = {kit.file_name: tmp_path / "build" / kit.file_name / "netlist" / "stage.spice"
+
+def scanned(tmp_path, capsys, found, cell="stage"):
+    """The status and the printed lines of the source scan of both kits' netlists, and the
+    netlists' paths by the kits' file names."""
+    built(tmp_path, found, cell)
+    netlists = {kit.file_name: tmp_path / "build" / kit.file_name / "netlist" / f"{cell}.spice"
                 for kit in KITS.values()}
-    assert main(["check", "sources", "stage", "--root", str(tmp_path)]) == status
-    assert capsys.readouterr().out.splitlines() == [line.format(**netlists) for line in lines]
+    status = main(["check", "sources", cell, "--root", str(tmp_path)])
+    return status, capsys.readouterr().out.splitlines(), netlists
+
+
+@pytest.mark.parametrize("kit, changes, status, lines", [
+    (None, [], 0, ["stage " + CLEAN]),
+    ("sky130A", SOURCE_ADDED, 1, ["stage holds x1.V1 on sky130A ({sky130}:13), a voltage source "
+                                  "V, but " + RULE,
+                                  "stage holds x2.V1 on sky130A ({sky130}:13), a voltage source "
+                                  "V, but " + RULE]),
+    ("ihp-sg13g2", CONTROLLED_ADDED, 1, ["stage holds E1 on ihp-sg13g2 ({sg13g2}:7), a "
+                                         "voltage-controlled voltage source E, but " + RULE])])
+def test_source_scan_names_each_source(tmp_path, capsys, kit, changes, status, lines):
+    result, printed, netlists = scanned(tmp_path, capsys, stage_texts(kit, changes))
+    assert result == status
+    assert printed == [line.format(**netlists) for line in lines]
+
+
+# One element of each letter that a block must not hold, planted in the unit that the stage
+# calls twice. Each is refused by its letter, before its value or model is read: the resistor's
+# braced value cannot be read as a node or model, the others name no device of the kit, and the
+# raw MOSFET card names the kit's own nmos, which a reader of models would take for a device.
+PLANTED = [
+    ("Rplanted OUT DRAIN {1000}", "a resistor element R"),
+    ("Cplanted OUT 0 1p", "a capacitor element C"),
+    ("Lplanted OUT DRAIN 1n", "an inductor element L"),
+    ("Kplanted Lone Ltwo 0.9", "a coupling of inductors K"),
+    ("Aplanted OUT DRAIN amod", "a code model A"),
+    ("Tplanted OUT 0 DRAIN 0 Z0=50 TD=1n", "a transmission line T"),
+    ("Mplanted DRAIN IN VSS VSS {nmos} L=0.15 W=1", "a raw MOSFET card M"),
+    ("Dplanted OUT DRAIN dmod", "a raw diode card D"),
+    ("Qplanted OUT IN VSS qmod", "a raw BJT card Q"),
+    ("Vplanted VCAS VDD 0", "a voltage source V"),
+    ("Iplanted VDD OUT 1u", "a current source I"),
+    ("Eplanted OUT 0 IN 0 2", "a voltage-controlled voltage source E"),
+    ("Fplanted OUT 0 Vsense 2", "a current-controlled current source F"),
+    ("Gplanted OUT 0 IN 0 1m", "a voltage-controlled current source G"),
+    ("Hplanted OUT 0 Vsense 1k", "a current-controlled voltage source H"),
+    ("Bplanted OUT 0 V={V(IN)*2}", "a behavioural source B")]
+
+
+def line_of(text, line):
+    return text.splitlines().index(line) + 1
+
+
+@pytest.mark.parametrize("kit", list(KITS))
+@pytest.mark.parametrize("planted, kind", PLANTED)
+def test_source_scan_refuses_every_element_but_a_call(tmp_path, capsys, kit, planted, kind):
+    planted = planted.replace("{nmos}", KITS[kit].nmos)
+    found = stage_texts(kit, [(UNIT_LINE, UNIT_LINE + planted + "\n")])
+    number = line_of(found[kit], planted)
+    name = planted.split()[0]
+    status, printed, netlists = scanned(tmp_path, capsys, found)
+    path = netlists[KITS[kit].file_name]
+    assert status == 1
+    assert printed == [f"stage holds {instance}.{name} on {kit} ({path}:{number}), {kind}, but "
+                       f"{RULE}" for instance in ("x1", "x2")]
+    assert sources(path, kit, "stage") == [(f"{instance}.{name}", kind, number)
+                                           for instance in ("x1", "x2")]
+
+
+NOT_A_DEVICE = {"sky130A": "none of the sky130A devices sky130_fd_pr__nfet_01v8, "
+                           "sky130_fd_pr__pfet_01v8 and sky130_fd_pr__res_high_po",
+                "ihp-sg13g2": "none of the ihp-sg13g2 devices sg13_lv_nmos, sg13_lv_pmos and rppd"}
+
+
+# A call of a subcircuit that is neither a device of the kit nor a .subckt of the netlist: an
+# unknown name, a call whose subcircuit name was left out, so that its last node stands in its
+# place, and the other kit's nmos
+@pytest.mark.parametrize("kit", list(KITS))
+@pytest.mark.parametrize("old, new, names, model", [
+    ("VCAS unit m=1", "VCAS other m=1", ["x2"], "other"),
+    ("VCAS unit m=1", "VCAS m=1", ["x2"], "VCAS"),
+    (" IN VSS VSS {nmos} ", " IN VSS VSS {foreign} ", ["x1.XMN", "x2.XMN"], "{foreign}")])
+def test_source_scan_refuses_a_call_of_an_unknown_subcircuit(tmp_path, capsys, kit, old, new,
+                                                             names, model):
+    other = [name for name in KITS if name != kit][0]
+    names_of = {"nmos": KITS[kit].nmos, "foreign": KITS[other].nmos}
+    old, new, model = (text.format(**names_of) for text in (old, new, model))
+    found = stage_texts(kit, [(old, new)])
+    number = line_of(found[kit], next(line for line in found[kit].splitlines() if new in line))
+    status, printed, netlists = scanned(tmp_path, capsys, found)
+    path = netlists[KITS[kit].file_name]
+    assert status == 1
+    assert printed == [f"stage holds {name} on {kit} ({path}:{number}), a call of {model}, which "
+                       f"is {NOT_A_DEVICE[kit]} and no .subckt of the netlist, but {RULE}"
+                       for name in names]
+
+
+# Lines that cannot be read as calls stop the scan with no verdict: an X line with nothing after
+# its name, a kit device called with too few terminals, a parameter that is no name=value, a call
+# of a subcircuit with too few nodes, a recursive call and a statement that is no element
+@pytest.mark.parametrize("old, new, message", [
+    ("x2 MID OUT VDD VSS VCAS unit m=1", "x2", "device x2 has no model"),
+    ("x2 MID OUT VDD VSS VCAS unit m=1", "x2 m=1", "device x2 has no model"),
+    ("XR1 net1 OUT VSS rppd", "XR1 net1 rppd", "resistor x1.XR1 has 1 terminals, not 3"),
+    ("ng=1 m=1\nXMN", "ng=1 junk m=1\nXMN", "cannot read 'junk' in device XMP"),
+    ("VCAS unit m=1", "unit m=1", "instance x2 has 4 nodes, and .subckt unit has 5 ports"),
+    (UNIT_LINE, UNIT_LINE + "x9 IN OUT VDD VSS VCAS unit m=1\n",
+     "instance x1.x9 of .subckt unit lies inside .subckt unit itself"),
+    (UNIT_LINE, UNIT_LINE + ".model amod d_inverter\n", "cannot read '.model amod d_inverter'"),
+    ("x1 IN MID", "1x IN MID", "cannot read '1x IN MID")])
+def test_source_scan_stops_on_a_garbled_line(tmp_path, capsys, old, new, message):
+    status, printed, _ = scanned(tmp_path, capsys, stage_texts("ihp-sg13g2", [(old, new)]))
+    assert (status, printed) == (2, [])
+    with pytest.raises(TopologyError, match=message):
+        sources(tmp_path / "build" / "sg13g2" / "netlist" / "stage.spice", "ihp-sg13g2", "stage")
+
+
+# The committed clean cells of each kit: the stage, whose unit holds both transistors and the
+# resistor, the sky130A one with its width in the model's name, and the unit cell as xschem
+# writes it
+@pytest.mark.parametrize("cases, cell", [(STAGES, "stage"), (FIXTURES, "vga_unit")])
+def test_clean_cell_passes_the_source_scan(tmp_path, capsys, cases, cell):
+    for kit, fixture in cases.items():
+        assert sources(fixture, kit, cell) == []
+    found = {kit: fixture.read_text() for kit, fixture in cases.items()}
+    assert scanned(tmp_path, capsys, found, cell)[:2] == (0, [f"{cell} {CLEAN}"])
 
 
 def test_source_scan_stops_on_a_missing_netlist(tmp_path, capsys):

@@ -1,4 +1,5 @@
-"""The checks that the netlists of one cell on the two kits are one topology and hold no source.
+"""The checks that the netlists of one cell on the two kits are one topology and hold only calls of
+the kit's devices and of the netlist's own subcircuits.
 
 The instances of subcircuits that a netlist defines are flattened into the cell first. Ports are
 matched by name. Internal nets and devices are matched by structure, because their names may
@@ -36,11 +37,26 @@ NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 # ngspice takes both as the global ground, so they keep their name inside a subcircuit
 GROUND = ("0", "gnd")
 
-# Elements that a block must not hold, by the first letter of their name
-SOURCES = {"v": "voltage source", "i": "current source",
-           "e": "voltage-controlled voltage source", "f": "current-controlled current source",
-           "g": "voltage-controlled current source", "h": "current-controlled voltage source",
-           "b": "behavioural source"}
+# Sources, by the first letter of their name, which the topology check leaves to the source scan
+SOURCES = ("v", "i", "e", "f", "g", "h", "b")
+
+# Why the source scan refuses every element but a call of a kit device or of a project cell
+RULE = ("a signed-off block holds only subcircuit calls of the kit's devices and of the project's "
+        "cells")
+
+# The kind of every ngspice element by the first letter of its name, X aside
+KINDS = {
+    "a": "a code model A", "b": "a behavioural source B", "c": "a capacitor element C",
+    "d": "a raw diode card D", "e": "a voltage-controlled voltage source E",
+    "f": "a current-controlled current source F", "g": "a voltage-controlled current source G",
+    "h": "a current-controlled voltage source H", "i": "a current source I",
+    "j": "a raw JFET card J", "k": "a coupling of inductors K", "l": "an inductor element L",
+    "m": "a raw MOSFET card M", "n": "a Verilog-A (OSDI) device N",
+    "o": "a lossy transmission line O", "p": "a coupled multiconductor line P",
+    "q": "a raw BJT card Q", "r": "a resistor element R", "s": "a voltage-controlled switch S",
+    "t": "a transmission line T", "u": "a uniform distributed RC line U",
+    "v": "a voltage source V", "w": "a current-controlled switch W",
+    "y": "a single lossy transmission line Y", "z": "a raw MESFET card Z"}
 
 
 @dataclass(frozen=True)
@@ -97,8 +113,8 @@ class Element:
     place: Place
 
     @property
-    def source(self):
-        return SOURCES.get(self.words[0][0].lower())
+    def letter(self):
+        return self.words[0][0].lower()
 
 
 def role_of(kit, model):
@@ -237,8 +253,7 @@ def product(factors):
 
 
 def unknown_model(where, name, model, kit, called):
-    message = (f"{where}: model {model} of {name} is none of the {kit.name} devices {kit.nmos}, "
-               f"{kit.pmos} and {kit.resistor}")
+    message = f"{where}: model {model} of {name} is {kit_devices(kit)}"
     if called:
         message += ", and no .subckt of the netlist"
     return TopologyError(message)
@@ -251,37 +266,45 @@ def flattened(path, kit_name, cell):
     path = Path(path)
     defined = subcircuits(path, cell)
     found = []
-    expand(path, kit, defined, defined[cell], Place("", {}, (), (cell,)), found)
+    for element in walk(path, defined, defined[cell], Place("", {}, (), (cell,))):
+        if element.letter not in SOURCES:
+            where = f"{path}:{element.line}"
+            model = split(where, element.words)[0][-1]
+            if role_of(kit, model) is None:
+                called = element.letter == "x" and len(defined) > 1
+                raise unknown_model(where, element.name, model, kit, called)
+        found.append(element)
     return defined[cell].ports, found
 
 
-def expand(path, kit, defined, subcircuit, place, found):
+def walk(path, defined, subcircuit, place):
+    """The elements of a subcircuit where it is placed in the cell, with every call of a
+    subcircuit of the same file replaced by that subcircuit's elements. Only the X lines are read
+    here; every other element is passed on as written."""
     for number, words in subcircuit.elements:
         where = f"{path}:{number}"
         name = place.prefix + words[0]
-        if words[0][0].lower() in SOURCES:
-            found.append(Element(name, words, number, place))
+        if words[0][0].lower() != "x":
+            yield Element(name, tuple(words), number, place)
             continue
 
         positional, parameters = split(where, words)
         *nets, model = positional
-        if words[0][0].lower() == "x" and model in defined:
-            inner = defined[model]
-            if model in place.chain:
-                raise TopologyError(f"{where}: instance {name} of .subckt {model} lies inside "
-                                    f".subckt {model} itself, a recursive definition")
-            if len(nets) != len(inner.ports):
-                raise TopologyError(f"{where}: instance {name} has {len(nets)} nodes, and "
-                                    f".subckt {model} has {len(inner.ports)} ports")
-            connections = {port: place.net(net) for port, net in zip(inner.ports, nets)}
-            factors = place.factors + (multiplier(where, name, parameters),)
-            expand(path, kit, defined, inner,
-                   Place(name + ".", connections, factors, place.chain + (model,)), found)
-        elif role_of(kit, model) is None:
-            called = words[0][0].lower() == "x" and len(defined) > 1
-            raise unknown_model(where, name, model, kit, called)
-        else:
-            found.append(Element(name, words, number, place))
+        if model not in defined:
+            yield Element(name, tuple(words), number, place)
+            continue
+
+        inner = defined[model]
+        if model in place.chain:
+            raise TopologyError(f"{where}: instance {name} of .subckt {model} lies inside "
+                                f".subckt {model} itself, a recursive definition")
+        if len(nets) != len(inner.ports):
+            raise TopologyError(f"{where}: instance {name} has {len(nets)} nodes, and "
+                                f".subckt {model} has {len(inner.ports)} ports")
+        connections = {port: place.net(net) for port, net in zip(inner.ports, nets)}
+        factors = place.factors + (multiplier(where, name, parameters),)
+        yield from walk(path, defined, inner,
+                        Place(name + ".", connections, factors, place.chain + (model,)))
 
 
 def read_device(path, element, kit):
@@ -318,12 +341,40 @@ def read_netlist(path, kit_name, cell):
 
 
 def sources(path, kit_name, cell):
-    """The sources and behavioural elements that stand in a cell or in the subcircuits that it
-    instantiates, each as its name in the cell, its kind and its line."""
+    """Every element that stands in a cell or in the subcircuits that it calls and is not a call
+    of a device of the kit or of a subcircuit of the netlist, each as its name in the cell, what
+    it is and its line.
+
+    Any element but an X line is refused by its letter alone, before its nodes, value or model
+    are read, because a signed-off block holds only subcircuit calls (see RULE). A line that
+    cannot be read as a call stops the scan with a TopologyError.
+    """
+    kit = get_kit(kit_name)
     path = Path(path)
-    _, elements = flattened(path, kit_name, cell)
-    return [(element.name, element.source, element.line) for element in elements
-            if element.source]
+    defined = subcircuits(path, cell)
+    found = []
+    for element in walk(path, defined, defined[cell], Place("", {}, (), (cell,))):
+        if element.letter != "x":
+            kind = KINDS.get(element.letter, f"an element {element.words[0][0]} of no ngspice kind")
+            found.append((element.name, kind, element.line))
+            continue
+
+        # The calls of the netlist's own subcircuits were followed by walk, so this one calls
+        # a kit device or nothing known
+        where = f"{path}:{element.line}"
+        *nets, model = split(where, element.words)[0]
+        role = role_of(kit, model)
+        if role is None:
+            found.append((element.name, f"a call of {model}, which is {kit_devices(kit)} and no "
+                                        f".subckt of the netlist", element.line))
+        elif len(nets) != len(TERMINALS[role]):
+            raise TopologyError(f"{where}: {role} {element.name} has {len(nets)} terminals, not "
+                                f"{len(TERMINALS[role])}")
+    return found
+
+
+def kit_devices(kit):
+    return f"none of the {kit.name} devices {kit.nmos}, {kit.pmos} and {kit.resistor}"
 
 
 def first_difference(first, second):
