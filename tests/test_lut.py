@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -11,6 +12,7 @@ import pytest
 from vastra import lut
 from vastra.cli import main
 from vastra.kits import get_kit
+from vastra.specification import read_corners
 
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 PDK_ROOT = os.environ["PDK_ROOT"]
@@ -301,19 +303,108 @@ def test_reader_fails_on_a_truncated_or_incomplete_table(tables, project, tmp_pa
 
 @pytest.mark.parametrize("argv, message", [
     (["--kit", "nokit", "--device", "sg13_lv_nmos"], "unknown kit 'nokit'"),
+    (["--kit", "nokit", "--device", "sg13_lv_nmos", "--corner", "tt"], "unknown kit 'nokit'"),
     (["--kit", "ihp-sg13g2", "--device", "nodevice"], "unknown device 'nodevice'"),
+    (["--kit", "ihp-sg13g2", "--device", "nodevice", "--corner", "tt"],
+     "unknown device 'nodevice'"),
+    (["--kit", "ihp-sg13g2", "--device", "nfet_01v8"], "unknown device 'nfet_01v8'"),
     (["--kit", "ihp-sg13g2", "--device", "sg13_lv_nmos", "--corner", "nocorner"],
      "unknown corner 'nocorner'"),
+    (["--kit", "ihp-sg13g2", "--device", "sg13_lv_nmos", "--jobs", "0"], "--jobs 0"),
 ])
 def test_command_stops_on_unknown_names_and_writes_nothing(argv, message, tmp_path, root,
                                                            capsys):
     (tmp_path / "signoff").symlink_to(root / "signoff")
-    if "--corner" not in argv:
-        argv = argv + ["--corner", "tt"]
     status = main(["lut", "--l", "0.13", "--root", str(tmp_path)] + argv)
     assert status == 2
-    assert message in capsys.readouterr().err
+    error = capsys.readouterr().err
+    assert error.startswith("vastra: ") and message in error
     assert sorted(path.name for path in tmp_path.iterdir()) == ["signoff"]
+
+
+def limits_with(root, folder, kit, corners):
+    """A project root in `folder` holding a copy of the kit's limits file with only some
+    corners, each given by name or as a whole corner."""
+    text = (root / "signoff" / f"vga_fine_{kit.file_name}.limits.toml").read_text()
+    head, *blocks = text.split("\n[[")
+    kept = [block for block in blocks if not block.startswith("corner]]")]
+    whole = [read_corners(root, kit)[corner] if isinstance(corner, str) else corner
+             for corner in corners]
+    added = ["corner]]\n" + "\n".join(f"{key} = {json.dumps(value)}"
+                                       for key, value in corner.items()) + "\n"
+             for corner in whole]
+    (folder / "signoff").mkdir()
+    (folder / "signoff" / f"vga_fine_{kit.file_name}.limits.toml").write_text(
+        "\n[[".join([head] + added + kept))
+    assert list(read_corners(folder, kit)) == [corner["name"] for corner in whole]
+
+
+def written(output):
+    return sorted(line.removeprefix("wrote ") for line in output.splitlines())
+
+
+def test_command_without_a_corner_builds_every_corner(root, tmp_path, capsys):
+    kit = get_kit("ihp-sg13g2")
+    limits_with(root, tmp_path, kit, ["tt", "ss"])
+    status = main(["lut", "--kit", kit.name, "--device", "sg13_lv_nmos", "--l", "0.13",
+                   "--root", str(tmp_path)])
+    assert status == 0
+    paths = {corner: lut.table_path(tmp_path, kit, "sg13_lv_nmos", 0.13, corner)
+             for corner in ("tt", "ss")}
+    assert written(capsys.readouterr().out) == sorted(str(path) for path in paths.values())
+    assert sorted(path.name for path in paths["tt"].parent.iterdir()) == \
+        sorted(["run"] + [path.name for path in paths.values()])
+    for corner, path in paths.items():
+        assert lut.read_table(path, kit, "sg13_lv_nmos", 0.13, corner).header["vdd"] == \
+            read_corners(root, kit)[corner]["vdd"]
+
+
+def test_command_names_a_failed_table_and_leaves_no_file_of_it(root, tmp_path, capsys):
+    kit = get_kit("ihp-sg13g2")
+    broken = dict(name="broken", process="nosuch", vdd=1.2, temp=25)
+    limits_with(root, tmp_path, kit, ["tt", broken])
+    status = main(["lut", "--kit", kit.name, "--device", "sg13_lv_nmos", "--l", "0.13",
+                   "--jobs", "2", "--root", str(tmp_path)])
+    assert status == 2
+    shown = capsys.readouterr()
+    good = lut.table_path(tmp_path, kit, "sg13_lv_nmos", 0.13, "tt")
+    assert written(shown.out) == [str(good)]
+    assert "vastra: table sg13_lv_nmos_l0.13_broken failed" in shown.err
+    assert sorted(path.name for path in good.parent.iterdir()) == ["run", good.name]
+
+
+def test_command_takes_the_short_name_of_the_kit_symbol(root, tmp_path, capsys):
+    kit = get_kit("sky130A")
+    (tmp_path / "signoff").symlink_to(root / "signoff")
+    status = main(["lut", "--kit", kit.name, "--device", "nfet_01v8", "--l", "0.15",
+                   "--corner", "tt", "--root", str(tmp_path)])
+    assert status == 0
+    path = lut.table_path(tmp_path, kit, "sky130_fd_pr__nfet_01v8", 0.15, "tt")
+    assert written(capsys.readouterr().out) == [str(path)]
+    assert path.name == "sky130_fd_pr__nfet_01v8_l0.15_tt.npz"
+    table = lut.read_table(path, kit, "sky130_fd_pr__nfet_01v8", 0.15, "tt")
+    assert (table.header["device"], table.header["polarity"]) == ("sky130_fd_pr__nfet_01v8", 1)
+
+
+def test_kit_table_names_the_symbols_short_names():
+    sky130 = get_kit("sky130A")
+    assert sky130.device_name("pfet_01v8") == "sky130_fd_pr__pfet_01v8"
+    assert sky130.device_name("sky130_fd_pr__pfet_01v8") == "sky130_fd_pr__pfet_01v8"
+    for kit in map(get_kit, ("sky130A", "ihp-sg13g2")):
+        assert set(kit.short_names.values()) <= set(kit.devices)
+
+
+def test_table_write_that_fails_leaves_no_file(tmp_path, monkeypatch):
+    def cut(stream, **arrays):
+        stream.write(b"PK")
+        raise OSError("disk full")
+    monkeypatch.setattr(np, "savez", cut)
+    axes = lut.grid(1.32)
+    path = tmp_path / "table.npz"
+    with pytest.raises(OSError, match="disk full"):
+        lut.write_table(path, {}, axes, {name: np.zeros([len(axis) for axis in axes])
+                                         for name in lut.COLUMNS})
+    assert list(tmp_path.iterdir()) == []
 
 
 def test_sweep_output_cut_short_or_missing_fails(tables, project, tmp_path):

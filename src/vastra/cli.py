@@ -35,12 +35,52 @@ def layout(args):
 
 
 def table(args):
+    import os
+    from concurrent.futures import ProcessPoolExecutor, as_completed
+
     from . import lut
 
     kit = get_kit(args.kit)
-    path = lut.build(kit, args.device, args.l, args.corner, root=args.root, width=args.w,
-                     fingers=args.nf)
-    print(f"wrote {path}")
+    # every name is checked before any table is built, so a wrong one writes nothing
+    device, corners = lut.plan(kit, args.device, args.l, args.root, args.corner)
+    if args.jobs is not None and args.jobs < 1:
+        raise TableError(f"--jobs {args.jobs}: give at least one job")
+    build = dict(root=args.root, width=args.w, fingers=args.nf)
+
+    def name(corner):
+        return lut.table_path(args.root, kit, device, args.l, corner).stem
+
+    def failure(corner, error):
+        print(f"vastra: table {name(corner)} failed: {error}", file=sys.stderr, flush=True)
+
+    # one table runs here; more run one ngspice a worker, each in its own run folder
+    if len(corners) == 1:
+        try:
+            path = lut.build(kit, device, args.l, corners[0], **build)
+        except Exception as error:
+            failure(corners[0], error)
+            return 2
+        print(f"wrote {path}", flush=True)
+        return 0
+
+    failed = []
+    workers = min(args.jobs or os.cpu_count() or 1, len(corners))
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(lut.build, kit, device, args.l, corner, **build): corner
+                   for corner in corners}
+        for future in as_completed(futures):
+            try:
+                path = future.result()
+            except Exception as error:
+                failed.append(futures[future])
+                failure(futures[future], error)
+            else:
+                print(f"wrote {path}", flush=True)
+    if failed:
+        print(f"vastra: {len(failed)} of {len(corners)} tables failed: "
+              f"{', '.join(name(corner) for corner in corners if corner in failed)}",
+              file=sys.stderr)
+        return 2
     return 0
 
 
@@ -95,16 +135,20 @@ def topology(args):
 
 
 def scan(args):
+    from .topology import RULE
+
     found = []
     for kit in KITS.values():
         path = Path(args.root) / "build" / kit.file_name / "netlist" / f"{args.cell}.spice"
         for name, kind, line in sources(path, kit.name, args.cell):
-            found.append(f"{args.cell} holds a {kind} {name} on {kit.name} ({path}:{line})")
+            found.append(f"{args.cell} holds {name} on {kit.name} ({path}:{line}), {kind}, but "
+                         f"{RULE}")
 
     if found:
         print("\n".join(found))
         return 1
-    print(f"{args.cell} holds no source or behavioural element on {' and '.join(KITS)}")
+    print(f"{args.cell} holds only calls of each kit's devices and of its netlist's own "
+          f"subcircuits on {' and '.join(KITS)}: no source, passive, code model or other element")
     return 0
 
 
@@ -118,12 +162,16 @@ def main(argv=None):
     drawn.add_argument("--root", default=".", help="the project's root folder")
     drawn.set_defaults(run=layout)
 
-    swept = commands.add_parser("lut", help="tabulate one device at one length and corner "
-                                "into build/lut/KIT/")
+    swept = commands.add_parser("lut", help="tabulate one device at one length, at every "
+                                "corner of the kit's limits file or at one, into build/lut/KIT/")
     swept.add_argument("--kit", required=True, help="sky130A or ihp-sg13g2")
-    swept.add_argument("--device", required=True, help="the kit's device name")
+    swept.add_argument("--device", required=True, help="the kit's device name, full or as its "
+                       "xschem symbol names it (nfet_01v8 on sky130A)")
     swept.add_argument("--l", type=float, required=True, help="channel length in um")
-    swept.add_argument("--corner", required=True, help="a corner of the kit's limits file")
+    swept.add_argument("--corner", help="one corner of the kit's limits file (default: every "
+                       "corner, one ngspice a core)")
+    swept.add_argument("--jobs", type=int, help="tables built at once (default: the number of "
+                       "cores)")
     swept.add_argument("--w", type=float, default=1.0, help="width in um (default 1)")
     swept.add_argument("--nf", type=int, default=1, help="fingers (default 1)")
     swept.add_argument("--root", default=".", help="the project's root folder")
@@ -159,8 +207,11 @@ def main(argv=None):
     compared.add_argument("--root", default=".", help="the project's root folder")
     compared.set_defaults(run=topology)
 
-    scanned = check.add_parser("sources", help="find sources and behavioural elements in a "
-                               "cell's netlists in build/KIT/netlist/ on the two kits")
+    scanned_help = ("check that a cell's netlists in build/KIT/netlist/ on the two kits hold "
+                    "only subcircuit calls of the kit's devices and of the netlist's own "
+                    "subcircuits, and name every other element: source, passive, code model, raw "
+                    "device card or call of an unknown subcircuit")
+    scanned = check.add_parser("sources", help=scanned_help, description=scanned_help)
     scanned.add_argument("cell", help="cell to scan, as named in its .subckt line")
     scanned.add_argument("--root", default=".", help="the project's root folder")
     scanned.set_defaults(run=scan)

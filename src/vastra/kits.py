@@ -22,9 +22,14 @@ class Kit:
     fet_includes: str
     spiceinit: str
     devices: dict
+    short_names: dict
     instance: str
     operating_point: str
     quantities: dict
+
+    def device_name(self, name):
+        """The kit's full name of a device, given either it or the short name of its symbol."""
+        return self.short_names.get(name, name)
 
 
 KITS = {
@@ -43,6 +48,9 @@ KITS = {
         fet_includes=r"continuous/(parameters_\w+|models_global|models_fet)\.spice",
         spiceinit="$PDK_ROOT/sky130A/libs.tech/ngspice/spinit",
         devices={"sky130_fd_pr__nfet_01v8": 1, "sky130_fd_pr__pfet_01v8": -1},
+        # the names of the kit's xschem symbols, which prefix sky130_fd_pr__ in the netlist
+        short_names={"nfet_01v8": "sky130_fd_pr__nfet_01v8",
+                     "pfet_01v8": "sky130_fd_pr__pfet_01v8"},
         # the xschem symbol's drain and source geometry, so that a table sees the device as drawn
         instance=("L={l} W={w} nf={nf} ad='int((nf+1)/2) * W/nf * 0.29' "
                   "as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' "
@@ -66,6 +74,8 @@ KITS = {
         fet_includes="",
         spiceinit="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit",
         devices={"sg13_lv_nmos": 1, "sg13_lv_pmos": -1},
+        # the kit's xschem symbols use the full names
+        short_names={},
         instance="w={w}u l={l}u ng={nf} m=1",
         operating_point="@n.{instance}.n{device}[{quantity}]",
         quantities={"id": "ids", "vdsat": "vdss"},

@@ -199,18 +199,33 @@ def run_ngspice(folder, kit):
             raise TableError(f"{folder / 'ngspice.log'}: {line.strip()}")
 
 
-def build(kit, device, length, corner_name, root=".", width=1.0, fingers=1):
-    """Sweep one device and write its table, returning the table's path."""
-    if device not in kit.devices:
-        raise TableError(f"unknown device '{device}' on {kit.name}: the devices are "
-                         f"{', '.join(kit.devices)}")
+def plan(kit, device, length, root=".", corner=None):
+    """The kit's full name of a device and the corners to tabulate it at: the one corner asked
+    for, or every corner of the kit's limits file. Stops on a device, length or corner that the
+    kit does not have, before anything is written."""
+    full = kit.device_name(device)
+    if full not in kit.devices:
+        short = {name: alias for alias, name in kit.short_names.items()}
+        known = ", ".join(f"{name} ({short[name]})" if name in short else name
+                          for name in kit.devices)
+        raise TableError(f"unknown device '{device}' on {kit.name}: the devices are {known}")
     if length < kit.min_length_um - 1e-9:
         raise TableError(f"length {length:g} um is below the least of {kit.name}, "
                          f"{kit.min_length_um:g} um")
     corners = read_corners(root, kit)
-    if corner_name not in corners:
-        raise TableError(f"unknown corner '{corner_name}' on {kit.name}: the corners are "
+    if corner is None:
+        return full, list(corners)
+    if corner not in corners:
+        raise TableError(f"unknown corner '{corner}' on {kit.name}: the corners are "
                          f"{', '.join(corners)}")
+    return full, [corner]
+
+
+def build(kit, device, length, corner_name, root=".", width=1.0, fingers=1):
+    """Sweep one device and write its table, returning the table's path. The device may be
+    given by the short name of the kit's symbol; the table carries the full name."""
+    device, _ = plan(kit, device, length, root, corner_name)
+    corners = read_corners(root, kit)
     corner = corners[corner_name]
     axes = grid(max(entry["vdd"] for entry in corners.values()))
     version = _ngspice_version()
@@ -295,12 +310,17 @@ def write_table(path, header, axes, data):
     if len(off) != 1:
         raise TableError("the VGS axis misses 0 V, where the off-state capacitance is read")
     header = dict(header, columns=list(COLUMNS))
-    temporary = path.with_name(path.stem + ".partial.npz")
-    with open(temporary, "wb") as stream:
-        np.savez(stream, header=np.array(json.dumps(header)), vgs=axes[0], vds=axes[1],
-                 vbs=axes[2], cdd_off=data["cdd"][off[0]],
-                 **{name: data[name] for name in COLUMNS})
-    os.replace(temporary, path)
+    # the temporary name does not end in .npz, so that no glob of tables finds a half-written one
+    temporary = path.with_name(path.name + ".partial")
+    try:
+        with open(temporary, "wb") as stream:
+            np.savez(stream, header=np.array(json.dumps(header)), vgs=axes[0], vds=axes[1],
+                     vbs=axes[2], cdd_off=data["cdd"][off[0]],
+                     **{name: data[name] for name in COLUMNS})
+        os.replace(temporary, path)
+    except BaseException:
+        temporary.unlink(missing_ok=True)
+        raise
 
 
 @dataclass

@@ -3,10 +3,24 @@
 A device table holds one kit device at one channel length and one corner of the kit's limits
 file, over a grid of VGS, VDS and VBS. Sizing reads the fine stage's devices from these tables.
 
-    vastra lut --kit ihp-sg13g2 --device sg13_lv_nmos --l 0.13 --corner tt
+    vastra lut --kit ihp-sg13g2 --device sg13_lv_nmos --l 0.13
 
-writes `build/lut/sg13g2/sg13_lv_nmos_l0.13_tt.npz`. `make tables` builds every table that the
-fine stage uses, at all five corners, one ngspice a core.
+builds the table at every corner of the kit's limits file, `signoff/vga_fine_sg13g2.limits.toml`,
+and prints one `wrote build/lut/sg13g2/sg13_lv_nmos_l0.13_CORNER.npz` line for each table as it
+is done. The tables run at once, one ngspice a core: a pool of as many workers as the machine has
+cores, or `--jobs N`. `--corner tt` builds the one corner, which is how `make tables` calls it for
+every table that the fine stage uses, with make's own jobs.
+
+`--device` takes the kit's full name or the short name of the kit's xschem symbol: on sky130A
+`nfet_01v8` and `pfet_01v8` stand for `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`, and
+the table is written under the full name. The short names are listed with the kit's devices in
+`src/vastra/kits.py`.
+
+The command checks the kit, device, length and corner before it builds anything, so a name that
+the kit lacks stops it with `vastra: ...` on stderr and status 2, and writes nothing. A table is
+written under a temporary name and moved into place when whole, so a table that fails leaves no
+new `.npz`; one built by an earlier run stays as it was. The other tables still finish; the
+command then names each failed table on stderr and exits with status 2.
 
 ## How a table is made
 
