@@ -33,7 +33,7 @@ TABLES := $(foreach kit,$(KITS),$(foreach entry,$(TABLES_$(kit)),$(call table,$(
 SIZE_SOURCES := src/vastra/size.py src/vastra/resistor.py src/vastra/mismatch.py $(LUT_SOURCES)
 PREDICTIONS := $(foreach kit,$(KITS),$(BUILD)/$(kit)/vga_fine.prediction.json)
 
-.PHONY: install all tables size netlist layout check verify mc signoff test clean
+.PHONY: install all tables size netlist layout check verify compare mc signoff test clean
 
 install:
 	$(PYTHON) -m pip install --quiet --editable '.[test]'
@@ -86,8 +86,9 @@ $(BUILD)/$(1)/vga_fine.prediction.json: $(SPEC) $(SIZE_SOURCES) signoff/vga_fine
 endef
 $(foreach kit,$(KITS),$(eval $(call size_rule,$(kit))))
 
-# the two kits' netlists of each cell must hold no source and be one topology. The scan runs
-# first, because the topology check would report a source as an unknown device.
+# the two kits' netlists of each cell must hold only calls of the kits' devices and of the
+# project's cells, and be one topology. The scan runs first, because it names an element by its
+# letter, where the topology check would report it as an unknown device.
 check: netlist
 	for cell in $(CELLS); do $(VASTRA) check sources $$cell && $(VASTRA) check topology $$cell \
 		|| exit 1; done
@@ -95,6 +96,12 @@ check: netlist
 # the benches on the schematic against sizing's prediction, at the corners where it binds
 verify: netlist size
 	$(foreach kit,$(KITS),$(VASTRA) verify vga-fine --kit $(KIT_$(kit)) --corners tt,ss &&) true
+
+# the prediction of the committed sizes, without a search, against the benches at tt:
+# make compare KIT=sg13g2
+compare: netlist
+	$(VASTRA) size vga-fine --kit $(KIT_$(KIT)) --spec $(SPEC) --at cells/$(KIT)/vga_fine.param
+	$(VASTRA) verify vga-fine --kit $(KIT_$(KIT)) --corners tt
 
 # more mismatch samples than CI runs: make mc KIT=sg13g2 SEED=7 RUNS=300
 KIT ?= sky130

@@ -1,3 +1,5 @@
+import copy
+
 import pytest
 
 from vastra import verify
@@ -44,6 +46,22 @@ def test_a_missing_figure_fails():
     del broken["op"]["vcas_v"]
     with pytest.raises(verify.VerifyError, match="printed no vcas_v"):
         verify.comparisons("tt", broken, PREDICTION, TOLERANCE)
+
+
+@pytest.mark.parametrize("figure, row", [("gain_db", "gain"), ("operating_point.tail_node",
+                                                                  "tail node")])
+def test_a_figure_that_the_prediction_lacks_fails_with_its_reason(figure, row):
+    prediction = copy.deepcopy(PREDICTION)
+    tt = prediction["corners"]["tt"]
+    if "." in figure:
+        tt["operating_point"][figure.split(".")[1]] = None
+    else:
+        tt[figure] = None
+    tt["missing"] = {figure: "VGS 1.575 V lies outside the table"}
+    rows = {row[0]: row for row in verify.comparisons("tt", figures(), prediction, TOLERANCE)}
+    assert rows[row][-1] is False
+    assert rows[row][3] == "VGS 1.575 V lies outside the table"
+    assert sum(not found[-1] for found in rows.values()) == 1
 
 
 def test_logs_are_read_strictly(tmp_path):

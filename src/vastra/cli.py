@@ -103,8 +103,15 @@ def sizing(args):
             print(f"{device}:{length:g}:{corner}")
         return 0
     run = size.Run(kit, Path(args.root) / args.spec, args.root)
-    result = run.size()
     command = f"vastra size {args.block} --kit {kit.name} --spec {args.spec}"
+    if args.at:
+        result = run.at(args.at)
+        for corner, figures in result["corners"].items():
+            for figure, reason in figures["missing"].items():
+                print(f"{corner}: no {figure} from the tables: {reason}")
+        print(f"wrote {run.write_prediction(result, command + f' --at {args.at}')}")
+        return 0
+    result = run.size()
     for path in run.write(result, command):
         print(f"wrote {path}")
     return 0
@@ -185,6 +192,9 @@ def main(argv=None):
                        "specs/BLOCK.toml")
     sized.add_argument("--tables", action="store_true",
                        help="list the device tables that sizing reads, and size nothing")
+    sized.add_argument("--at", metavar="PARAM",
+                       help="predict the sizes of a .param file, such as "
+                       "cells/KIT/vga_fine.param, at every corner without a search")
     sized.add_argument("--root", default=".", help="the project's root folder")
     sized.set_defaults(run=sizing)
 

@@ -25,6 +25,7 @@ KIT_KEYS = ("pair_lengths", "cascode_lengths", "tail_lengths", "compensation_len
             "trunk_ohm_per_square", "trunk_width_um", "trunk_length_um")
 
 
+ROLES = ("pair", "cascode", "tail", "compensation")
 BIAS_KEYS = ("mirror", "follower", "amplifier_input", "amplifier_load", "amplifier_tail", "pass",
              "divider", "decoupling")
 
@@ -242,13 +243,16 @@ class Stage:
         # resistor-tracking reference: the unit current follows the resistor's corner
         return design.unit_current / self.resistor["scale"]
 
+    def output(self, design, units):
+        return self.vdd - units / 2 * self.current(design) * self.ohms(design)
+
     def bias(self, design, units, dumped=False):
         """Node voltages and gate voltages of a unit, on the load or dumped, with `units` units
         on the load."""
         pair, cascode, tail = (self.devices[role] for role in ("pair", "cascode", "tail"))
         current = self.current(design)
         half = current / 2
-        output = self.vdd - units / 2 * current * self.ohms(design)
+        output = self.output(design, units)
 
         # the tail fixes the current, so the conducting cascode sets the pair's drain and the
         # pair sets its own source
@@ -719,8 +723,9 @@ class Run:
                 raise SizingError(str(error)) from None
             self.tables.setdefault(length, {})[corner] = Curves(table)
 
-    def measure_resistor(self, length):
-        width = self.resistor.snap_width(self.kit, self.own["resistor_width_um"])
+    def measure_resistor(self, length, width=None):
+        if width is None:
+            width = self.resistor.snap_width(self.kit, self.own["resistor_width_um"])
         try:
             measured = self.resistor.measure(self.kit, list(self.corners.values()), width, length,
                                              self.root)
@@ -794,6 +799,68 @@ class Run:
     def ohms(self, design):
         return design.drop / (sum(self.spec["counts"]) / 2 * design.unit_current)
 
+    def given(self, param_path):
+        """The design, lengths and load resistor of committed sizes, with VCM, VCAS and the
+        reference from the bias include beside them."""
+        from .params import ParamError, read_param_lines, read_params
+        path = self.root / param_path
+        bias_path = path.with_name("vga_fine.bias.sp")
+        try:
+            sizes = read_params(path)
+            bias = read_param_lines(bias_path)
+        except ParamError as error:
+            raise SizingError(str(error)) from None
+        for source, values, names in (
+                (path, sizes, [f"{role}_{key}" for role in ROLES for key in ("w", "l")]
+                 + ["resistor_w", "resistor_l"]),
+                (bias_path, bias, ["vref", "vcm", "vcas", "reference_w", "reference_l"])):
+            missing = [name for name in names if name not in values]
+            if missing:
+                raise SizingError(f"{source}: lacks {', '.join(missing)}")
+        counts = [sizes.get(f"cell{index}_units") for index in range(len(self.spec["counts"]))]
+        if counts != [float(count) for count in self.spec["counts"]]:
+            raise SizingError(f"{path}: the cells' unit counts differ from the specification's "
+                              f"{self.spec['counts']}")
+        lengths = {role: sizes[f"{role}_l"] for role in ROLES}
+        unknown = sorted({length for length in lengths.values() if length not in self.tables})
+        if unknown:
+            raise SizingError(f"{path}: no device table at length "
+                              f"{', '.join(f'{length:g}' for length in unknown)} um")
+
+        # the reference resistor carries one unit current at tt, so the committed reference
+        # gives the unit current, and the load resistor the drop
+        try:
+            reference = self.resistor.measure(self.kit, [self.corners["tt"]],
+                                              bias["reference_w"], bias["reference_l"],
+                                              self.root)["tt"].ohms
+        except self.resistor.ResistorError as error:
+            raise SizingError(str(error)) from None
+        current = bias["vref"] / reference
+        width, measured = self.measure_resistor(sizes["resistor_l"], sizes["resistor_w"])
+        drop = measured["tt"]["ohms"] * sum(self.spec["counts"]) / 2 * current
+        design = Design(unit_current=current, drop=drop, vcm=bias["vcm"], vcas=bias["vcas"],
+                        **{f"{role}_{key}": sizes[f"{role}_{key}"] for role in ROLES
+                           for key in ("w", "l")})
+        return design, lengths, {"width_um": width, "length_um": sizes["resistor_l"],
+                                 "segments": int(sizes.get("resistor_segments", 1)),
+                                 "corners": measured}, {
+            "vref": bias["vref"], "width_um": bias["reference_w"],
+            "length_um": bias["reference_l"], "ibias_ua": current * 1e6}
+
+    def at(self, param_path):
+        """The prediction of committed sizes at every corner, without a search. A figure that
+        the tables cannot give is left out with its reason, and the others stand."""
+        design, lengths, resistor, reference = self.given(param_path)
+        sizer = Sizer(self.kit, self.spec, self.corners, self.limits, self.tables,
+                      resistor["corners"])
+        stages = sizer.stages(lengths, self.ohms(design))
+        corners = {name: partial_figures(stage, design) for name, stage in stages.items()}
+        result = {"design": design, "corners": corners, "worst": worst_figures(corners),
+                  "resistor": resistor, "reference": reference, "at": str(param_path),
+                  "tail": {"width_um": design.tail_w, "length_um": design.tail_l},
+                  "trials": []}
+        return result
+
     def snapped(self, design):
         grid, least = self.kit.grid_um, self.own["least_width_um"]
         return replace(design, **{name: snap(getattr(design, name), grid, least) for name in
@@ -861,6 +928,42 @@ class Run:
         lines.append(f"vcas_reference_l={reference:.6g}")
         return "".join(f".param {line}\n" for line in lines)
 
+    def devices(self, design):
+        """Total width, length and fingers of each role of the unit."""
+        devices = {}
+        for role in ROLES:
+            width, length = getattr(design, f"{role}_w"), getattr(design, f"{role}_l")
+            count = fingers(width, self.own["finger_width_um"])
+            devices[role] = (snap(width / count, self.kit.grid_um) * count, length, count)
+        return devices
+
+    def prediction(self, result, command, devices, reference):
+        return {
+            "generator": "vastra size", "command": command, "kit": self.kit.name,
+            "design": asdict(result["design"]),
+            "sizes": {role: dict(zip(("w", "l", "nf"), value)) for role, value in devices.items()},
+            "resistor": {key: value for key, value in result["resistor"].items()
+                         if key != "corners"},
+            "reference": reference, "tail": result["tail"], "corners": result["corners"],
+            "worst": worst_figures(result["corners"]),
+            "tolerance": self.spec["tolerance"],
+            "trials": [{key: (asdict(value) if isinstance(value, Design) else value)
+                        for key, value in trial.items()} for trial in result["trials"]],
+        }
+
+    def write_prediction(self, result, command):
+        """Write the prediction of committed sizes alone."""
+        design = result["design"]
+        folder = self.root / "build" / self.kit.file_name
+        folder.mkdir(parents=True, exist_ok=True)
+        prediction = dict(self.prediction(result, command, self.devices(design),
+                                          result["reference"]), at=result["at"])
+        path = folder / "vga_fine.prediction.json"
+        path.with_name(path.name + ".partial").write_text(
+            json.dumps(prediction, indent=1, default=_plain) + "\n")
+        os.replace(path.with_name(path.name + ".partial"), path)
+        return path
+
     def write(self, result, command):
         """Write the sizes, the bias include and the prediction, each moved into place only
         once all are written."""
@@ -868,12 +971,7 @@ class Run:
         folder = self.root / "build" / kit.file_name
         folder.mkdir(parents=True, exist_ok=True)
         head = f"* Written by vastra size: {command}\n"
-        finger = self.own["finger_width_um"]
-        devices = {}
-        for role in ("pair", "cascode", "tail", "compensation"):
-            width, length = getattr(design, f"{role}_w"), getattr(design, f"{role}_l")
-            count = fingers(width, finger)
-            devices[role] = (snap(width / count, kit.grid_um) * count, length, count)
+        devices = self.devices(design)
         unit = "".join(f".param {role}_w={value[0]:.6g} {role}_l={value[1]:.6g} "
                        f"{role}_nf={value[2]}\n" for role, value in devices.items())
         resistor = result["resistor"]
@@ -902,19 +1000,9 @@ class Run:
                 f".param reference_w={resistor['width_um']:.6g} reference_l={reference_l:.6g}\n"
                 f".subckt vga_fine_reference plus minus\n{line}\n.ends\n")
 
-        prediction = {
-            "generator": "vastra size", "command": command, "kit": kit.name,
-            "design": asdict(design), "sizes": {role: dict(zip(("w", "l", "nf"), value))
-                                                for role, value in devices.items()},
-            "resistor": {key: value for key, value in resistor.items() if key != "corners"},
-            "reference": {"vref": reference_v, "width_um": resistor["width_um"],
-                          "length_um": reference_l, "ibias_ua": design.unit_current * 1e6},
-            "tail": result["tail"], "corners": result["corners"],
-            "worst": worst_figures(result["corners"]),
-            "tolerance": self.spec["tolerance"],
-            "trials": [{key: (asdict(value) if isinstance(value, Design) else value)
-                        for key, value in trial.items()} for trial in result["trials"]],
-        }
+        prediction = self.prediction(result, command, devices, {
+            "vref": reference_v, "width_um": resistor["width_um"], "length_um": reference_l,
+            "ibias_ua": design.unit_current * 1e6})
         outputs = {"vga_fine.param": head + fine, "vga_unit.param": head + unit,
                    "vga_fine.bias.sp": bias,
                    "vga_fine.prediction.json": json.dumps(prediction, indent=1,
@@ -938,17 +1026,85 @@ def _plain(value):
     raise TypeError(f"cannot write {type(value).__name__} to the prediction")
 
 
+def partial_figures(stage, design):
+    """Every figure of one corner at a fixed design, with each figure that the tables cannot
+    give set to None and its reason under 'missing'."""
+    try:
+        figures = stage.evaluate(design)
+        if all(math.isfinite(value) for value in _numbers(figures)):
+            return dict(figures, missing={})
+    except (SizingError, lut.TableError):
+        pass
+
+    missing = {}
+
+    def attempt(name, function):
+        try:
+            value = function()
+        except (SizingError, lut.TableError) as error:
+            missing[name] = str(error)
+            return None
+        if not all(math.isfinite(number) for number in _numbers(value)):
+            missing[name] = "the tables give no finite value"
+            return None
+        return value
+
+    try:
+        point = stage.bias(design, stage.total)
+        reason = "the tables give no finite value"
+    except (SizingError, lut.TableError) as error:
+        point, reason = {}, str(error)
+    operating_point = {"vcas": design.vcas, "output": stage.output(design, stage.total),
+                       "unit_current_ua": stage.current(design) * 1e6}
+    for name in ("pair_vgs", "tail_node", "pair_drain", "tail_vgs"):
+        value = point.get(name)
+        if value is None or not math.isfinite(value):
+            missing[f"operating_point.{name}"] = reason
+            value = None
+        operating_point[name] = value
+    poles = attempt("bandwidth_ghz", lambda: stage.poles(design)) or (None, None)
+    if poles[1] is None:
+        missing["layout_pole_ghz"] = missing.get("bandwidth_ghz")
+    return {
+        "corner": stage.corner["name"], "codes": [],
+        "gain_db": attempt("gain_db", lambda: stage.evaluate_gain(design)),
+        "bandwidth_ghz": None if poles[0] is None else poles[0] / 1e9,
+        "layout_pole_ghz": None if poles[1] is None else poles[1] / 1e9,
+        "step_error_worst_db": attempt("step_error_worst_db", lambda: stage.worst_step(design)),
+        "phase_spread_deg": None,
+        "supply_ma": stage.evaluate_current(design),
+        "p1db_mv": attempt("p1db_mv", lambda: stage.compression(design)),
+        "resistor_ohm": stage.ohms(design),
+        "operating_point": operating_point,
+        "missing": dict(missing, phase_spread_deg="given only with every code's figures"),
+    }
+
+
+def _numbers(value):
+    if isinstance(value, dict):
+        return [number for item in value.values() for number in _numbers(item)]
+    if isinstance(value, (list, tuple)):
+        return [number for item in value for number in _numbers(item)]
+    return [float(value)] if isinstance(value, (int, float)) else []
+
+
 def worst_figures(corners):
     """The corner at which each figure is worst: least gain, bandwidth and 1 dB point, largest
-    current, phase spread and step error magnitude."""
+    current, phase spread and step error magnitude. A figure that some corner lacks has no
+    worst."""
     figures = {"gain_db": min, "bandwidth_ghz": min, "layout_pole_ghz": min, "p1db_mv": min,
-               "supply_ma": max, "phase_spread_deg": max}
+               "supply_ma": max, "phase_spread_deg": max, "step_error_worst_db": max}
     worst = {}
     for figure, pick in figures.items():
-        name = pick(corners, key=lambda corner: corners[corner][figure])
+        if any(corners[corner][figure] is None for corner in corners):
+            worst[figure] = {"value": None, "corner": None}
+            continue
+
+        def key(corner):
+            value = corners[corner][figure]
+            return abs(value) if figure == "step_error_worst_db" else value
+        name = pick(corners, key=key)
         worst[figure] = {"value": corners[name][figure], "corner": name}
-    name = max(corners, key=lambda corner: abs(corners[corner]["step_error_worst_db"]))
-    worst["step_error_worst_db"] = {"value": corners[name]["step_error_worst_db"], "corner": name}
     return worst
 
 

@@ -49,26 +49,32 @@ def comparisons(corner, figures, prediction, tolerance):
     and whether it holds."""
     predicted = prediction["corners"][corner]
     point = predicted["operating_point"]
+    missing = predicted.get("missing", {})
     wanted = [
-        ("gain", "ac", "gain_db", predicted["gain_db"], "dB", tolerance["gain_db"], False),
-        ("bandwidth", "ac", "bw_ghz", predicted["bandwidth_ghz"], "GHz",
-         tolerance["bandwidth"], True),
-        ("supply current", "op", "idd_ma", predicted["supply_ma"], "mA", tolerance["current"],
-         True),
-        ("pair VGS", "op", "pair_vgs_v", point["pair_vgs"], "V",
+        ("gain", "ac", "gain_db", "gain_db", "dB", tolerance["gain_db"], False),
+        ("bandwidth", "ac", "bw_ghz", "bandwidth_ghz", "GHz", tolerance["bandwidth"], True),
+        ("supply current", "op", "idd_ma", "supply_ma", "mA", tolerance["current"], True),
+        ("pair VGS", "op", "pair_vgs_v", "operating_point.pair_vgs", "V",
          tolerance["operating_point_v"], False),
-        ("tail node", "op", "tail_v", point["tail_node"], "V", tolerance["operating_point_v"],
-         False),
-        ("VCAS", "op", "vcas_v", point["vcas"], "V", tolerance["vcas_v"], False),
-        ("output common mode", "op", "output_cm_v", point["output"], "V",
+        ("tail node", "op", "tail_v", "operating_point.tail_node", "V",
+         tolerance["operating_point_v"], False),
+        ("VCAS", "op", "vcas_v", "operating_point.vcas", "V", tolerance["vcas_v"], False),
+        ("output common mode", "op", "output_cm_v", "operating_point.output", "V",
          tolerance["operating_point_v"], False),
     ]
     rows = []
-    for name, bench, figure, expected, unit, allowed, relative in wanted:
+    for name, bench, figure, key, unit, allowed, relative in wanted:
         values = figures.get(bench, {}).get(figure)
         if not values:
             raise VerifyError(f"{corner}: the {bench} bench printed no {figure}")
         simulated = values[0]
+        expected = point.get(key.split(".")[1]) if "." in key else predicted.get(key)
+
+        # a figure that the prediction lacks fails, with the prediction's reason
+        if expected is None:
+            rows.append((name, simulated, None, missing.get(key, "not in the prediction"),
+                         allowed, unit, relative, False))
+            continue
         distance = simulated / expected - 1 if relative else simulated - expected
         rows.append((name, simulated, expected, distance, allowed, unit, relative,
                      abs(distance) <= allowed))
@@ -134,6 +140,11 @@ def verify(kit, root, corners, samples, seed):
                 print(f"  {figure} = {ac[figure][0]:.4g}")
         for name, simulated, expected, distance, allowed, unit, relative, holds in \
                 comparisons(corner, figures[corner], prediction, tolerance):
+            if expected is None:
+                print(f"  {name}: {simulated:.4g} {unit}, no prediction ({distance})  "
+                      f"PAST TOLERANCE")
+                failed.append(f"{name} at {corner} (no prediction)")
+                continue
             shown = (f"{distance * 100:+.1f}% of {allowed * 100:.0f}%" if relative else
                      f"{distance * (1e3 if unit == 'V' else 1):+.3g} "
                      f"{'mV' if unit == 'V' else unit} of "
