@@ -1,6 +1,10 @@
-"""Write the sizing results tables of doc/design_review.rst from the predictions in build/.
+"""Write the tables of the sizing results of the fine stage, section Predicted tables, from the
+predictions in build/.
 
     python3 doc/studies/prediction_tables.py > tables.rst
+
+It prints the tables in the order that section holds them, and its output replaces everything
+after that section's opening paragraph, to the end of the document.
 """
 import json
 import sys

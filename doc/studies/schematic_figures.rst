@@ -1,0 +1,133 @@
+Schematic figures of the fine stage
+===================================
+
+The design studied is the schematic of the fine stage, vga_fine, on sky130A and on ihp-sg13g2,
+against its specification. The ac and p1db benches (benches/ac.sp and benches/p1db.sp) ran
+through signoff on the schematic at every corner. The op bench's supply current is in the DC
+study of the fine stage, section Op bench against the prediction, and not repeated here.
+
+Figures at every corner
+-----------------------
+
+The ac and p1db benches ran on the schematic with ``signoff sim signoff/vga_fine_KIT.toml ac
+p1db --schematic --samples 0`` on commit e02e4b3. The rows are the specification's.
+Every binding row is met at every corner on both kits. The input capacitance, a stretch row, is
+not.
+
+.. list-table:: The schematic of vga_fine on sky130A
+   :header-rows: 1
+
+   * - Corner
+     - Gain
+     - Bandwidth
+     - Worst step error
+     - Phase spread
+     - Input capacitance
+     - Input 1 dB point
+   * - tt
+     - 9.02 dB
+     - 4.64 GHz
+     - −0.020 dB
+     - 1.35°
+     - 63.1 fF
+     - 245 mV
+   * - ss
+     - 8.11 dB
+     - 3.74 GHz
+     - −0.042 dB
+     - 1.35°
+     - 61.3 fF
+     - 264 mV
+   * - ss_rlow
+     - 6.61 dB
+     - 4.85 GHz
+     - +0.006 dB
+     - 1.12°
+     - 61.8 fF
+     - 305 mV
+   * - ff
+     - 9.73 dB
+     - 5.83 GHz
+     - +0.021 dB
+     - 1.28°
+     - 64.9 fF
+     - 230 mV
+   * - ff_rhigh
+     - 10.93 dB
+     - 4.43 GHz
+     - −0.027 dB
+     - 1.58°
+     - 64.5 fF
+     - 192 mV
+
+.. list-table:: The schematic of vga_fine on ihp-sg13g2
+   :header-rows: 1
+
+   * - Corner
+     - Gain
+     - Bandwidth
+     - Worst step error
+     - Phase spread
+     - Input capacitance
+     - Input 1 dB point
+   * - tt
+     - 8.60 dB
+     - 4.05 GHz
+     - −0.044 dB
+     - 1.85°
+     - 105.7 fF
+     - 227 mV
+   * - ss
+     - 7.44 dB
+     - 3.58 GHz
+     - +0.028 dB
+     - 1.65°
+     - 99.4 fF
+     - 236 mV
+   * - ss_rlow
+     - 6.84 dB
+     - 4.24 GHz
+     - +0.069 dB
+     - 1.44°
+     - 100.9 fF
+     - 248 mV
+   * - ff
+     - 9.07 dB
+     - 4.51 GHz
+     - −0.064 dB
+     - 1.91°
+     - 111.6 fF
+     - 223 mV
+   * - ff_rhigh
+     - 9.54 dB
+     - 3.81 GHz
+     - −0.112 dB
+     - 2.13°
+     - 110.2 fF
+     - 217 mV
+
+Step error against the plan
+---------------------------
+
+In the tables above the ac bench gives a worst corner of −0.112 dB on ihp-sg13g2 (ff_rhigh) and
+−0.042 dB on sky130A (ss), inside the 0.18 dB that the architecture, section 1.5, plans at
+schematic level (review finding R1). The cold corners, which review finding R7 names, err
+−0.027 dB on sky130A and −0.112 dB on ihp-sg13g2, both at ff_rhigh.
+
+Mismatch samples
+----------------
+
+The sign-off runs of commit e02e4b3 drew 40 mismatch samples at tt. The signed worst step
+error's mean less and plus three sigma was −0.079 and −0.002 dB on ihp-sg13g2 and −0.193 and
++0.143 dB on sky130A, against ±0.35 dB.
+
+Against the prediction
+----------------------
+
+The figures lie close to the prediction of build/KIT/vga_fine.prediction.json (the sizing results
+of the fine stage). Gain is 0.01 to 0.33 dB above it, bandwidth within 1% below it, and the worst
+step error within 0.04 dB on both kits. The 1 dB point is up to 41 mV above the prediction's, and
+6 mV below it on sky130A at ss_rlow, where the prediction is not the binding corner. The
+quasi-static pair with an ideal tail is a rough model of compression and errs mostly on the safe
+side at ff_rhigh. The input capacitance is 61 to 65 fF on sky130A and 99 to 112 fF on ihp-sg13g2,
+against the stretch row's 50 fF, because each input drives the gates of 43 pairs.

@@ -2,11 +2,26 @@
 
 Vastra sizes, draws and signs off the RF variable-gain stages of a direct-conversion transmitter
 on two open kits, sky130A and ihp-sg13g2. The first block is the fine stage of the RF VGA, a bank
-of six current-steering cells built from one unit cell. The unit cell `vga_unit` is drawn and
-signed off on both kits at present. The whole stage `vga_fine` is drawn in xschem on both kits
-(doc/vga_fine.md) and judged on its schematic by the op bench. The project checks that the two
-kits' netlists of each cell are one topology. The rest of the stage and the later blocks are
-listed in `signoff/pending`.
+of six current-steering cells of 24, 3, 3, 4, 4 and 4 unit cells on a shared resistive load.
+
+The fine stage `vga_fine` stands today as a schematic on both kits (doc/vga_fine.md). Its op, ac
+and compression benches run through signoff at five corners with 40 mismatch samples, and every
+binding row of the specification is met at schematic level on both kits. Only the unit cell
+`vga_unit` is drawn and signed off in layout, on both kits. The rest of the stage's layout and
+the later blocks are listed in `signoff/pending`.
+
+## The tool
+
+The `vastra` command has five subcommands. They are typed from the project's root.
+
+| command | does | serves today |
+|---|---|---|
+| `vastra lut --kit ihp-sg13g2 --device sg13_lv_nmos --l 0.13` | tabulates one device at one length into build/lut/KIT/, at every corner of the kit's limits file or at one with `--corner tt` | every NMOS and PMOS of both kits (`nfet_01v8` and `pfet_01v8` on sky130A) |
+| `vastra size vga-fine --kit sky130A --spec specs/vga_fine.toml` | sizes a block from the tables, and writes its sizes, bias include and prediction into build/KIT/ | vga-fine on both kits |
+| `vastra size vga-fine --kit sky130A --spec specs/vga_fine.toml --at cells/sky130/vga_fine.param` | predicts given sizes at every corner without a search | vga-fine on both kits |
+| `vastra verify vga-fine --kit sky130A --corners tt,ss` | runs the block's benches through signoff and compares them with the prediction, with `--mc N --seed S` for mismatch samples | vga-fine on both kits |
+| `vastra layout vga-unit --kit sky130A` | draws a cell into build/KIT/gds/ | vga-unit on both kits |
+| `vastra check sources vga_fine` and `vastra check topology vga_fine` | check a cell's netlists on the two kits | vga_unit and vga_fine |
 
 ## Use
 
@@ -15,35 +30,23 @@ layout, and run the sign-off of every configuration:
 
     make install all signoff
 
-Build the device tables alone, one ngspice a core (doc/device_tables.md describes them):
+The other targets each do one step.
 
-    make tables
-
-Size the fine stage on both kits from the tables (doc/sizing.md describes the model):
-
-    make size
+| target | does |
+|---|---|
+| `make tables` | builds every device table that sizing reads, one ngspice a core (doc/device_tables.md) |
+| `make size` | sizes the fine stage on both kits from the tables (doc/sizing.md) |
+| `make netlist`, `make layout` | build every netlist from xschem and every drawn cell |
+| `make verify` | runs the op and ac benches at tt and ss on both kits and compares them with the prediction within the tolerances of specs/vga_fine.toml |
+| `make compare KIT=sky130` | predicts the committed sizes without a search and compares them with the benches at tt |
+| `make mc KIT=sg13g2 SEED=7 RUNS=300` | runs more mismatch samples than CI does, for one kit and seed |
+| `make check` | checks that each cell holds only calls of the kit's devices and of the project's cells, and that the two kits' netlists are one topology (devices by role, connections, multipliers and ports) |
+| `make test` | runs the tests |
 
 Sizing writes into build/KIT/. The copies in cells/KIT/ are what the schematics, layouts and
 benches include, and sign-off fails while they differ from the fresh build, so copy the new
-files there after a change that moves the sizes.
-
-Run the fine stage's op and ac benches on the schematic at tt and ss through signoff, and compare
-them with sizing's prediction within the tolerances of specs/vga_fine.toml:
-
-    make verify
-
-Run more mismatch samples than CI does, for one kit and seed:
-
-    make mc KIT=sg13g2 SEED=7 RUNS=300
-
-Run the tests:
-
-    make test
-
-Check that no cell holds an ideal or controlled source, and that the two kits' netlists of each
-cell are one topology (devices by role, their connections, multipliers and the ports):
-
-    make check
+files there after a change that moves the sizes. Note that `make compare` writes its prediction
+over the search's in build/KIT/, so run `make -B size` after it.
 
 ## Tools
 

@@ -56,5 +56,5 @@ centre of the window that every corner shares.
 
 `benches/op.sp` prints the operating point at code 0 (pair VGS, tail node, VCAS, output common
 mode and IBIAS) and the current from VDD at each code. The fine configurations run it on the
-schematic at every corner, so signoff judges supply_current there. The DC study and its tables
-are in doc/design_review.rst.
+schematic at every corner, so signoff judges supply_current there. Its figures at every corner
+and their tables are in the DC study of the fine stage.
