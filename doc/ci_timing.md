@@ -139,3 +139,24 @@ on ihp-sg13g2 and 189 s on sky130A, and the three faults 38 s and 43 s, as signo
 them. The fine stage's sign-off on each kit is therefore about 5 minutes of wall time on two
 CPUs, well inside its 30 core-minutes, because the stage has no layout yet and extraction adds
 nothing.
+
+## Run on commit cf1212c
+
+This run adds the prediction of the committed sizes (`vastra size --at`), the other_kit_table
+fault caught by the comparison at tt (`make compare` with the op and ac benches), the source
+scan by element letter, and `vastra lut` at every corner.
+
+| step | wall time on two CPUs | budget in the architecture, section 6 |
+|---|---|---|
+| install (package and pytest) | 8 s | 6 core-minutes with the tests |
+| tables, sizing, netlists and layouts of both kits | 2 min 57 s | 6 core-minutes for the tables, 2 for sizing, netlists and layouts |
+| tests (326 cases) | 1 min 32 s | included in the first row |
+| source scan and topology check of both cells | 3 s | not budgeted |
+| prediction (`make verify`) | 20 s | not budgeted |
+| `signoff run` of both configurations | 6 min 27 s | 30 core-minutes for each kit's fine stage |
+| whole run | 11 min 27 s (user 18 min 28 s, system 1 min 20 s) | 50 minutes on two CPUs |
+
+Within sign-off the spec group took 168 s on ihp-sg13g2 and 130 s on sky130A, and the three
+faults 43 s and 41 s, as signoff's output gives them. The other_kit_table fault now runs the
+prediction and the op and ac benches at tt, and costs about as much as the search that it
+replaced.
