@@ -326,8 +326,14 @@ def mos_array(d, name, kind, width, length, fingers, x0, y0, source, drain, gate
     return Device(name, kind, width, length, fingers, diffusion, outline, terminals)
 
 
-def guard_ring(d, inner, width):
-    """A closed substrate tap ring whose inner edge is `inner`, contacted up to first metal."""
+def guard_ring(d, inner, width, well=False):
+    """A closed substrate tap ring whose inner edge is `inner`, contacted up to first metal.
+
+    With `well` the ring is an n-tap ring, under the kit's n-tap implant and without the
+    substrate tap's marker, for the caller to place in an n-well.
+    """
+    implant = d.rules.NTAP_IMPLANT if well else d.rules.TAP_IMPLANT
+    markers = [d.rules.TAP_MARKER] if d.rules.TAP_MARKER and not well else []
     outer = inner.grown(width)
     sides = [Rect(outer.x0, outer.y0, outer.x1, inner.y0),
              Rect(outer.x0, inner.y1, outer.x1, outer.y1),
@@ -335,7 +341,7 @@ def guard_ring(d, inner, width):
              Rect(inner.x1, inner.y0, outer.x1, inner.y1)]
     conductors = [level for level, _ in local_levels(d)] + ["met1"]
     for side in sides:
-        for layer in ["tap"] + conductors + ([d.rules.TAP_MARKER] if d.rules.TAP_MARKER else []):
+        for layer in ["tap"] + conductors + markers:
             d.box(layer, side)
 
     # the side arrays stop short of the corners so that they keep the cut spacing to the
@@ -357,7 +363,7 @@ def guard_ring(d, inner, width):
     low, high = inner.grown(-enclosure), outer.grown(enclosure)
     for part in (Rect(high.x0, high.y0, high.x1, low.y0), Rect(high.x0, low.y1, high.x1, high.y1),
                  Rect(high.x0, low.y0, low.x0, low.y1), Rect(low.x1, low.y0, high.x1, low.y1)):
-        d.box(d.rules.TAP_IMPLANT, part)
+        d.box(implant, part)
     return outer
 
 

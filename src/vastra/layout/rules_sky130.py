@@ -22,6 +22,8 @@ LAYERS = {
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
+    "rpm": (86, 20),
+    "polyres": (66, 13),
     "boundary": (235, 4),
 }
 
@@ -78,6 +80,26 @@ RULES = {
     "implant_diff_enclosure": (0.125, "nsd.5a"),
     "nwell_width": (0.84, "nwell.1"),
     "nwell_pdiff_enclosure": (0.18, "difftap.8"),
+    "nwell_ntap_enclosure": (0.18, "difftap.10"),
+    "implant_opposite_space": (0.13, "nsd.7"),
+    # precision poly resistor
+    "resistor_0p35_width": (0.35, "rpm.1b"),
+    "resistor_0p69_width": (0.69, "rpm.1c"),
+    "resistor_1p41_width": (1.41, "rpm.1d"),
+    "resistor_2p85_width": (2.85, "rpm.1e"),
+    "resistor_5p73_width": (5.73, "rpm.1f"),
+    "resistor_0p35_contacts": (1, "rpm.1g"),
+    "resistor_0p69_contacts": (1, "rpm.1h"),
+    "resistor_1p41_contacts": (2, "rpm.1i"),
+    "resistor_2p85_contacts": (4, "rpm.1j"),
+    "resistor_5p73_contacts": (8, "rpm.1k"),
+    "rpm_width": (1.27, "rpm.1a"),
+    "rpm_resistor_enclosure": (0.2, "rpm.3"),
+    "psdm_resistor_enclosure": (0.11, "rpm.4"),
+    "npc_resistor_enclosure": (0.095, "rpm.5"),
+    "resistor_contact_width": (0.19, "licon.1b"),
+    "resistor_contact_length": (2.0, "licon.1c"),
+    "resistor_contact_space": (0.51, "licon.2c"),
 }
 
 # device table of the kit: nfet_01v8 and pfet_01v8 are drawn from 0.42 um of width and
@@ -87,6 +109,22 @@ DEVICES = {
              "min_width": 0.42, "min_length": 0.15},
     "pmos": {"model": "sky130_fd_pr__pfet_01v8", "implant": "psdm", "well": "nwell",
              "min_width": 0.42, "min_length": 0.15},
+}
+
+# res_high_po, which Magic extracts from poly under rpm, polyres, psdm and npc. Each width of
+# rpm.1b to rpm.1f is named with the count of head contacts that goes with it. The layers that
+# cover the whole resistor are given with the rules by which they enclose its poly and their least
+# width. The sheet resistance is the nominal body resistance of the kit's res_high_po model
+# (parameter sw_sky130_fd_pr__res_high_po_rs).
+POLY_RESISTOR = {
+    "model": "sky130_fd_pr__res_high_po",
+    "sheet_ohms": 325.0,
+    "widths": ("resistor_0p35", "resistor_0p69", "resistor_1p41", "resistor_2p85",
+               "resistor_5p73"),
+    "marker": "polyres",
+    "covers": (("psdm", "psdm_resistor_enclosure", "implant_width"),
+               ("npc", "npc_resistor_enclosure", "npc_width"),
+               ("rpm", "rpm_resistor_enclosure", "rpm_width")),
 }
 
 # conductors from the contact up, each with the cut below it and its enclosures (across, along)
@@ -102,6 +140,7 @@ CUTS = {"contact": ("contact_size", "contact_space"), "mcon": ("mcon_size", "mco
         "via1": ("via1_size", "via1_space")}
 
 TAP_IMPLANT = "psdm"
+NTAP_IMPLANT = "nsdm"
 # Magic finds the substrate under a tap ring without a marker on this kit
 TAP_MARKER = None
 
