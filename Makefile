@@ -3,8 +3,9 @@ export PDK_ROOT ?= /opt/pdk
 JOBS ?= $(shell nproc)
 VASTRA ?= PYTHONPATH=src $(PYTHON) -m vastra
 BUILD := build
-CELLS := vga_unit vga_fine
-DRAWN := vga_unit
+CELLS := vga_unit vga_switch vga_bias vga_fine
+DRAWN_sky130 := vga_unit vga_switch vga_bias
+DRAWN_sg13g2 := vga_unit
 KIT_sky130 := sky130A
 KIT_sg13g2 := ihp-sg13g2
 XSCHEMRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -17,7 +18,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x
 
 NETLISTS := $(foreach kit,$(KITS),$(CELLS:%=$(BUILD)/$(kit)/netlist/%.spice))
-LAYOUTS := $(foreach kit,$(KITS),$(DRAWN:%=$(BUILD)/$(kit)/gds/%.gds))
+LAYOUTS := $(foreach kit,$(KITS),$(DRAWN_$(kit):%=$(BUILD)/$(kit)/gds/%.gds))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -57,8 +58,14 @@ $(XSCHEM_HOME)/.xschem:
 	mkdir -p $@
 
 define kit_rules
-# the fine stage holds the unit cell, whose symbol lies beside the schematics
+# the fine stage holds the unit cell, the switch and the bias, and the bias holds a unit as its
+# replica. Their symbols lie beside the schematics.
 $(BUILD)/$(1)/netlist/vga_fine.spice: cells/$(1)/vga_unit.sch cells/$(1)/vga_unit.param \
+	cells/$(1)/vga_unit.sym cells/$(1)/vga_switch.sch cells/$(1)/vga_switch.param \
+	cells/$(1)/vga_switch.sym cells/$(1)/vga_bias.sch cells/$(1)/vga_bias.param \
+	cells/$(1)/vga_bias.sym
+
+$(BUILD)/$(1)/netlist/vga_bias.spice: cells/$(1)/vga_unit.sch cells/$(1)/vga_unit.param \
 	cells/$(1)/vga_unit.sym
 
 $(BUILD)/$(1)/netlist/%.spice: cells/$(1)/%.sch cells/$(1)/%.param | $(XSCHEM_HOME)/.xschem
@@ -67,8 +74,10 @@ $(BUILD)/$(1)/netlist/%.spice: cells/$(1)/%.sch cells/$(1)/%.param | $(XSCHEM_HO
 		append XSCHEM_LIBRARY_PATH :$(abspath cells/$(1))' -o $$(@D) -N $$(@F) $$<
 	grep -q '^\.subckt $$* ' $$@
 
-$(BUILD)/$(1)/gds/vga_unit.gds: cells/$(1)/vga_unit.param $(wildcard src/vastra/*.py src/vastra/layout/*.py)
-	$(VASTRA) layout vga-unit --kit $(KIT_$(1))
+# each drawn cell from its sizes, named with dashes on the command line
+$(DRAWN_$(1):%=$(BUILD)/$(1)/gds/%.gds): $(BUILD)/$(1)/gds/%.gds: cells/$(1)/%.param \
+		$(wildcard src/vastra/*.py src/vastra/layout/*.py)
+	$(VASTRA) layout $$(subst _,-,$$*) --kit $(KIT_$(1))
 endef
 $(foreach kit,$(KITS),$(eval $(call kit_rules,$(kit))))
 

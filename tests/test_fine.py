@@ -22,15 +22,18 @@ def netlist(root, kit):
     return root / "build" / kit.file_name / "netlist" / "vga_fine.spice"
 
 
-def code_table(text, counts, bench):
-    """Units on the load at each code, from the netlist's inverters and the bench's sources."""
+def code_table(path, kit, counts, bench):
+    """Units on the load at each code, from the inverters that pull each cell's load line to VSS
+    and the bench's sources."""
+    text = path.read_text()
     cells = dict(re.findall(r"^(XC\d) .* vga_unit m=(\w+)", text, re.M))
     gates = dict(re.findall(r"^XC(\d) (?:\S+ ){7}(\S+) ", text, re.M))
+    devices = read_netlist(path, kit.name, "vga_fine").devices
     drivers = {}
     for cell, line in gates.items():
-        inverter = re.search(rf"^XMLN\S* {re.escape(line)} (\S+) ", text, re.M)
-        if inverter:
-            drivers[inverter.group(1)] = f"XC{cell}"
+        for device in devices:
+            if device.role == "nmos" and {device.nets[0], device.nets[2]} == {line, "VSS"}:
+                drivers[device.nets[1]] = f"XC{cell}"
     levels = dict(re.findall(r"^V(B\d) \S+ 0 \{vdd\*\(code>=(\d)\)\}", bench, re.M))
     table, dumped = [], {}
     for code in range(6):
@@ -43,23 +46,26 @@ def code_table(text, counts, bench):
 
 @pytest.mark.parametrize("kit", KITS.values(), ids=lambda kit: kit.file_name)
 def test_each_code_dumps_the_cells_of_the_architecture(root, kit):
-    text = netlist(root, kit).read_text()
     counts = read_params(root / "cells" / kit.file_name / "vga_fine.param")
     bench = (root / "benches" / "op.sp").read_text()
-    table, drivers = code_table(text, {key: int(value) for key, value in counts.items()}, bench)
+    table, drivers = code_table(netlist(root, kit), kit,
+                                {key: int(value) for key, value in counts.items()}, bench)
     assert table == UNITS_ON_LOAD
     assert drivers == DUMPED_BY
 
 
 @pytest.mark.parametrize("kit", KITS.values(), ids=lambda kit: kit.file_name)
-def test_swapped_code_bits_are_seen(root, kit):
+def test_swapped_code_bits_are_seen(root, tmp_path, kit):
     text = netlist(root, kit).read_text()
-    swapped = re.sub(r"^(XMLN\S* \S+) B1 ", r"\1 BX ", text, flags=re.M)
-    swapped = re.sub(r"^(XMLN\S* \S+) B2 ", r"\1 B1 ", swapped, flags=re.M)
-    swapped = re.sub(r"^(XMLN\S* \S+) BX ", r"\1 B2 ", swapped, flags=re.M)
+    swapped, count = re.subn(r"^(X\S+) B(1|2) (.* vga_switch)$",
+                             lambda match: f"{match[1]} B{3 - int(match[2])} {match[3]}", text,
+                             flags=re.M)
+    assert count == 2
+    copy = tmp_path / "vga_fine.spice"
+    copy.write_text(swapped)
     counts = read_params(root / "cells" / kit.file_name / "vga_fine.param")
     bench = (root / "benches" / "op.sp").read_text()
-    _, drivers = code_table(swapped, {key: int(value) for key, value in counts.items()}, bench)
+    _, drivers = code_table(copy, kit, {key: int(value) for key, value in counts.items()}, bench)
     assert drivers != DUMPED_BY
 
 
@@ -69,7 +75,7 @@ def test_the_two_kits_are_one_topology_and_an_inverter_on_vdd_is_not(root, tmp_p
 
     kit = KITS["sky130A"]
     text = netlist(root, kit).read_text()
-    moved, count = re.subn(r"^(XMLP1 GLOAD1 B4) VCAS ", r"\1 VDD ", text, flags=re.M)
+    moved, count = re.subn(r"^(XS1 B4 GLOAD1 GDUMP1) VCAS ", r"\1 VDD ", text, flags=re.M)
     assert count == 1
     copy = tmp_path / "vga_fine.spice"
     copy.write_text(moved)

@@ -1,13 +1,15 @@
+import sys
 from dataclasses import astuple
 
 import klayout.db as kdb
 import pytest
 
-from conftest import gates
+from conftest import gates, region
 from vastra.cli import main
 from vastra.kits import get_kit
-from vastra.layout import rules_sg13g2, rules_sky130, vga_unit
-from vastra.layout.primitives import Drawing, LayoutError, mos_array
+from vastra.layout import rules_sg13g2, rules_sky130, vga_switch, vga_unit
+from vastra.layout.nwell import ring_closed
+from vastra.layout.primitives import Drawing, LayoutError, Rect, mos_array
 from vastra.params import read_params
 
 KITS = {"sky130A": rules_sky130, "ihp-sg13g2": rules_sg13g2}
@@ -124,13 +126,14 @@ def test_compensation_that_does_not_fit_above_the_row_is_refused(root, kit):
         vga_unit.draw(kit, dict(params, compensation_l=1.0))
 
 
-def test_unit_cell_labels_every_port_on_metal_in_its_top_cell(unit):
-    path, _, rules = unit
+def metal_labels(path, rules, cell):
+    """Each label in the top cell of a GDS file that stands on drawn metal of its own layer, as
+    its text and its x in um."""
     layout = kdb.Layout()
     layout.read(str(path))
     top = layout.top_cell()
-    assert top.name == "vga_unit"
-    labelled = set()
+    assert top.name == cell
+    labelled = []
     for name in ("li", "met1", "met2"):
         if f"{name}_label" not in rules.LAYERS:
             continue
@@ -143,8 +146,13 @@ def test_unit_cell_labels_every_port_on_metal_in_its_top_cell(unit):
             if shape.is_text():
                 spot = kdb.Box(shape.text.trans.disp, shape.text.trans.disp).enlarged(1, 1)
                 if drawn.interacting(kdb.Region(spot)).count():
-                    labelled.add(shape.text.string)
-    assert labelled == set(vga_unit.PORTS)
+                    labelled.append((shape.text.string, shape.text.trans.disp.x * layout.dbu))
+    return labelled
+
+
+def test_unit_cell_labels_every_port_on_metal_in_its_top_cell(unit):
+    path, _, rules = unit
+    assert {text for text, _ in metal_labels(path, rules, "vga_unit")} == set(vga_unit.PORTS)
 
 
 @pytest.mark.parametrize("rules", [rules_sky130, rules_sg13g2])
@@ -168,3 +176,137 @@ def test_pmos_implant_encloses_its_diffusion_and_gates_by_the_kit_rules(tmp_path
     for shapes, enclosure in needed:
         grown = shapes.sized(int(round(enclosure / layout.dbu)))
         assert (grown - implant).is_empty()
+
+
+# the switch
+
+@pytest.fixture(scope="module")
+def switch(tmp_path_factory, root):
+    params = read_params(root / "cells" / "sky130" / "vga_switch.param")
+    path = tmp_path_factory.mktemp("switch") / "vga_switch.gds"
+    vga_switch.draw(get_kit("sky130A"), params).write(path)
+    return path, params
+
+
+def drawn_regions(path, *names):
+    """Merged copies of layers of a GDS file's top cell, which outlive the layout read."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    return [region(layout, layout.top_cell(), rules_sky130.LAYERS[name]).merged()
+            for name in names]
+
+
+def test_switch_gates_follow_the_param_file(switch):
+    path, params = switch
+    poly, diffusion, well = drawn_regions(path, "poly", "diff", "nwell")
+    gates = (poly & diffusion).merged()
+    for kind, found in (("nmos", gates.outside(well)), ("pmos", gates.inside(well))):
+        fingers = int(params[f"inverter_{kind}_nf"])
+        size = (round(params[f"inverter_{kind}_l"], 6),
+                round(params[f"inverter_{kind}_w"] / fingers, 6))
+        drawn = [(round(box.width() / 1000, 6), round(box.height() / 1000, 6)) for box in
+                 (polygon.bbox() for polygon in found.each())]
+        assert drawn == [size] * 2 * fingers, kind
+
+
+# a copy of the switch with its substrate taps and its n-taps in an n-well on layers of their own
+SUBSTRATE_TAP, WELL_TAP = (1000, 0), (1001, 0)
+
+
+def tap_rings(source, target, opened=None):
+    """Write that copy, less the box `opened` in um."""
+    layout = kdb.Layout()
+    layout.read(str(source))
+    top = layout.top_cell()
+    tap, psdm, nsdm, well = (region(layout, top, rules_sky130.LAYERS[name])
+                             for name in ("tap", "psdm", "nsdm", "nwell"))
+    for layer, shapes in ((SUBSTRATE_TAP, (tap & psdm) - well), (WELL_TAP, tap & nsdm & well)):
+        if opened:
+            shapes -= kdb.Region(kdb.DBox(opened.x0, opened.y0, opened.x1, opened.y1)
+                                 .to_itype(layout.dbu))
+        top.shapes(layout.layer(*layer)).insert(shapes)
+    layout.write(str(target))
+
+
+def diffusion_areas(path):
+    """The bounding boxes in um of the NMOS and of the PMOS diffusion."""
+    diffusion, well = drawn_regions(path, "diff", "nwell")
+    areas = {}
+    for kind, found in (("nmos", diffusion - well), ("pmos", diffusion & well)):
+        assert not found.is_empty(), kind
+        box = found.bbox()
+        areas[kind] = Rect(box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
+    return areas
+
+
+def test_switch_devices_stand_in_closed_tap_rings(switch, tmp_path):
+    path, _ = switch
+    tap_rings(path, tmp_path / "rings.gds")
+    areas = diffusion_areas(path)
+    assert ring_closed(tmp_path / "rings.gds", SUBSTRATE_TAP, areas["nmos"])
+    assert ring_closed(tmp_path / "rings.gds", WELL_TAP, areas["pmos"])
+    assert not ring_closed(tmp_path / "rings.gds", SUBSTRATE_TAP, areas["pmos"])
+    assert not ring_closed(tmp_path / "rings.gds", WELL_TAP, areas["nmos"])
+
+
+@pytest.mark.parametrize("kind, layer", [("nmos", SUBSTRATE_TAP), ("pmos", WELL_TAP)])
+def test_switch_ring_opened_below_its_devices_is_found(switch, tmp_path, kind, layer):
+    path, _ = switch
+    area = diffusion_areas(path)[kind]
+    tap_rings(path, tmp_path / "opened.gds", Rect(area.cx - 0.1, area.y0 - 10, area.cx + 0.1,
+                                                  area.y0))
+    assert not ring_closed(tmp_path / "opened.gds", layer, area)
+
+
+def test_switch_labels_every_port_once_on_metal_with_the_input_left(switch):
+    path, _ = switch
+    labels = metal_labels(path, rules_sky130, "vga_switch")
+    assert sorted(text for text, _ in labels) == sorted(vga_switch.PORTS)
+    place = dict(labels)
+    assert all(place[net] < min(place[output] for output in vga_switch.OUTPUTS)
+               for net in vga_switch.INPUTS)
+
+
+def test_switch_without_inverter_sizes_is_refused(tmp_path, capsys, root):
+    committed = (root / "cells" / "sky130" / "vga_switch.param").read_text().splitlines()
+    param = tmp_path / "cells" / "sky130" / "vga_switch.param"
+    param.parent.mkdir(parents=True)
+    param.write_text("\n".join(line.replace(" inverter_pmos_nf=1", "") for line in committed)
+                     + "\n")
+
+    assert main(["layout", "vga-switch", "--kit", "sky130A", "--root", str(tmp_path)]) == 2
+    assert capsys.readouterr().err == ("vastra: the sizes of vga_switch on sky130A hold no "
+                                       "inverter_pmos_nf\n")
+    assert not (tmp_path / "build").exists()
+
+
+def test_garbled_switch_sizes_are_refused(tmp_path, capsys):
+    param = tmp_path / "cells" / "sky130" / "vga_switch.param"
+    param.parent.mkdir(parents=True)
+    param.write_text(".param inverter_nmos_w=0.42 inverter_nmos_l=\n")
+
+    assert main(["layout", "vga-switch", "--kit", "sky130A", "--root", str(tmp_path)]) == 2
+    assert "cannot read" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("block", ["vga-switch", "vga-bias"])
+def test_blocks_a_kit_does_not_draw_yet_are_refused(tmp_path, capsys, block):
+    assert main(["layout", block, "--kit", "ihp-sg13g2", "--root", str(tmp_path)]) == 2
+    assert capsys.readouterr().err == (f"vastra: {block} is not drawn on ihp-sg13g2 yet: the "
+                                       "blocks drawn there are vga-unit\n")
+    assert not (tmp_path / "build").exists()
+
+
+def test_missing_layout_module_stops_only_its_own_block(tmp_path, capsys, monkeypatch, root):
+    monkeypatch.setitem(sys.modules, "vastra.layout.vga_bias", None)
+    assert main(["layout", "vga-bias", "--kit", "sky130A", "--root", str(tmp_path)]) == 2
+    assert capsys.readouterr().err == ("vastra: vga-bias has no layout module yet: "
+                                       "vastra.layout.vga_bias is missing\n")
+    assert not (tmp_path / "build").exists()
+
+    param = tmp_path / "cells" / "sky130" / "vga_switch.param"
+    param.parent.mkdir(parents=True)
+    param.write_text((root / "cells" / "sky130" / "vga_switch.param").read_text())
+    assert main(["layout", "vga-switch", "--kit", "sky130A", "--root", str(tmp_path)]) == 0
+    assert (tmp_path / "build" / "sky130" / "gds" / "vga_switch.gds").is_file()

@@ -4,319 +4,191 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -600 -600 0 0 {name=p1 lab=INP}
-C {ipin.sym} -600 -560 0 0 {name=p2 lab=INN}
-C {opin.sym} -600 -520 0 0 {name=p3 lab=OUTP}
-C {opin.sym} -600 -480 0 0 {name=p4 lab=OUTN}
-C {ipin.sym} -600 -440 0 0 {name=p5 lab=B0}
-C {ipin.sym} -600 -400 0 0 {name=p6 lab=B1}
-C {ipin.sym} -600 -360 0 0 {name=p7 lab=B2}
-C {ipin.sym} -600 -320 0 0 {name=p8 lab=B3}
-C {ipin.sym} -600 -280 0 0 {name=p9 lab=B4}
-C {ipin.sym} -600 -240 0 0 {name=p10 lab=IBIAS}
-C {iopin.sym} -600 -200 0 0 {name=p11 lab=VDD}
-C {iopin.sym} -600 -160 0 0 {name=p12 lab=VSS}
-C {vga_unit.sym} 0 -400 0 0 {name=XC0 m=cell0_units}
-C {lab_pin.sym} -60 -480 0 0 {name=l1 sig_type=std_logic lab=INP}
-C {lab_pin.sym} -60 -460 0 0 {name=l2 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 60 -480 2 0 {name=l3 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 60 -460 2 0 {name=l4 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 0 -500 0 0 {name=l5 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 0 -300 0 0 {name=l6 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -60 -380 0 0 {name=l7 sig_type=std_logic lab=VTAIL}
-C {lab_pin.sym} -60 -360 0 0 {name=l8 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} -60 -340 0 0 {name=l9 sig_type=std_logic lab=VSS}
-C {vga_unit.sym} 300 -400 0 0 {name=XC1 m=cell1_units}
-C {lab_pin.sym} 240 -480 0 0 {name=l10 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 240 -460 0 0 {name=l11 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 360 -480 2 0 {name=l12 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 360 -460 2 0 {name=l13 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 300 -500 0 0 {name=l14 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 300 -300 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 240 -380 0 0 {name=l16 sig_type=std_logic lab=VTAIL}
-C {lab_pin.sym} 240 -360 0 0 {name=l17 sig_type=std_logic lab=GLOAD1}
-C {lab_pin.sym} 240 -340 0 0 {name=l18 sig_type=std_logic lab=GDUMP1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=MLP1
-l="'inverter_pmos_l*1u'"
-w="'inverter_pmos_w*1u'"
-ng=inverter_pmos_nf
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 320 -130 2 0 {name=l19 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 280 -100 0 0 {name=l20 sig_type=std_logic lab=B4}
-C {lab_pin.sym} 320 -70 2 0 {name=l21 sig_type=std_logic lab=GLOAD1}
-C {lab_pin.sym} 320 -100 2 0 {name=l22 sig_type=std_logic lab=VCAS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MLN1
-l="'inverter_nmos_l*1u'"
-w="'inverter_nmos_w*1u'"
-ng=inverter_nmos_nf
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 320 -30 2 0 {name=l23 sig_type=std_logic lab=GLOAD1}
-C {lab_pin.sym} 280 0 0 0 {name=l24 sig_type=std_logic lab=B4}
-C {lab_pin.sym} 320 30 2 0 {name=l25 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 0 2 0 {name=l26 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -100 0 0 {name=MDP1
-l="'inverter_pmos_l*1u'"
-w="'inverter_pmos_w*1u'"
-ng=inverter_pmos_nf
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 440 -130 2 0 {name=l27 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 400 -100 0 0 {name=l28 sig_type=std_logic lab=GLOAD1}
-C {lab_pin.sym} 440 -70 2 0 {name=l29 sig_type=std_logic lab=GDUMP1}
-C {lab_pin.sym} 440 -100 2 0 {name=l30 sig_type=std_logic lab=VCAS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=MDN1
-l="'inverter_nmos_l*1u'"
-w="'inverter_nmos_w*1u'"
-ng=inverter_nmos_nf
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 440 -30 2 0 {name=l31 sig_type=std_logic lab=GDUMP1}
-C {lab_pin.sym} 400 0 0 0 {name=l32 sig_type=std_logic lab=GLOAD1}
-C {lab_pin.sym} 440 30 2 0 {name=l33 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 440 0 2 0 {name=l34 sig_type=std_logic lab=VSS}
-C {vga_unit.sym} 600 -400 0 0 {name=XC2 m=cell2_units}
-C {lab_pin.sym} 540 -480 0 0 {name=l35 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 540 -460 0 0 {name=l36 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 660 -480 2 0 {name=l37 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 660 -460 2 0 {name=l38 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 600 -500 0 0 {name=l39 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 600 -300 0 0 {name=l40 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 540 -380 0 0 {name=l41 sig_type=std_logic lab=VTAIL}
-C {lab_pin.sym} 540 -360 0 0 {name=l42 sig_type=std_logic lab=GLOAD2}
-C {lab_pin.sym} 540 -340 0 0 {name=l43 sig_type=std_logic lab=GDUMP2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=MLP2
-l="'inverter_pmos_l*1u'"
-w="'inverter_pmos_w*1u'"
-ng=inverter_pmos_nf
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 620 -130 2 0 {name=l44 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 580 -100 0 0 {name=l45 sig_type=std_logic lab=B3}
-C {lab_pin.sym} 620 -70 2 0 {name=l46 sig_type=std_logic lab=GLOAD2}
-C {lab_pin.sym} 620 -100 2 0 {name=l47 sig_type=std_logic lab=VCAS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MLN2
-l="'inverter_nmos_l*1u'"
-w="'inverter_nmos_w*1u'"
-ng=inverter_nmos_nf
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 620 -30 2 0 {name=l48 sig_type=std_logic lab=GLOAD2}
-C {lab_pin.sym} 580 0 0 0 {name=l49 sig_type=std_logic lab=B3}
-C {lab_pin.sym} 620 30 2 0 {name=l50 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 0 2 0 {name=l51 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -100 0 0 {name=MDP2
-l="'inverter_pmos_l*1u'"
-w="'inverter_pmos_w*1u'"
-ng=inverter_pmos_nf
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 740 -130 2 0 {name=l52 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 700 -100 0 0 {name=l53 sig_type=std_logic lab=GLOAD2}
-C {lab_pin.sym} 740 -70 2 0 {name=l54 sig_type=std_logic lab=GDUMP2}
-C {lab_pin.sym} 740 -100 2 0 {name=l55 sig_type=std_logic lab=VCAS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MDN2
-l="'inverter_nmos_l*1u'"
-w="'inverter_nmos_w*1u'"
-ng=inverter_nmos_nf
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 740 -30 2 0 {name=l56 sig_type=std_logic lab=GDUMP2}
-C {lab_pin.sym} 700 0 0 0 {name=l57 sig_type=std_logic lab=GLOAD2}
-C {lab_pin.sym} 740 30 2 0 {name=l58 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 740 0 2 0 {name=l59 sig_type=std_logic lab=VSS}
-C {vga_unit.sym} 900 -400 0 0 {name=XC3 m=cell3_units}
-C {lab_pin.sym} 840 -480 0 0 {name=l60 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 840 -460 0 0 {name=l61 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 960 -480 2 0 {name=l62 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 960 -460 2 0 {name=l63 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 900 -500 0 0 {name=l64 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 900 -300 0 0 {name=l65 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 840 -380 0 0 {name=l66 sig_type=std_logic lab=VTAIL}
-C {lab_pin.sym} 840 -360 0 0 {name=l67 sig_type=std_logic lab=GLOAD3}
-C {lab_pin.sym} 840 -340 0 0 {name=l68 sig_type=std_logic lab=GDUMP3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=MLP3
-l="'inverter_pmos_l*1u'"
-w="'inverter_pmos_w*1u'"
-ng=inverter_pmos_nf
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 920 -130 2 0 {name=l69 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 880 -100 0 0 {name=l70 sig_type=std_logic lab=B2}
-C {lab_pin.sym} 920 -70 2 0 {name=l71 sig_type=std_logic lab=GLOAD3}
-C {lab_pin.sym} 920 -100 2 0 {name=l72 sig_type=std_logic lab=VCAS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MLN3
-l="'inverter_nmos_l*1u'"
-w="'inverter_nmos_w*1u'"
-ng=inverter_nmos_nf
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 920 -30 2 0 {name=l73 sig_type=std_logic lab=GLOAD3}
-C {lab_pin.sym} 880 0 0 0 {name=l74 sig_type=std_logic lab=B2}
-C {lab_pin.sym} 920 30 2 0 {name=l75 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 0 2 0 {name=l76 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -100 0 0 {name=MDP3
-l="'inverter_pmos_l*1u'"
-w="'inverter_pmos_w*1u'"
-ng=inverter_pmos_nf
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1040 -130 2 0 {name=l77 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 1000 -100 0 0 {name=l78 sig_type=std_logic lab=GLOAD3}
-C {lab_pin.sym} 1040 -70 2 0 {name=l79 sig_type=std_logic lab=GDUMP3}
-C {lab_pin.sym} 1040 -100 2 0 {name=l80 sig_type=std_logic lab=VCAS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 0 0 0 {name=MDN3
-l="'inverter_nmos_l*1u'"
-w="'inverter_nmos_w*1u'"
-ng=inverter_nmos_nf
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1040 -30 2 0 {name=l81 sig_type=std_logic lab=GDUMP3}
-C {lab_pin.sym} 1000 0 0 0 {name=l82 sig_type=std_logic lab=GLOAD3}
-C {lab_pin.sym} 1040 30 2 0 {name=l83 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1040 0 2 0 {name=l84 sig_type=std_logic lab=VSS}
-C {vga_unit.sym} 1200 -400 0 0 {name=XC4 m=cell4_units}
-C {lab_pin.sym} 1140 -480 0 0 {name=l85 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 1140 -460 0 0 {name=l86 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 1260 -480 2 0 {name=l87 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1260 -460 2 0 {name=l88 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1200 -500 0 0 {name=l89 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1200 -300 0 0 {name=l90 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1140 -380 0 0 {name=l91 sig_type=std_logic lab=VTAIL}
-C {lab_pin.sym} 1140 -360 0 0 {name=l92 sig_type=std_logic lab=GLOAD4}
-C {lab_pin.sym} 1140 -340 0 0 {name=l93 sig_type=std_logic lab=GDUMP4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=MLP4
-l="'inverter_pmos_l*1u'"
-w="'inverter_pmos_w*1u'"
-ng=inverter_pmos_nf
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 -130 2 0 {name=l94 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 1180 -100 0 0 {name=l95 sig_type=std_logic lab=B1}
-C {lab_pin.sym} 1220 -70 2 0 {name=l96 sig_type=std_logic lab=GLOAD4}
-C {lab_pin.sym} 1220 -100 2 0 {name=l97 sig_type=std_logic lab=VCAS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MLN4
-l="'inverter_nmos_l*1u'"
-w="'inverter_nmos_w*1u'"
-ng=inverter_nmos_nf
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 -30 2 0 {name=l98 sig_type=std_logic lab=GLOAD4}
-C {lab_pin.sym} 1180 0 0 0 {name=l99 sig_type=std_logic lab=B1}
-C {lab_pin.sym} 1220 30 2 0 {name=l100 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 0 2 0 {name=l101 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -100 0 0 {name=MDP4
-l="'inverter_pmos_l*1u'"
-w="'inverter_pmos_w*1u'"
-ng=inverter_pmos_nf
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1340 -130 2 0 {name=l102 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 1300 -100 0 0 {name=l103 sig_type=std_logic lab=GLOAD4}
-C {lab_pin.sym} 1340 -70 2 0 {name=l104 sig_type=std_logic lab=GDUMP4}
-C {lab_pin.sym} 1340 -100 2 0 {name=l105 sig_type=std_logic lab=VCAS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 0 0 0 {name=MDN4
-l="'inverter_nmos_l*1u'"
-w="'inverter_nmos_w*1u'"
-ng=inverter_nmos_nf
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1340 -30 2 0 {name=l106 sig_type=std_logic lab=GDUMP4}
-C {lab_pin.sym} 1300 0 0 0 {name=l107 sig_type=std_logic lab=GLOAD4}
-C {lab_pin.sym} 1340 30 2 0 {name=l108 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1340 0 2 0 {name=l109 sig_type=std_logic lab=VSS}
-C {vga_unit.sym} 1500 -400 0 0 {name=XC5 m=cell5_units}
-C {lab_pin.sym} 1440 -480 0 0 {name=l110 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 1440 -460 0 0 {name=l111 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 1560 -480 2 0 {name=l112 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1560 -460 2 0 {name=l113 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1500 -500 0 0 {name=l114 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1500 -300 0 0 {name=l115 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1440 -380 0 0 {name=l116 sig_type=std_logic lab=VTAIL}
-C {lab_pin.sym} 1440 -360 0 0 {name=l117 sig_type=std_logic lab=GLOAD5}
-C {lab_pin.sym} 1440 -340 0 0 {name=l118 sig_type=std_logic lab=GDUMP5}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -100 0 0 {name=MLP5
-l="'inverter_pmos_l*1u'"
-w="'inverter_pmos_w*1u'"
-ng=inverter_pmos_nf
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 -130 2 0 {name=l119 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 1480 -100 0 0 {name=l120 sig_type=std_logic lab=B0}
-C {lab_pin.sym} 1520 -70 2 0 {name=l121 sig_type=std_logic lab=GLOAD5}
-C {lab_pin.sym} 1520 -100 2 0 {name=l122 sig_type=std_logic lab=VCAS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MLN5
-l="'inverter_nmos_l*1u'"
-w="'inverter_nmos_w*1u'"
-ng=inverter_nmos_nf
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 -30 2 0 {name=l123 sig_type=std_logic lab=GLOAD5}
-C {lab_pin.sym} 1480 0 0 0 {name=l124 sig_type=std_logic lab=B0}
-C {lab_pin.sym} 1520 30 2 0 {name=l125 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1520 0 2 0 {name=l126 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -100 0 0 {name=MDP5
-l="'inverter_pmos_l*1u'"
-w="'inverter_pmos_w*1u'"
-ng=inverter_pmos_nf
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1640 -130 2 0 {name=l127 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 1600 -100 0 0 {name=l128 sig_type=std_logic lab=GLOAD5}
-C {lab_pin.sym} 1640 -70 2 0 {name=l129 sig_type=std_logic lab=GDUMP5}
-C {lab_pin.sym} 1640 -100 2 0 {name=l130 sig_type=std_logic lab=VCAS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1620 0 0 0 {name=MDN5
-l="'inverter_nmos_l*1u'"
-w="'inverter_nmos_w*1u'"
-ng=inverter_nmos_nf
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1640 -30 2 0 {name=l131 sig_type=std_logic lab=GDUMP5}
-C {lab_pin.sym} 1600 0 0 0 {name=l132 sig_type=std_logic lab=GLOAD5}
-C {lab_pin.sym} 1640 30 2 0 {name=l133 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1640 0 2 0 {name=l134 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1900 -500 0 0 {name=RLP
+N -720 280 1700 280 {lab=B0}
+N 1700 50 1720 50 {lab=B0}
+N 1700 280 1700 50 {lab=B0}
+N -720 260 1300 260 {lab=B1}
+N 1300 50 1320 50 {lab=B1}
+N 1300 260 1300 50 {lab=B1}
+N -720 240 900 240 {lab=B2}
+N 900 50 920 50 {lab=B2}
+N 900 240 900 50 {lab=B2}
+N -720 220 500 220 {lab=B3}
+N 500 50 520 50 {lab=B3}
+N 500 220 500 50 {lab=B3}
+N -720 200 100 200 {lab=B4}
+N 100 50 120 50 {lab=B4}
+N 100 200 100 50 {lab=B4}
+N 240 60 310 60 {lab=GDUMP1}
+N 310 60 340 60 {lab=GDUMP1}
+N 640 60 710 60 {lab=GDUMP2}
+N 710 60 740 60 {lab=GDUMP2}
+N 1040 60 1110 60 {lab=GDUMP3}
+N 1110 60 1140 60 {lab=GDUMP3}
+N 1440 60 1510 60 {lab=GDUMP4}
+N 1510 60 1540 60 {lab=GDUMP4}
+N 1840 60 1910 60 {lab=GDUMP5}
+N 1910 60 1940 60 {lab=GDUMP5}
+N 240 40 290 40 {lab=GLOAD1}
+N 290 40 340 40 {lab=GLOAD1}
+N 640 40 690 40 {lab=GLOAD2}
+N 690 40 740 40 {lab=GLOAD2}
+N 1040 40 1090 40 {lab=GLOAD3}
+N 1090 40 1140 40 {lab=GLOAD3}
+N 1440 40 1490 40 {lab=GLOAD4}
+N 1490 40 1540 40 {lab=GLOAD4}
+N 1840 40 1890 40 {lab=GLOAD5}
+N 1890 40 1940 40 {lab=GLOAD5}
+N -720 40 -580 40 {lab=IBIAS}
+N -720 -40 -580 -40 {lab=INN}
+N -720 -60 -580 -60 {lab=INP}
+N 2600 -70 2600 -20 {lab=OUTN}
+N 2600 -20 2760 -20 {lab=OUTN}
+N 2200 -70 2200 20 {lab=OUTP}
+N 2200 20 2760 20 {lab=OUTP}
+N -420 -20 -380 -20 {lab=VCAS}
+N -380 -150 -300 -150 {lab=VCAS}
+N -380 -20 -380 -150 {lab=VCAS}
+N -300 -150 -160 -150 {lab=VCAS}
+N -160 -150 180 -150 {lab=VCAS}
+N -160 40 -160 -150 {lab=VCAS}
+N -60 40 -160 40 {lab=VCAS}
+N 180 -150 580 -150 {lab=VCAS}
+N 180 0 180 -150 {lab=VCAS}
+N 580 -150 980 -150 {lab=VCAS}
+N 580 0 580 -150 {lab=VCAS}
+N 980 -150 1380 -150 {lab=VCAS}
+N 980 0 980 -150 {lab=VCAS}
+N 1380 -150 1780 -150 {lab=VCAS}
+N 1380 0 1380 -150 {lab=VCAS}
+N 1780 0 1780 -150 {lab=VCAS}
+N -720 -170 -500 -170 {lab=VDD}
+N -500 -170 0 -170 {lab=VDD}
+N -500 -100 -500 -170 {lab=VDD}
+N 0 -170 400 -170 {lab=VDD}
+N 0 -100 0 -170 {lab=VDD}
+N 400 -170 800 -170 {lab=VDD}
+N 400 -100 400 -170 {lab=VDD}
+N 800 -170 1200 -170 {lab=VDD}
+N 800 -100 800 -170 {lab=VDD}
+N 1200 -170 1600 -170 {lab=VDD}
+N 1200 -100 1200 -170 {lab=VDD}
+N 1600 -170 2000 -170 {lab=VDD}
+N 1600 -100 1600 -170 {lab=VDD}
+N 2000 -170 2200 -170 {lab=VDD}
+N 2000 -100 2000 -170 {lab=VDD}
+N 2200 -170 2600 -170 {lab=VDD}
+N 2200 -130 2200 -170 {lab=VDD}
+N 2600 -130 2600 -170 {lab=VDD}
+N -720 140 -500 140 {lab=VSS}
+N -500 100 -500 140 {lab=VSS}
+N -500 140 -80 140 {lab=VSS}
+N -80 60 -80 140 {lab=VSS}
+N -80 140 0 140 {lab=VSS}
+N -60 60 -80 60 {lab=VSS}
+N 0 100 0 140 {lab=VSS}
+N 0 140 180 140 {lab=VSS}
+N 180 100 180 140 {lab=VSS}
+N 180 140 400 140 {lab=VSS}
+N 400 100 400 140 {lab=VSS}
+N 400 140 580 140 {lab=VSS}
+N 580 100 580 140 {lab=VSS}
+N 580 140 800 140 {lab=VSS}
+N 800 100 800 140 {lab=VSS}
+N 800 140 980 140 {lab=VSS}
+N 980 100 980 140 {lab=VSS}
+N 980 140 1200 140 {lab=VSS}
+N 1200 100 1200 140 {lab=VSS}
+N 1200 140 1380 140 {lab=VSS}
+N 1380 100 1380 140 {lab=VSS}
+N 1380 140 1600 140 {lab=VSS}
+N 1600 100 1600 140 {lab=VSS}
+N 1600 140 1780 140 {lab=VSS}
+N 1780 100 1780 140 {lab=VSS}
+N 1780 140 2000 140 {lab=VSS}
+N 2000 100 2000 140 {lab=VSS}
+N -420 20 -360 20 {lab=VTAIL}
+N -360 -130 -300 -130 {lab=VTAIL}
+N -360 20 -360 -130 {lab=VTAIL}
+N -300 -130 -120 -130 {lab=VTAIL}
+N -120 -130 280 -130 {lab=VTAIL}
+N -120 20 -120 -130 {lab=VTAIL}
+N -60 20 -120 20 {lab=VTAIL}
+N 280 -130 680 -130 {lab=VTAIL}
+N 280 20 280 -130 {lab=VTAIL}
+N 340 20 280 20 {lab=VTAIL}
+N 680 -130 1080 -130 {lab=VTAIL}
+N 680 20 680 -130 {lab=VTAIL}
+N 740 20 680 20 {lab=VTAIL}
+N 1080 -130 1480 -130 {lab=VTAIL}
+N 1080 20 1080 -130 {lab=VTAIL}
+N 1140 20 1080 20 {lab=VTAIL}
+N 1480 -130 1880 -130 {lab=VTAIL}
+N 1480 20 1480 -130 {lab=VTAIL}
+N 1540 20 1480 20 {lab=VTAIL}
+N 1880 20 1880 -130 {lab=VTAIL}
+N 1940 20 1880 20 {lab=VTAIL}
+C {ipin.sym} -720 -60 0 0 {name=p1 lab=INP}
+C {ipin.sym} -720 -40 0 0 {name=p2 lab=INN}
+C {opin.sym} 2760 20 0 0 {name=p3 lab=OUTP}
+C {opin.sym} 2760 -20 0 0 {name=p4 lab=OUTN}
+C {ipin.sym} -720 280 0 0 {name=p5 lab=B0}
+C {ipin.sym} -720 260 0 0 {name=p6 lab=B1}
+C {ipin.sym} -720 240 0 0 {name=p7 lab=B2}
+C {ipin.sym} -720 220 0 0 {name=p8 lab=B3}
+C {ipin.sym} -720 200 0 0 {name=p9 lab=B4}
+C {ipin.sym} -720 40 0 0 {name=p10 lab=IBIAS}
+C {iopin.sym} -720 -170 2 0 {name=p11 lab=VDD}
+C {iopin.sym} -720 140 2 0 {name=p12 lab=VSS}
+C {vga_bias.sym} -500 0 0 0 {name=XBIAS}
+C {lab_wire.sym} -300 -150 0 0 {name=l1 lab=VCAS}
+C {lab_wire.sym} -300 -130 0 0 {name=l2 lab=VTAIL}
+C {vga_unit.sym} 0 0 0 0 {name=XC0 m=cell0_units}
+C {lab_pin.sym} -60 -80 0 0 {name=l3 sig_type=std_logic lab=INP}
+C {lab_pin.sym} -60 -60 0 0 {name=l4 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 60 -80 2 0 {name=l5 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 60 -60 2 0 {name=l6 sig_type=std_logic lab=OUTN}
+C {vga_unit.sym} 400 0 0 0 {name=XC1 m=cell1_units}
+C {lab_pin.sym} 340 -80 0 0 {name=l7 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 340 -60 0 0 {name=l8 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 460 -80 2 0 {name=l9 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 460 -60 2 0 {name=l10 sig_type=std_logic lab=OUTN}
+C {vga_switch.sym} 180 50 0 0 {name=XS1}
+C {lab_wire.sym} 290 40 0 0 {name=l11 lab=GLOAD1}
+C {lab_wire.sym} 310 60 0 0 {name=l12 lab=GDUMP1}
+C {vga_unit.sym} 800 0 0 0 {name=XC2 m=cell2_units}
+C {lab_pin.sym} 740 -80 0 0 {name=l13 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 740 -60 0 0 {name=l14 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 860 -80 2 0 {name=l15 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 860 -60 2 0 {name=l16 sig_type=std_logic lab=OUTN}
+C {vga_switch.sym} 580 50 0 0 {name=XS2}
+C {lab_wire.sym} 690 40 0 0 {name=l17 lab=GLOAD2}
+C {lab_wire.sym} 710 60 0 0 {name=l18 lab=GDUMP2}
+C {vga_unit.sym} 1200 0 0 0 {name=XC3 m=cell3_units}
+C {lab_pin.sym} 1140 -80 0 0 {name=l19 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 1140 -60 0 0 {name=l20 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 1260 -80 2 0 {name=l21 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 1260 -60 2 0 {name=l22 sig_type=std_logic lab=OUTN}
+C {vga_switch.sym} 980 50 0 0 {name=XS3}
+C {lab_wire.sym} 1090 40 0 0 {name=l23 lab=GLOAD3}
+C {lab_wire.sym} 1110 60 0 0 {name=l24 lab=GDUMP3}
+C {vga_unit.sym} 1600 0 0 0 {name=XC4 m=cell4_units}
+C {lab_pin.sym} 1540 -80 0 0 {name=l25 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 1540 -60 0 0 {name=l26 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 1660 -80 2 0 {name=l27 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 1660 -60 2 0 {name=l28 sig_type=std_logic lab=OUTN}
+C {vga_switch.sym} 1380 50 0 0 {name=XS4}
+C {lab_wire.sym} 1490 40 0 0 {name=l29 lab=GLOAD4}
+C {lab_wire.sym} 1510 60 0 0 {name=l30 lab=GDUMP4}
+C {vga_unit.sym} 2000 0 0 0 {name=XC5 m=cell5_units}
+C {lab_pin.sym} 1940 -80 0 0 {name=l31 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 1940 -60 0 0 {name=l32 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 2060 -80 2 0 {name=l33 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 2060 -60 2 0 {name=l34 sig_type=std_logic lab=OUTN}
+C {vga_switch.sym} 1780 50 0 0 {name=XS5}
+C {lab_wire.sym} 1890 40 0 0 {name=l35 lab=GLOAD5}
+C {lab_wire.sym} 1910 60 0 0 {name=l36 lab=GDUMP5}
+C {sg13g2_pr/rppd.sym} 2200 -100 0 0 {name=RLP
 w="'resistor_w*1u'"
 l="'resistor_l*1u'"
 model=rppd
@@ -325,9 +197,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1900 -530 2 0 {name=l135 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1900 -470 2 0 {name=l136 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/rppd.sym} 2000 -500 0 0 {name=RLN
+C {sg13g2_pr/rppd.sym} 2600 -100 0 0 {name=RLN
 w="'resistor_w*1u'"
 l="'resistor_l*1u'"
 model=rppd
@@ -336,229 +206,4 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 2000 -530 2 0 {name=l137 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2000 -470 2 0 {name=l138 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MBD
-l="'mirror_l*1u'"
-w="'mirror_w*1u'"
-ng=mirror_nf
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 270 2 0 {name=l139 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 300 0 0 {name=l140 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 20 330 2 0 {name=l141 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 20 300 2 0 {name=l142 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 300 0 0 {name=MBR
-l="'mirror_l*1u'"
-w="'mirror_w*1u'"
-ng=mirror_nf
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 170 270 2 0 {name=l143 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 130 300 0 0 {name=l144 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 170 330 2 0 {name=l145 sig_type=std_logic lab=REPLICA}
-C {lab_pin.sym} 170 300 2 0 {name=l146 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=MBV
-l="'mirror_l*1u'"
-w="'mirror_w*1u'"
-ng=mirror_nf
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 320 270 2 0 {name=l147 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 300 0 0 {name=l148 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 320 330 2 0 {name=l149 sig_type=std_logic lab=REFERENCE}
-C {lab_pin.sym} 320 300 2 0 {name=l150 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 300 0 0 {name=MBT
-l="'mirror_l*1u'"
-w="'mirror_w*1u'"
-ng=mirror_nf
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 470 270 2 0 {name=l151 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 430 300 0 0 {name=l152 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 470 330 2 0 {name=l153 sig_type=std_logic lab=AMPBIAS}
-C {lab_pin.sym} 470 300 2 0 {name=l154 sig_type=std_logic lab=VDD}
-C {vga_unit.sym} 0 600 0 0 {name=XREP m=replica_units}
-C {lab_pin.sym} -60 520 0 0 {name=l155 sig_type=std_logic lab=INP}
-C {lab_pin.sym} -60 540 0 0 {name=l156 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 60 520 2 0 {name=l157 sig_type=std_logic lab=REPLICA}
-C {lab_pin.sym} 60 540 2 0 {name=l158 sig_type=std_logic lab=REPLICA}
-C {lab_pin.sym} 0 500 0 0 {name=l159 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 0 700 0 0 {name=l160 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -60 620 0 0 {name=l161 sig_type=std_logic lab=VTAIL}
-C {lab_pin.sym} -60 640 0 0 {name=l162 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} -60 660 0 0 {name=l163 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 550 0 0 {name=MF
-l="'follower_l*1u'"
-w="'follower_w*1u'"
-ng=follower_nf
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 320 520 2 0 {name=l164 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 550 0 0 {name=l165 sig_type=std_logic lab=REPLICA}
-C {lab_pin.sym} 320 580 2 0 {name=l166 sig_type=std_logic lab=VTAIL}
-C {lab_pin.sym} 320 550 2 0 {name=l167 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 0 {name=MS
-l="'sink_l*1u'"
-w="'sink_w*1u'"
-ng=sink_nf
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 320 670 2 0 {name=l168 sig_type=std_logic lab=VTAIL}
-C {lab_pin.sym} 280 700 0 0 {name=l169 sig_type=std_logic lab=VTAIL}
-C {lab_pin.sym} 320 730 2 0 {name=l170 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 700 2 0 {name=l171 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 700 0 0 {name=MCT
-l="'decoupling_l*1u'"
-w="'decoupling_w*1u'"
-ng=decoupling_nf
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 470 670 2 0 {name=l172 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 430 700 0 0 {name=l173 sig_type=std_logic lab=VTAIL}
-C {lab_pin.sym} 470 730 2 0 {name=l174 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 470 700 2 0 {name=l175 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=RREF
-w="'resistor_w*1u'"
-l="'vcas_reference_l*1u'"
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 600 270 2 0 {name=l176 sig_type=std_logic lab=REFERENCE}
-C {lab_pin.sym} 600 330 2 0 {name=l177 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 650 0 0 {name=MTD
-l="'amplifier_tail_l*1u'"
-w="'amplifier_tail_w*1u'"
-ng=amplifier_tail_nf
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 620 620 2 0 {name=l178 sig_type=std_logic lab=AMPBIAS}
-C {lab_pin.sym} 580 650 0 0 {name=l179 sig_type=std_logic lab=AMPBIAS}
-C {lab_pin.sym} 620 680 2 0 {name=l180 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 650 2 0 {name=l181 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 650 0 0 {name=MT
-l="'amplifier_tail_l*1u'"
-w="'amplifier_tail_w*1u'"
-ng=amplifier_tail_nf
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 770 620 2 0 {name=l182 sig_type=std_logic lab=AMPTAIL}
-C {lab_pin.sym} 730 650 0 0 {name=l183 sig_type=std_logic lab=AMPBIAS}
-C {lab_pin.sym} 770 680 2 0 {name=l184 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 770 650 2 0 {name=l185 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 500 0 0 {name=MA1
-l="'amplifier_input_l*1u'"
-w="'amplifier_input_w*1u'"
-ng=amplifier_input_nf
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 770 470 2 0 {name=l186 sig_type=std_logic lab=MIRROR}
-C {lab_pin.sym} 730 500 0 0 {name=l187 sig_type=std_logic lab=FEEDBACK}
-C {lab_pin.sym} 770 530 2 0 {name=l188 sig_type=std_logic lab=AMPTAIL}
-C {lab_pin.sym} 770 500 2 0 {name=l189 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=MA2
-l="'amplifier_input_l*1u'"
-w="'amplifier_input_w*1u'"
-ng=amplifier_input_nf
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 920 470 2 0 {name=l190 sig_type=std_logic lab=PASSGATE}
-C {lab_pin.sym} 880 500 0 0 {name=l191 sig_type=std_logic lab=REFERENCE}
-C {lab_pin.sym} 920 530 2 0 {name=l192 sig_type=std_logic lab=AMPTAIL}
-C {lab_pin.sym} 920 500 2 0 {name=l193 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 350 0 0 {name=ML1
-l="'amplifier_load_l*1u'"
-w="'amplifier_load_w*1u'"
-ng=amplifier_load_nf
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 770 320 2 0 {name=l194 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 730 350 0 0 {name=l195 sig_type=std_logic lab=MIRROR}
-C {lab_pin.sym} 770 380 2 0 {name=l196 sig_type=std_logic lab=MIRROR}
-C {lab_pin.sym} 770 350 2 0 {name=l197 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 350 0 0 {name=ML2
-l="'amplifier_load_l*1u'"
-w="'amplifier_load_w*1u'"
-ng=amplifier_load_nf
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 920 320 2 0 {name=l198 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 880 350 0 0 {name=l199 sig_type=std_logic lab=MIRROR}
-C {lab_pin.sym} 920 380 2 0 {name=l200 sig_type=std_logic lab=PASSGATE}
-C {lab_pin.sym} 920 350 2 0 {name=l201 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 300 0 0 {name=MP
-l="'pass_l*1u'"
-w="'pass_w*1u'"
-ng=pass_nf
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1120 270 2 0 {name=l202 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1080 300 0 0 {name=l203 sig_type=std_logic lab=PASSGATE}
-C {lab_pin.sym} 1120 330 2 0 {name=l204 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 1120 300 2 0 {name=l205 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 1250 450 0 0 {name=RTOP
-w="'divider_w*1u'"
-l="'divider_top_l*1u'"
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 1250 420 2 0 {name=l206 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 1250 480 2 0 {name=l207 sig_type=std_logic lab=FEEDBACK}
-C {sg13g2_pr/rppd.sym} 1250 600 0 0 {name=RBOT
-w="'divider_w*1u'"
-l="'divider_bottom_l*1u'"
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 1250 570 2 0 {name=l208 sig_type=std_logic lab=FEEDBACK}
-C {lab_pin.sym} 1250 630 2 0 {name=l209 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 450 0 0 {name=MCV
-l="'decoupling_l*1u'"
-w="'decoupling_w*1u'"
-ng=decoupling_nf
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1420 420 2 0 {name=l210 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1380 450 0 0 {name=l211 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 1420 480 2 0 {name=l212 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1420 450 2 0 {name=l213 sig_type=std_logic lab=VSS}
-C {code_shown.sym} -600 0 0 0 {name=SIZES only_toplevel=false value="tcleval([read_data_nonewline [file join [pwd] cells/sg13g2/vga_fine.param]])"}
+C {code_shown.sym} -720 360 0 0 {name=SIZES only_toplevel=false value="tcleval([read_data_nonewline [file join [pwd] cells/sg13g2/vga_fine.param]])"}

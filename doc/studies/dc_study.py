@@ -24,8 +24,8 @@ ROOT = Path(__file__).resolve().parents[2]
 KITS = {"sky130": "sky130A", "sg13g2": "ihp-sg13g2"}
 INIT = {"sky130": "sky130A/libs.tech/ngspice/spinit", "sg13g2": "ihp-sg13g2/libs.tech/ngspice/.spiceinit"}
 DEVICES = {"tail": "xdut.xc0.xmt", "pair": "xdut.xc0.xmp", "cascode": "xdut.xc0.xmln",
-           "replica": "xdut.xrep.xmt", "on": "xdut.xc1.xmcp", "dumped": "xdut.xc1.xmcp"}
-NODES = ("xdut.xc0.tail", "xdut.xc0.dp", "outp", "xdut.vcas", "xdut.xrep.tail")
+           "replica": "xdut.xbias.xrep.xmt", "on": "xdut.xc1.xmcp", "dumped": "xdut.xc1.xmcp"}
+NODES = ("xdut.xc0.tail", "xdut.xc0.dp", "outp", "xdut.vcas", "xdut.xbias.xrep.tail")
 
 
 def main(folder_name):

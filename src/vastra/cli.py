@@ -1,5 +1,6 @@
 """The `vastra` command."""
 import argparse
+import importlib
 import sys
 from pathlib import Path
 
@@ -14,7 +15,9 @@ from .params import ParamError, read_params
 from .specification import SpecificationError, read_corners
 from .topology import TopologyError, first_difference, read_netlist, sources
 
-BLOCKS = {"vga-unit": "vga_unit"}
+BLOCKS = {"vga-unit": "vga_unit", "vga-switch": "vga_switch", "vga-bias": "vga_bias"}
+# the blocks that each kit draws so far
+DRAWN = {"sky130A": ("vga-unit", "vga-switch", "vga-bias"), "ihp-sg13g2": ("vga-unit",)}
 SIZED = ("vga-fine",)
 
 
@@ -22,11 +25,22 @@ def layout(args):
     kit = get_kit(args.kit)
     if args.block not in BLOCKS:
         raise LayoutError(f"unknown block '{args.block}': the blocks are {', '.join(BLOCKS)}")
+    if args.block not in DRAWN[kit.name]:
+        raise LayoutError(f"{args.block} is not drawn on {kit.name} yet: the blocks drawn there "
+                          f"are {', '.join(DRAWN[kit.name])}")
     cell = BLOCKS[args.block]
-    params = read_params(Path(args.root) / "cells" / kit.file_name / f"{cell}.param")
 
-    from .layout import vga_unit
-    drawing = vga_unit.draw(kit, params, cell)
+    # each block's module is imported only to draw it, so that one still being written stops
+    # no other block
+    name = f"{__package__}.layout.{cell}"
+    try:
+        module = importlib.import_module(name)
+    except ModuleNotFoundError as error:
+        if error.name != name:
+            raise
+        raise LayoutError(f"{args.block} has no layout module yet: {name} is missing") from None
+    params = read_params(Path(args.root) / "cells" / kit.file_name / f"{cell}.param")
+    drawing = module.draw(kit, params, cell)
     out = Path(args.root) / "build" / kit.file_name / "gds" / f"{cell}.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
     drawing.write(out)

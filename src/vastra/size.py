@@ -965,8 +965,8 @@ class Run:
         return path
 
     def write(self, result, command):
-        """Write the sizes, the bias include and the prediction, each moved into place only
-        once all are written."""
+        """Write the sizes of every cell, the bias include and the prediction, each moved into
+        place only once all are written."""
         design, kit = result["design"], self.kit
         folder = self.root / "build" / kit.file_name
         folder.mkdir(parents=True, exist_ok=True)
@@ -978,15 +978,17 @@ class Run:
         counts = " ".join(f"cell{index}_units={count}"
                           for index, count in enumerate(self.spec["counts"]))
         least, shortest = self.own["least_width_um"], self.own["pair_lengths"][0]
-        fine = (unit + f".param resistor_w={resistor['width_um']:.6g} "
+        load = (f".param resistor_w={resistor['width_um']:.6g} "
                 f"resistor_l={resistor['length_um']:.6g} "
-                f"resistor_segments={resistor['segments']}\n"
-                f".param {counts} replica_units=1\n"
-                f".param inverter_nmos_w={least:.6g} inverter_nmos_l={shortest:.6g} "
-                f"inverter_nmos_nf=1 inverter_pmos_w={2 * least:.6g} "
-                f"inverter_pmos_l={shortest:.6g} inverter_pmos_nf=1\n")
+                f"resistor_segments={resistor['segments']}\n")
+        inverter = (f".param inverter_nmos_w={least:.6g} inverter_nmos_l={shortest:.6g} "
+                    f"inverter_nmos_nf=1 inverter_pmos_w={2 * least:.6g} "
+                    f"inverter_pmos_l={shortest:.6g} inverter_pmos_nf=1\n")
+        bias_lines = self.bias_lines(design, devices)
+        fine = unit + load + f".param {counts} replica_units=1\n" + inverter + bias_lines
 
-        fine += self.bias_lines(design, devices)
+        # the bias cell takes the reference resistor's width from the load's line
+        bias_cell = unit + load + ".param replica_units=1\n" + bias_lines
 
         reference_v = self.spec["bias"]["reference_v"]
         reference_l = self.resistor.length_for(kit, self.corners["tt"], resistor["width_um"],
@@ -1004,6 +1006,7 @@ class Run:
             "vref": reference_v, "width_um": resistor["width_um"], "length_um": reference_l,
             "ibias_ua": design.unit_current * 1e6})
         outputs = {"vga_fine.param": head + fine, "vga_unit.param": head + unit,
+                   "vga_switch.param": head + inverter, "vga_bias.param": head + bias_cell,
                    "vga_fine.bias.sp": bias,
                    "vga_fine.prediction.json": json.dumps(prediction, indent=1,
                                                           default=_plain) + "\n"}

@@ -19,6 +19,9 @@ LAYERS = {
     "met2": (69, 20),
     "met2_label": (69, 5),
     "met2_pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3_label": (70, 5),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
@@ -74,6 +77,14 @@ RULES = {
     "met2_via1_enclosure": (0.055, "m2.4"),
     "met2_via1_enclosure_end": (0.085, "m2.5"),
     "met2_area": (0.0676, "m2.6"),
+    # via2 and met3
+    "via2_size": (0.2, "via2.1a"),
+    "via2_space": (0.2, "via2.2"),
+    "met2_via2_enclosure": (0.04, "via2.4"),
+    "met2_via2_enclosure_end": (0.085, "via2.4a"),
+    "met3_width": (0.3, "m3.1"),
+    "met3_space": (0.3, "m3.2"),
+    "met3_via2_enclosure": (0.065, "m3.4"),
     # implants
     "implant_width": (0.38, "nsd.1"),
     "implant_space": (0.38, "nsd.2"),
@@ -128,16 +139,19 @@ POLY_RESISTOR = {
 }
 
 # conductors from the contact up, each with the cut below it and its enclosures (across, along)
-# of the cut below and of the cut above; first metal runs up and down, second metal left and right
+# of the cut below and of the cut above; first and third metal run up and down, second metal left
+# and right
 STACK = {
     "li": ("contact", ("li_licon_enclosure_end", "li_licon_enclosure_end"),
            ("li_mcon_enclosure", "li_mcon_enclosure")),
     "met1": ("mcon", ("met1_mcon_enclosure", "met1_mcon_enclosure_end"),
              ("met1_via1_enclosure", "met1_via1_enclosure_end")),
-    "met2": ("via1", ("met2_via1_enclosure_end", "met2_via1_enclosure"), (None, None)),
+    "met2": ("via1", ("met2_via1_enclosure_end", "met2_via1_enclosure"),
+             ("met2_via2_enclosure_end", "met2_via2_enclosure")),
+    "met3": ("via2", ("met3_via2_enclosure", "met3_via2_enclosure"), (None, None)),
 }
 CUTS = {"contact": ("contact_size", "contact_space"), "mcon": ("mcon_size", "mcon_space"),
-        "via1": ("via1_size", "via1_space")}
+        "via1": ("via1_size", "via1_space"), "via2": ("via2_size", "via2_space")}
 
 TAP_IMPLANT = "psdm"
 NTAP_IMPLANT = "nsdm"
