@@ -102,9 +102,11 @@ check: netlist
 	for cell in $(CELLS); do $(VASTRA) check sources $$cell && $(VASTRA) check topology $$cell \
 		|| exit 1; done
 
-# the benches on the schematic against sizing's prediction, at the corners where it binds
-verify: netlist size
+# the benches on the schematic against sizing's prediction, at the corners where it binds, and
+# the drawn bias after extraction against its schematic
+verify: netlist size layout
 	$(foreach kit,$(KITS),$(VASTRA) verify vga-fine --kit $(KIT_$(kit)) --corners tt,ss &&) true
+	$(VASTRA) verify vga-bias --kit sky130A --corners tt,ss_rlow,ff_rhigh
 
 # the prediction of the committed sizes, without a search, against the benches at tt:
 # make compare KIT=sg13g2

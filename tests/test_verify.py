@@ -96,3 +96,45 @@ def test_unknown_kit_or_block_stops_verify(argv, message, tmp_path, capsys):
     assert main(argv + ["--root", str(tmp_path)]) == 2
     assert message in capsys.readouterr().err
     assert list(tmp_path.iterdir()) == []
+
+
+BIAS_TOLERANCE = {"extraction_v": 0.010}
+BIAS = {"vcas_v": [1.575], "vtail_v": [0.762], "replica_v": [1.421]}
+
+
+def bias(**changes):
+    return dict(BIAS, **{name: [value] for name, value in changes.items()})
+
+
+def test_bias_figures_that_hold_after_extraction_pass():
+    rows = verify.bias_moves("tt", BIAS, bias(vcas_v=1.5849, replica_v=1.4111), BIAS_TOLERANCE)
+    assert all(row[-1] for row in rows)
+
+
+@pytest.mark.parametrize("schematic, extracted, row", [
+    (BIAS, bias(vcas_v=1.5851), "vcas_v"), (bias(vcas_v=1.5851), BIAS, "vcas_v"),
+    (BIAS, bias(vtail_v=0.7519), "vtail_v"),
+    (BIAS, bias(replica_v=1.4311), "replica_v"), (bias(replica_v=1.4311), BIAS, "replica_v"),
+])
+def test_a_bias_figure_just_past_its_move_fails_in_either_order(schematic, extracted, row):
+    result = {found[0]: found[-1] for found in verify.bias_moves("tt", schematic, extracted,
+                                                                  BIAS_TOLERANCE)}
+    assert result[row] is False
+    assert sum(not value for value in result.values()) == 1
+
+
+def test_a_bias_figure_missing_on_either_side_fails():
+    broken = dict(BIAS)
+    del broken["replica_v"]
+    for schematic, extracted in ((broken, BIAS), (BIAS, broken)):
+        with pytest.raises(verify.VerifyError, match="printed no replica_v"):
+            verify.bias_moves("tt", schematic, extracted, BIAS_TOLERANCE)
+
+
+def test_the_bias_is_not_compared_where_the_kit_has_no_layout(tmp_path, capsys):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "vga_fine_sg13g2.toml").write_text(
+        '[library]\ncells = ["vga_bias"]\nlayout = "build/sg13g2/gds/{cell}.gds"\n'
+        '[[cell]]\nname = "vga_bias"\nlayout = ""\n')
+    assert main(["verify", "vga-bias", "--kit", "ihp-sg13g2", "--root", str(tmp_path)]) == 2
+    assert "vga_bias has no layout on ihp-sg13g2" in capsys.readouterr().err

@@ -134,8 +134,10 @@ def sizing(args):
 def verification(args):
     from . import verify
 
-    kit = sized_block(args, verify.VerifyError)
     corners = [corner for corner in args.corners.split(",") if corner]
+    if args.block == "vga-bias":
+        return verify.verify_bias(get_kit(args.kit), args.root, corners)
+    kit = sized_block(args, verify.VerifyError)
     return verify.verify(kit, args.root, corners, args.mc, args.seed)
 
 
@@ -214,7 +216,8 @@ def main(argv=None):
 
     verified = commands.add_parser("verify", help="run a block's benches through signoff and "
                                    "compare them with the prediction")
-    verified.add_argument("block", help="block to verify: " + ", ".join(SIZED))
+    verified.add_argument("block", help="block to verify: " + ", ".join(SIZED) + ", or "
+                          "vga-bias, whose bench runs on the schematic and the extracted netlist")
     verified.add_argument("--kit", required=True, help="sky130A or ihp-sg13g2")
     verified.add_argument("--corners", default="tt,ss,ss_rlow,ff,ff_rhigh",
                           help="corners, with commas between them")

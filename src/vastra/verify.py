@@ -1,4 +1,5 @@
-"""The fine stage's benches through signoff, against sizing's prediction."""
+"""The fine stage's benches through signoff, against sizing's prediction, and the bias after
+extraction against its schematic."""
 import json
 import math
 import re
@@ -9,6 +10,9 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 BENCHES = ("op", "ac")
+
+# the bias bench's figures, each held within extraction_v of the schematic
+BIAS_FIGURES = ("vcas_v", "vtail_v", "replica_v")
 
 
 class VerifyError(Exception):
@@ -159,4 +163,85 @@ def verify(kit, root, corners, samples, seed):
               f"{mean:+.4f} dB, 3 sigma {3 * sigma:.4f} dB")
     if failed:
         raise VerifyError("past tolerance: " + ", ".join(failed))
+    return 0
+
+
+def bias_moves(corner, schematic, extracted, tolerance):
+    """Each bias figure's move from the schematic to the extracted netlist at one corner: name,
+    schematic, extracted, move, allowed, and whether it holds."""
+    rows = []
+    for name in BIAS_FIGURES:
+        values = []
+        for side, figures in (("schematic", schematic), ("extracted", extracted)):
+            found = figures.get(name)
+            if not found:
+                raise VerifyError(f"{corner}: the bias bench on the {side} printed no {name}")
+            values.append(found[0])
+        before, after = values
+        allowed = tolerance["extraction_v"]
+        rows.append((name, before, after, after - before, allowed,
+                     abs(after - before) <= allowed))
+    return rows
+
+
+def drawn(root, kit, cell):
+    """Whether a cell has a layout in the kit's sign-off configuration."""
+    path = Path(root) / "signoff" / f"vga_fine_{kit.file_name}.toml"
+    try:
+        config = tomllib.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise VerifyError(f"cannot read {path}: {error}") from None
+    library = config.get("library", {})
+    if cell not in library.get("cells", []):
+        return False
+    for entry in config.get("cell", []):
+        if entry.get("name") == cell and "layout" in entry:
+            return entry["layout"] != ""
+    return library.get("layout", "") != ""
+
+
+def simulate_bias(kit, root, corners, extracted):
+    root = Path(root)
+    side = "extracted" if extracted else "schematic"
+    out = root / "build" / "verify" / kit.file_name / "vga_bias" / side
+    command = ["signoff", "sim", f"signoff/vga_fine_{kit.file_name}.toml", "bias", "--corner",
+               ",".join(corners), "--samples", "0", "--out", str(out)]
+    if not extracted:
+        command.append("--schematic")
+    try:
+        done = subprocess.run(command, cwd=root, capture_output=True, text=True)
+    except OSError as error:
+        raise VerifyError(f"cannot run signoff: {error}") from None
+    if done.returncode not in (0, 1):
+        raise VerifyError(f"signoff sim stopped with status {done.returncode}: "
+                          f"{(done.stdout + done.stderr).strip()[-400:]}")
+    return {corner: read_figures(out / "spec" / "bias" / corner / "run.log")
+            for corner in corners}
+
+
+def verify_bias(kit, root, corners):
+    """The bias bench on the schematic and on the extracted netlist, and each figure's move."""
+    root = Path(root)
+    if not drawn(root, kit, "vga_bias"):
+        raise VerifyError(f"vga_bias has no layout on {kit.name}, so it has no extracted netlist")
+    spec_path = root / "specs" / "vga_fine.toml"
+    try:
+        tolerance = tomllib.loads(spec_path.read_text())["tolerance"]
+    except (OSError, ValueError, KeyError) as error:
+        raise VerifyError(f"cannot read the tolerances: {error}") from None
+
+    schematic = simulate_bias(kit, root, corners, extracted=False)
+    extracted = simulate_bias(kit, root, corners, extracted=True)
+    failed = []
+    for corner in corners:
+        print(f"{kit.name} {corner}")
+        for name, before, after, move, allowed, holds in \
+                bias_moves(corner, schematic[corner], extracted[corner], tolerance):
+            verdict = "" if holds else "  PAST TOLERANCE"
+            print(f"  {name}: schematic {before:.5g} V, extracted {after:.5g} V, "
+                  f"{move * 1e3:+.2f} mV of {allowed * 1e3:.0f}{verdict}")
+            if not holds:
+                failed.append(f"{name} at {corner}")
+    if failed:
+        raise VerifyError("moved past tolerance after extraction: " + ", ".join(failed))
     return 0
