@@ -210,7 +210,10 @@ figures of the fine stage, and mismatch across reset in ngspice.
        (``test_vcas_one_millivolt_outside_its_band_is_refused_and_inside_passes`` in
        tests/test_size.py). The schematic's VCAS regulator and its spread over mismatch are in
        the DC study of the fine stage, sections Bias and VCAS over mismatch. ``vastra verify``
-       holds the op bench's VCAS within 20 mV of the prediction (``test_verify.py``).
+       holds the op bench's VCAS within 20 mV of the prediction (``test_verify.py``). After
+       extraction of the sky130A bias, VCAS moves by 0.02 mV at most and the tail line by
+       1.2 mV at most over tt, ss_rlow and ff_rhigh (the fine stage's description, section
+       Layout, with its run).
    * - C2
      - The compensation device's on-state capacitance was not budgeted. At 0.13 µm length it
        takes the ss bandwidth from 4.4 to about 3.2 GHz.

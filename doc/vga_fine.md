@@ -4,7 +4,20 @@ The fine stage is 42 unit cells `vga_unit` on a shared pair of load resistors, i
 24, 3, 3, 4, 4 and 4 units. Each cell is one instance of the unit with `m` set to its count from
 cells/KIT/vga_fine.param, so a patch of that file changes the counts. The schematics are
 cells/sky130/vga_fine.sch and cells/sg13g2/vga_fine.sch, drawn on each kit's own symbols, and
-they include the committed sizes of `vastra size`. The stage is not laid out yet.
+they include the committed sizes of `vastra size`. On sky130A the unit, the switch and the bias
+are laid out and signed off alone. The array and the whole stage are not laid out yet.
+
+## Cells
+
+The stage is drawn from three cells besides its two load resistors. Each cell has a schematic
+and a symbol in cells/KIT/ and its own sizes file, which `vastra size` writes together with
+vga_fine.param, so each cell can be netlisted and checked alone.
+
+| cell | instances in vga_fine | ports, in order | contents |
+|---|---|---|---|
+| vga_unit | XC0 to XC5, `m` = cell0_units to cell5_units | INP INN OUTP OUTN VDD VSS VTAIL GLOAD GDUMP | the differential pair, its tail and the load and dump cascodes |
+| vga_switch | XS1 to XS5, one for each switched cell | B GLOAD GDUMP VCAS VSS | the two inverters on the VCAS supply that drive one cell's cascode gates |
+| vga_bias | XBIAS | INP INN IBIAS VTAIL VCAS VDD VSS | the IBIAS mirror, the replica unit with its follower and sink, the VCAS regulator and the decoupling of VTAIL and VCAS |
 
 ## Ports
 
@@ -24,10 +37,11 @@ pin.
 
 ## Codes
 
-A high code bit steers one cell to the dump rail. Each switched cell has two inverters supplied
-from VCAS: the first drives the load cascodes' gate line from its bit, and the second drives the
-dump line from the first. A gate therefore sees exactly VCAS or ground, and the inverters draw no
-static current. The 24-unit cell keeps its load gates on VCAS and its dump gates on ground.
+A high code bit steers one cell to the dump rail. Each switched cell has a vga_switch, whose two
+inverters are supplied from VCAS. The first drives the load cascodes' gate line from its bit, and
+the second drives the dump line from the first. A gate therefore sees exactly VCAS or ground, and
+the inverters draw no static current. The 24-unit cell keeps its load gates on VCAS and its dump
+gates on ground.
 
 | bit | cell it dumps | units left on the load when it and every lower bit are high |
 |---|---|---|
@@ -39,10 +53,11 @@ static current. The 24-unit cell keeps its load gates on VCAS and its dump gates
 
 ## Bias
 
-The replica `XREP` is one unit whose cascodes lead to a node that a copy of IBIAS feeds. A
-source follower from that node drives the tail-gate line VTAIL, which one diode-connected tail
-finger loads and a MOS capacitor decouples. The loop holds the replica's tail current at the
-copy of IBIAS with its drain at the real tails' voltage, so every tail mirrors it in unit counts.
+The bias is the cell vga_bias. Its replica `XREP` is one unit whose cascodes lead to a node that
+a copy of IBIAS feeds. A source follower from that node drives the tail-gate line VTAIL, which
+one diode-connected tail finger loads and a MOS capacitor decouples. The loop holds the
+replica's tail current at the copy of IBIAS with its drain at the real tails' voltage, so every
+tail mirrors it in unit counts.
 
 VCAS is referenced to ground. A copy of IBIAS through a resistor of the load's type gives the
 reference voltage, an error amplifier with an NMOS input pair and a PMOS mirror load compares it
@@ -58,3 +73,43 @@ centre of the window that every corner shares.
 mode and IBIAS) and the current from VDD at each code. The fine configurations run it on the
 schematic at every corner, so signoff judges supply_current there. Its figures at every corner
 and their tables are in the DC study of the fine stage.
+
+`benches/bias.sp` runs vga_bias alone from the same IBIAS reference and prints VCAS, the tail
+line, the replica's node and the bias's own supply current. `vastra verify vga-bias` runs it on
+the schematic and on the extracted netlist of sky130A at tt, ss_rlow and ff_rhigh, and fails
+where a voltage moves by more than the extraction tolerance of specs/vga_fine.toml.
+
+## Layout
+
+The cells are drawn by `vastra layout CELL --kit sky130A` with the project's own primitives, and
+signoff checks each alone with DRC, LVS and extraction. The figures are from `signoff run
+signoff/vga_fine_sky130.toml` on commit d8f5e1d.
+
+| cell | size | area | groups and rings |
+|---|---|---|---|
+| vga_unit | 16.5 × 13.2 µm | 217 µm² | the unit's devices in one row, in its own substrate ring |
+| vga_switch | 8.0 × 5.0 µm | 40 µm² | the two NMOS in a substrate ring, the two PMOS in an n-well inside an n-tap ring on VCAS |
+| vga_bias | 336.5 × 80.4 µm | 27,045 µm² | the divider, the mirror with the amplifier's load and pass device, and the reference resistor with the NMOS groups and the replica, in bands, each group in a ring of its own |
+
+The bias is long because of its resistors and its mirror. The reference resistor (242 µm) and
+the two divider legs (300 and 320 µm) are straight strips, because a resistor folded into legs
+simulates with one head resistance a leg, 3 to 4% above the schematic's single device, which
+by estimate would raise VCAS by about 50 mV. The divider's legs lie side by side with a dummy strip on
+each side. The mirror's four copies of 64 fingers share four rows in the order ABCDDCBA, with a
+dummy finger at each row end, so their centroids coincide. The amplifier's input pair and tail
+are drawn ABBA and its load interleaved. The replica is the unit cell as drawn, with a strip of
+dummy tail fingers tied to VSS on each side.
+
+After extraction the bias bench moved as follows (`vastra verify vga-bias --kit sky130A
+--corners tt,ss_rlow,ff_rhigh` on commit d8f5e1d).
+
+| corner | VCAS | tail line | replica's node |
+|---|---|---|---|
+| tt | 0.00 mV | −0.58 mV | −0.75 mV |
+| ss_rlow | +0.02 mV | −1.19 mV | +1.91 mV |
+| ff_rhigh | +0.02 mV | −0.61 mV | −5.65 mV |
+
+The replica's current cannot be read on the schematic through signoff, because a bench that
+names the unit beside the bias fails in ngspice. The pending list holds that item, and the
+replica's node stands in for it, because the replica's current is the mirror copy's, which
+moves only with that node.
