@@ -160,3 +160,23 @@ Within sign-off the spec group took 168 s on ihp-sg13g2 and 130 s on sky130A, an
 faults 43 s and 41 s, as signoff's output gives them. The other_kit_table fault now runs the
 prediction and the op and ac benches at tt, and costs about as much as the search that it
 replaced.
+
+## Run on commit f60ea56
+
+This run adds the switch and the bias as cells of their own on both kits, their layouts on
+sky130A with DRC, LVS and extraction, and the bias bench on the schematic and the extracted
+netlist (`vastra verify vga-bias` in `make verify`).
+
+| step | wall time on two CPUs | budget in the architecture, section 6 |
+|---|---|---|
+| install (package and pytest) | 7 s | 6 core-minutes with the tests |
+| tables, sizing, netlists and layouts of both kits | 2 min 45 s | 6 core-minutes for the tables, 2 for sizing, netlists and layouts |
+| tests (432 cases) | 2 min 20 s | included in the first row |
+| source scan and topology check of four cells | 4 s | not budgeted |
+| prediction and the extracted bias (`make verify`) | 30 s | not budgeted |
+| `signoff run` of both configurations | 6 min 37 s | 30 core-minutes for each kit's fine stage |
+| whole run | 12 min 23 s (user 19 min 24 s, system 1 min 27 s) | 50 minutes on two CPUs |
+
+On sky130A the DRC of the three drawn cells took 18 s, LVS 10 s and extraction 10 s, as
+signoff's output gives them. The tests grew by about 50 s, most of it the DRC runs of the
+primitives and the bias layout's tests.
