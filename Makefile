@@ -3,7 +3,7 @@ export PDK_ROOT ?= /opt/pdk
 JOBS ?= $(shell nproc)
 VASTRA ?= PYTHONPATH=src $(PYTHON) -m vastra
 BUILD := build
-CELLS := vga_unit vga_switch vga_bias vga_fine
+CELLS := vga_unit vga_array vga_switch vga_bias vga_fine
 DRAWN_sky130 := vga_unit vga_switch vga_bias
 DRAWN_sg13g2 := vga_unit
 KIT_sky130 := sky130A
@@ -58,15 +58,16 @@ $(XSCHEM_HOME)/.xschem:
 	mkdir -p $@
 
 define kit_rules
-# the fine stage holds the unit cell, the switch and the bias, and the bias holds a unit as its
-# replica. Their symbols lie beside the schematics.
+# the fine stage holds the array, the switch and the bias. The array holds the unit cells, and
+# the bias holds a unit as its replica. Their symbols lie beside the schematics.
 $(BUILD)/$(1)/netlist/vga_fine.spice: cells/$(1)/vga_unit.sch cells/$(1)/vga_unit.param \
-	cells/$(1)/vga_unit.sym cells/$(1)/vga_switch.sch cells/$(1)/vga_switch.param \
+	cells/$(1)/vga_unit.sym cells/$(1)/vga_array.sch cells/$(1)/vga_array.param \
+	cells/$(1)/vga_array.sym cells/$(1)/vga_switch.sch cells/$(1)/vga_switch.param \
 	cells/$(1)/vga_switch.sym cells/$(1)/vga_bias.sch cells/$(1)/vga_bias.param \
 	cells/$(1)/vga_bias.sym
 
-$(BUILD)/$(1)/netlist/vga_bias.spice: cells/$(1)/vga_unit.sch cells/$(1)/vga_unit.param \
-	cells/$(1)/vga_unit.sym
+$(BUILD)/$(1)/netlist/vga_array.spice $(BUILD)/$(1)/netlist/vga_bias.spice: \
+	cells/$(1)/vga_unit.sch cells/$(1)/vga_unit.param cells/$(1)/vga_unit.sym
 
 $(BUILD)/$(1)/netlist/%.spice: cells/$(1)/%.sch cells/$(1)/%.param | $(XSCHEM_HOME)/.xschem
 	mkdir -p $$(@D)

@@ -7,8 +7,10 @@ import pytest
 from vastra.kits import KITS
 from vastra.params import read_params
 
-# the fine stage's calls of each cell, with the units' multipliers taken from its sizes
-CALLS = {"vga_unit": 6, "vga_switch": 5, "vga_bias": 1}
+# each cell's calls of the project's cells, with the units' multipliers taken from the array's
+# sizes
+CALLS = {"vga_fine": {"vga_array": 1, "vga_switch": 5, "vga_bias": 1},
+         "vga_array": {"vga_unit": 6}}
 
 
 def netlist(root, kit, cell):
@@ -25,27 +27,33 @@ def subcircuit(text, cell):
     return found[1].split(), found[2].splitlines()
 
 
-def calls(text):
-    """The multipliers of the fine stage's subcircuit calls, by the cell that each calls."""
+def calls(text, cell):
+    """The multipliers of a cell's calls of the netlist's own subcircuits, by the subcircuit
+    that each calls."""
+    defined = set(re.findall(r"^\.subckt (\S+)", text, re.M))
     found = {}
-    for line in subcircuit(text, "vga_fine")[1]:
+    for line in subcircuit(text, cell)[1]:
         if not line.startswith("X"):
             continue
         words = line.split()
         model = list(takewhile(lambda word: "=" not in word, words))[-1]
+        if model not in defined:
+            continue
         multiplier = next((word[2:] for word in words if word.startswith("m=")), "1")
         found.setdefault(model, []).append(multiplier)
     return found
 
 
-def problems(path, params):
-    """How the fine stage's netlist departs from its cells: the number of calls of each and the
-    units' multipliers, which must name the cell counts of the sizes once each."""
-    found = calls(path.read_text())
-    wrong = [f"{len(found.get(cell, []))} calls of {cell}, not {count}"
-             for cell, count in CALLS.items() if len(found.get(cell, [])) != count]
+def problems(path, cell, params):
+    """How a cell of the netlist departs from its calls: the number of calls of each project
+    cell, and the units' multipliers, which must name the cell counts of the sizes once each."""
+    found = calls(path.read_text(), cell)
+    wanted = CALLS[cell]
+    wrong = [f"{len(found.get(name, []))} calls of {name}, not {wanted.get(name, 0)}"
+             for name in sorted(set(wanted) | set(found))
+             if len(found.get(name, [])) != wanted.get(name, 0)]
     counts = sorted(name for name in params if re.fullmatch(r"cell\d+_units", name))
-    if sorted(found.get("vga_unit", [])) != counts:
+    if "vga_unit" in wanted and sorted(found.get("vga_unit", [])) != counts:
         wrong.append(f"unit multipliers {sorted(found.get('vga_unit', []))}, not {counts}")
     return wrong
 
@@ -59,41 +67,54 @@ def ports_wanted(config, cell):
 
 
 def sizes(root, kit):
-    return read_params(root / "cells" / kit.file_name / "vga_fine.param")
+    return read_params(root / "cells" / kit.file_name / "vga_array.param")
 
 
+# the array as netlisted alone, and as the fine stage's netlist holds it for the benches
+@pytest.mark.parametrize("built, cell", [("vga_fine", "vga_fine"), ("vga_fine", "vga_array"),
+                                         ("vga_array", "vga_array")])
 @pytest.mark.parametrize("kit", KITS.values(), ids=lambda kit: kit.file_name)
-def test_fine_stage_calls_its_cells(root, kit):
-    assert problems(netlist(root, kit, "vga_fine"), sizes(root, kit)) == []
+def test_each_cell_calls_its_cells(root, kit, built, cell):
+    assert problems(netlist(root, kit, built), cell, sizes(root, kit)) == []
 
 
-@pytest.mark.parametrize("old, new, message", [
-    (r"^XS3 .*\n", "", "4 calls of vga_switch, not 5"),
-    (r"^(XS5 )(.*)$", r"\1\2\nXS6 \2", "6 calls of vga_switch, not 5"),
-    (r"^(XBIAS )(.*)$", r"\1\2\nXBIAS2 \2", "2 calls of vga_bias, not 1"),
-    (r"^XC4 .*\n", "", "5 calls of vga_unit, not 6"),
-    (r"m=cell3_units$", "m=cell2_units", "unit multipliers"),
+@pytest.mark.parametrize("built, cell, old, new, message", [
+    ("vga_fine", "vga_fine", r"^XS3 .*\n", "", "4 calls of vga_switch, not 5"),
+    ("vga_fine", "vga_fine", r"^(XS5 )(.*)$", r"\1\2\nXS6 \2", "6 calls of vga_switch, not 5"),
+    ("vga_fine", "vga_fine", r"^(XBIAS )(.*)$", r"\1\2\nXBIAS2 \2", "2 calls of vga_bias, not 1"),
+    ("vga_fine", "vga_fine", r"^XARRAY .*\n", "", "0 calls of vga_array, not 1"),
+    ("vga_fine", "vga_fine", r"^(XARRAY .*)$", r"\1\nXC9 INP INN OUTP OUTN VDD VSS VTAIL VCAS VSS "
+     "vga_unit m=cell0_units", "1 calls of vga_unit, not 0"),
+    ("vga_array", "vga_array", r"^XC4 .*\n", "", "5 calls of vga_unit, not 6"),
+    ("vga_fine", "vga_array", r"^XC0 .*\n", "", "5 calls of vga_unit, not 6"),
+    ("vga_array", "vga_array", r"m=cell3_units$", "m=cell2_units", "unit multipliers"),
 ])
-def test_a_changed_fine_stage_fails(root, tmp_path, old, new, message):
+def test_a_changed_cell_fails(root, tmp_path, built, cell, old, new, message):
     kit = KITS["ihp-sg13g2"]
-    text, count = re.subn(old, new, netlist(root, kit, "vga_fine").read_text(), flags=re.M)
+    text, count = re.subn(old, new, netlist(root, kit, built).read_text(), flags=re.M)
     assert count == 1
-    copy = tmp_path / "vga_fine.spice"
+    copy = tmp_path / f"{built}.spice"
     copy.write_text(text)
-    assert any(message in problem for problem in problems(copy, sizes(root, kit)))
+    assert any(message in problem for problem in problems(copy, cell, sizes(root, kit)))
 
 
-def test_a_missing_or_garbled_netlist_fails(root, tmp_path):
+def test_a_missing_or_garbled_netlist_or_sizes_fail(root, tmp_path):
     kit = KITS["sky130A"]
     with pytest.raises(FileNotFoundError):
-        problems(tmp_path / "vga_fine.spice", sizes(root, kit))
+        problems(tmp_path / "vga_fine.spice", "vga_fine", sizes(root, kit))
     garbled = tmp_path / "garbled.spice"
     garbled.write_text(netlist(root, kit, "vga_fine").read_text().replace(".ends", "", 1))
     with pytest.raises(ValueError, match="no .subckt vga_fine"):
-        problems(garbled, sizes(root, kit))
+        problems(garbled, "vga_fine", sizes(root, kit))
+
+    # sizes without the cell counts leave every unit multiplier unmatched
+    counts = {name: value for name, value in sizes(root, kit).items()
+              if not name.startswith("cell")}
+    assert any("unit multipliers" in problem
+               for problem in problems(netlist(root, kit, "vga_array"), "vga_array", counts))
 
 
-@pytest.mark.parametrize("cell", ["vga_switch", "vga_bias"])
+@pytest.mark.parametrize("cell", ["vga_array", "vga_switch", "vga_bias"])
 @pytest.mark.parametrize("kit", KITS.values(), ids=lambda kit: kit.file_name)
 def test_cell_ports_follow_the_signoff_entry(root, kit, cell):
     config = root / "signoff" / f"vga_fine_{kit.file_name}.toml"
@@ -101,15 +122,20 @@ def test_cell_ports_follow_the_signoff_entry(root, kit, cell):
     assert ports == ports_wanted(config, cell)
 
 
-def test_swapped_ports_or_a_missing_entry_fail(root, tmp_path):
+@pytest.mark.parametrize("cell, old, new", [("vga_switch", " B GLOAD GDUMP ", " B GDUMP GLOAD "),
+                                             ("vga_array", " GLOAD1 GDUMP1 ", " GDUMP1 GLOAD1 ")])
+def test_swapped_ports_fail(root, cell, old, new):
     kit = KITS["sky130A"]
     config = root / "signoff" / f"vga_fine_{kit.file_name}.toml"
-    text = netlist(root, kit, "vga_switch").read_text()
-    swapped = text.replace(".subckt vga_switch B GLOAD GDUMP ", ".subckt vga_switch B GDUMP GLOAD ")
-    assert swapped != text
-    assert subcircuit(swapped, "vga_switch")[0] != ports_wanted(config, "vga_switch")
+    text = netlist(root, kit, cell).read_text()
+    swapped, count = re.subn(rf"^(\.subckt {cell}.*?){old}", rf"\1{new}", text, flags=re.M)
+    assert count == 1
+    assert subcircuit(swapped, cell)[0] != ports_wanted(config, cell)
 
+
+def test_a_missing_entry_fails(root, tmp_path):
+    config = root / "signoff" / "vga_fine_sky130.toml"
     trimmed = tmp_path / "config.toml"
-    trimmed.write_text(config.read_text().replace('name = "vga_bias"', 'name = "vga_other"'))
-    with pytest.raises(ValueError, match="0 \\[\\[cell\\]\\] entries for vga_bias"):
-        ports_wanted(trimmed, "vga_bias")
+    trimmed.write_text(config.read_text().replace('name = "vga_array"', 'name = "vga_other"'))
+    with pytest.raises(ValueError, match="0 \\[\\[cell\\]\\] entries for vga_array"):
+        ports_wanted(trimmed, "vga_array")

@@ -23,16 +23,18 @@ from vastra.lut import operating_point
 ROOT = Path(__file__).resolve().parents[2]
 KITS = {"sky130": "sky130A", "sg13g2": "ihp-sg13g2"}
 INIT = {"sky130": "sky130A/libs.tech/ngspice/spinit", "sg13g2": "ihp-sg13g2/libs.tech/ngspice/.spiceinit"}
-DEVICES = {"tail": "xdut.xc0.xmt", "pair": "xdut.xc0.xmp", "cascode": "xdut.xc0.xmln",
-           "replica": "xdut.xbias.xrep.xmt", "on": "xdut.xc1.xmcp", "dumped": "xdut.xc1.xmcp"}
-NODES = ("xdut.xc0.tail", "xdut.xc0.dp", "outp", "xdut.vcas", "xdut.xbias.xrep.tail")
+DEVICES = {"tail": "xdut.xarray.xc0.xmt", "pair": "xdut.xarray.xc0.xmp",
+           "cascode": "xdut.xarray.xc0.xmln", "replica": "xdut.xbias.xrep.xmt",
+           "on": "xdut.xarray.xc1.xmcp", "dumped": "xdut.xarray.xc1.xmcp"}
+NODES = ("xdut.xarray.xc0.tail", "xdut.xarray.xc0.dp", "outp", "xdut.vcas",
+         "xdut.xbias.xrep.tail")
 
 
 def main(folder_name):
     kit = get_kit(KITS[folder_name])
     runs = ROOT / "build" / "signoff" / f"vga_fine_{folder_name}.sim.op" / "spec" / "op"
     prediction = json.loads((ROOT / "build" / folder_name / "vga_fine.prediction.json").read_text())
-    counts = re.search(r"cell0_units=(\d+)", (ROOT / "cells" / folder_name / "vga_fine.param")
+    counts = re.search(r"cell0_units=(\d+)", (ROOT / "cells" / folder_name / "vga_array.param")
                        .read_text())
     units = int(counts.group(1))
     probes = {name: {quantity: operating_point(kit, path, kit.nmos, quantity)
@@ -66,12 +68,13 @@ def main(folder_name):
 
         def device(name, quantity):
             return value[probes[name][quantity].lower()]
-        tail = node["xdut.xc0.tail"] - device("tail", "vdsat")
-        pair = node["xdut.xc0.dp"] - node["xdut.xc0.tail"] - device("pair", "vdsat")
-        cascode = node["outp"] - node["xdut.xc0.dp"] - device("cascode", "vdsat")
+        source, drain = node["xdut.xarray.xc0.tail"], node["xdut.xarray.xc0.dp"]
+        tail = source - device("tail", "vdsat")
+        pair = drain - source - device("pair", "vdsat")
+        cascode = node["outp"] - drain - device("cascode", "vdsat")
         ratio = device("tail", "id") / units / device("replica", "id") - 1
         window = prediction["corners"][corner]["vcas_window"]
-        print(f"| {corner} | {node['xdut.xc0.tail']:.3f} V | {node['xdut.xc0.dp']:.3f} V | "
+        print(f"| {corner} | {source:.3f} V | {drain:.3f} V | "
               f"{node['outp']:.3f} V | {node['xdut.vcas']:.4f} V | {window['low']:.3f} to "
               f"{window['high']:.3f} V | {tail * 1e3:.0f}, {pair * 1e3:.0f}, {cascode * 1e3:.0f} mV"
               f" | {ratio * 100:+.2f}% | {value['on'] * 1e3:+.0f}, {value['dumped'] * 1e3:+.0f} mV |")

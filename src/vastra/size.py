@@ -21,7 +21,8 @@ SPEC_KEYS = {
     "bias": ("branches", "reference_v"),
 }
 KIT_KEYS = ("pair_lengths", "cascode_lengths", "tail_lengths", "compensation_lengths",
-            "least_width_um", "finger_width_um", "resistor_width_um", "tail_vds_v", "wire_af_per_um", "wire_run_um",
+            "least_width_um", "finger_width_um", "resistor_width_um", "tail_vds_v",
+            "wire_af_per_um", "wire_run_um", "wire_spine_um", "wire_drops_um", "unit_output_ff",
             "trunk_ohm_per_square", "trunk_width_um", "trunk_length_um")
 
 
@@ -472,6 +473,13 @@ def _smooth(x, y, slope, value):
             + (-2 * t**3 + 3 * t**2) * y[index + 1] + (t**3 - t**2) * step * slope[index + 1])
 
 
+def wiring_allowance(own, units):
+    """One output's wiring in farads: the channel run, the spine and the drops at the drawn
+    capacitance per um, and each unit's own output wiring."""
+    length = own["wire_run_um"] + own["wire_spine_um"] + own["wire_drops_um"]
+    return own["wire_af_per_um"] * 1e-18 * length + units * own["unit_output_ff"] * 1e-15
+
+
 def _limit(limits, row, bound):
     for entry in limits.get("spec", []):
         if entry.get("name") == row and bound in entry:
@@ -490,7 +498,7 @@ class Sizer:
         self.corners, self.limits = corners, limits
         self.tables = tables
         self.resistors = resistors
-        self.wiring = self.own["wire_af_per_um"] * 1e-18 * self.own["wire_run_um"]
+        self.wiring = wiring_allowance(self.own, sum(spec["counts"]))
 
     def stages(self, lengths, ohms):
         """Each corner's model, with the resistor's capacitance at the resistance asked."""
@@ -986,6 +994,7 @@ class Run:
                     f"inverter_pmos_l={shortest:.6g} inverter_pmos_nf=1\n")
         bias_lines = self.bias_lines(design, devices)
         fine = unit + load + f".param {counts} replica_units=1\n" + inverter + bias_lines
+        array = unit + f".param {counts}\n"
 
         # the bias cell takes the reference resistor's width from the load's line
         bias_cell = unit + load + ".param replica_units=1\n" + bias_lines
@@ -1006,7 +1015,8 @@ class Run:
             "vref": reference_v, "width_um": resistor["width_um"], "length_um": reference_l,
             "ibias_ua": design.unit_current * 1e6})
         outputs = {"vga_fine.param": head + fine, "vga_unit.param": head + unit,
-                   "vga_switch.param": head + inverter, "vga_bias.param": head + bias_cell,
+                   "vga_array.param": head + array, "vga_switch.param": head + inverter,
+                   "vga_bias.param": head + bias_cell,
                    "vga_fine.bias.sp": bias,
                    "vga_fine.prediction.json": json.dumps(prediction, indent=1,
                                                           default=_plain) + "\n"}

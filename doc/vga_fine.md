@@ -1,23 +1,31 @@
 # The fine stage, vga_fine
 
 The fine stage is 42 unit cells `vga_unit` on a shared pair of load resistors, in six cells of
-24, 3, 3, 4, 4 and 4 units. Each cell is one instance of the unit with `m` set to its count from
-cells/KIT/vga_fine.param, so a patch of that file changes the counts. The schematics are
-cells/sky130/vga_fine.sch and cells/sg13g2/vga_fine.sch, drawn on each kit's own symbols, and
-they include the committed sizes of `vastra size`. On sky130A the unit, the switch and the bias
-are laid out and signed off alone. The array and the whole stage are not laid out yet.
+24, 3, 3, 4, 4 and 4 units. The cells lie in the array `vga_array`, each one instance of the unit
+with `m` set to its count from cells/KIT/vga_array.param, so a patch of that file changes the
+counts. The schematics are cells/sky130/vga_fine.sch and cells/sg13g2/vga_fine.sch, drawn on each
+kit's own symbols, and they include the committed sizes of `vastra size`. On sky130A the unit,
+the switch and the bias are laid out and signed off alone. The array and the whole stage are not
+laid out yet.
 
 ## Cells
 
-The stage is drawn from three cells besides its two load resistors. Each cell has a schematic
-and a symbol in cells/KIT/ and its own sizes file, which `vastra size` writes together with
-vga_fine.param, so each cell can be netlisted and checked alone.
+The stage is drawn from the array, the switch and the bias besides its two load resistors, and
+the array is drawn from the unit cell. Each cell has a schematic and a symbol in cells/KIT/ and
+its own sizes file, which `vastra size` writes together with vga_fine.param, so each cell can be
+netlisted and checked alone.
 
-| cell | instances in vga_fine | ports, in order | contents |
+| cell | instances | ports, in order | contents |
 |---|---|---|---|
-| vga_unit | XC0 to XC5, `m` = cell0_units to cell5_units | INP INN OUTP OUTN VDD VSS VTAIL GLOAD GDUMP | the differential pair, its tail and the load and dump cascodes |
-| vga_switch | XS1 to XS5, one for each switched cell | B GLOAD GDUMP VCAS VSS | the two inverters on the VCAS supply that drive one cell's cascode gates |
-| vga_bias | XBIAS | INP INN IBIAS VTAIL VCAS VDD VSS | the IBIAS mirror, the replica unit with its follower and sink, the VCAS regulator and the decoupling of VTAIL and VCAS |
+| vga_array | XARRAY in vga_fine | INP INN OUTP OUTN VDD VSS VTAIL VCAS GLOAD1 GDUMP1 GLOAD2 GDUMP2 GLOAD3 GDUMP3 GLOAD4 GDUMP4 GLOAD5 GDUMP5 | the six cells of units XC0 to XC5, with the load gates of XC0 on VCAS and its dump gates on VSS, and those of cell k on GLOADk and GDUMPk |
+| vga_unit | XC0 to XC5 in vga_array, `m` = cell0_units to cell5_units, and XREP in vga_bias | INP INN OUTP OUTN VDD VSS VTAIL GLOAD GDUMP | the differential pair, its tail and the load and dump cascodes |
+| vga_switch | XS1 to XS5 in vga_fine, one for each switched cell | B GLOAD GDUMP VCAS VSS | the two inverters on the VCAS supply that drive one cell's cascode gates |
+| vga_bias | XBIAS in vga_fine | INP INN IBIAS VTAIL VCAS VDD VSS | the IBIAS mirror, the replica unit with its follower and sink, the VCAS regulator and the decoupling of VTAIL and VCAS |
+
+The cell counts also stand in vga_fine.param, which sizing's prediction reads. Note that the
+netlist takes the units' multipliers from the array's own copy, because a parameter defined
+inside a subcircuit shadows the one of the circuit that calls it. A change of the counts must
+therefore be made in vga_array.param.
 
 ## Ports
 
