@@ -12,6 +12,7 @@ from .resistor import ResistorError
 from .size import SizingError
 from .verify import VerifyError
 from .params import ParamError, read_params
+from .report import ReportError
 from .specification import SpecificationError, read_corners
 from .topology import TopologyError, first_difference, read_netlist, sources
 
@@ -141,6 +142,14 @@ def verification(args):
     return verify.verify(kit, args.root, corners, args.mc, args.seed)
 
 
+def reporting(args):
+    from . import report
+
+    kit = get_kit(args.kit)
+    cell = args.cell.replace("-", "_")
+    return report.wiring(kit, args.root, cell, args.spec, args.netlist)
+
+
 def topology(args):
     sides = []
     for kit in KITS.values():
@@ -226,6 +235,19 @@ def main(argv=None):
     verified.add_argument("--root", default=".", help="the project's root folder")
     verified.set_defaults(run=verification)
 
+    reports = commands.add_parser("report", help="print figures of an extracted cell beside "
+                                  "what sizing assumed")
+    reported = reports.add_subparsers(dest="report", required=True)
+    wired = reported.add_parser("wiring", help="each output's extracted capacitance to "
+                                "everything else, beside sizing's wiring allowance")
+    wired.add_argument("cell", help="the extracted cell, such as vga-array")
+    wired.add_argument("--kit", required=True, help="sky130A or ihp-sg13g2")
+    wired.add_argument("--spec", default="specs/vga_fine.toml", help="the block's design inputs")
+    wired.add_argument("--netlist", help="the extracted netlist (default: signoff's, in "
+                       "build/signoff/vga_fine_KIT/netlists/)")
+    wired.add_argument("--root", default=".", help="the project's root folder")
+    wired.set_defaults(run=reporting)
+
     checks = commands.add_parser("check", help="run one of the project's own checks")
     check = checks.add_subparsers(dest="check", required=True)
     compared = check.add_parser("topology", help="compare a cell's netlists in "
@@ -247,7 +269,8 @@ def main(argv=None):
     try:
         return args.run(args)
     except (KitError, LayoutError, ParamError, SpecificationError, TableError,
-            TopologyError, SizingError, ResistorError, MismatchError, VerifyError) as error:
+            TopologyError, SizingError, ResistorError, MismatchError, VerifyError,
+            ReportError) as error:
         print(f"vastra: {error}", file=sys.stderr)
         return 2
 

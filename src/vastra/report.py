@@ -1,0 +1,76 @@
+"""Figures read from signoff's extracted netlists, beside what sizing assumed."""
+import re
+from pathlib import Path
+
+from .size import read_spec, wiring_allowance
+
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+OUTPUTS = ("OUTP", "OUTN")
+
+
+class ReportError(Exception):
+    """A missing or unreadable extracted netlist, or a net that it does not hold."""
+
+
+def extracted_path(root, kit, cell):
+    return Path(root) / "build" / "signoff" / f"vga_fine_{kit.file_name}" / "netlists" / \
+        f"{cell}.spice"
+
+
+def capacitors(path, cell):
+    """Every capacitor of a cell's extracted subcircuit, as its two nets and farads."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: no extracted netlist; run signoff on the configuration first")
+    found, inside, seen = [], False, False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            seen = seen or inside
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or words[0][0].upper() != "C":
+            continue
+        if len(words) != 4 or not NUMBER.match(words[3]):
+            raise ReportError(f"{path}:{number}: cannot read '{line.strip()}' as a capacitor "
+                              f"between two nets")
+        found.append((words[1], words[2], float(words[3])))
+    if not seen:
+        raise ReportError(f"{path}: holds no subcircuit {cell}")
+    return found
+
+
+def net_wiring(elements, net):
+    """A net's capacitance to everything else, and its part to each other net."""
+    parts = {}
+    for first, second, farads in elements:
+        if net in (first, second) and first != second:
+            other = second if first == net else first
+            parts[other] = parts.get(other, 0.0) + farads
+    if not parts:
+        raise ReportError(f"the extracted netlist holds no capacitor on {net}")
+    return sum(parts.values()), parts
+
+
+def wiring(kit, root, cell, spec_path, netlist=None):
+    """Each output's extracted wiring beside the allowance of sizing, printed as a table."""
+    spec = read_spec(Path(root) / spec_path, kit)
+    allowance = wiring_allowance(spec["kit"][kit.name], sum(spec["counts"]))
+    path = Path(netlist) if netlist else extracted_path(root, kit, cell)
+    elements = capacitors(path, cell)
+    print(f"{cell} on {kit.name}, from {path}")
+    print("| net | to everything else | to the other output | largest other part | "
+          "allowance of sizing |")
+    print("|---|---|---|---|---|")
+    for net in OUTPUTS:
+        total, parts = net_wiring(elements, net)
+        other = OUTPUTS[1 - OUTPUTS.index(net)]
+        largest = max((name for name in parts if name != other), key=parts.get)
+        print(f"| {net} | {total * 1e15:.2f} fF | {parts.get(other, 0.0) * 1e15:.2f} fF | "
+              f"{parts[largest] * 1e15:.2f} fF to {largest} | {allowance * 1e15:.2f} fF |")
+    return 0

@@ -1,0 +1,47 @@
+from pathlib import Path
+
+import pytest
+
+from vastra import report
+from vastra.cli import main
+
+CASES = Path(__file__).parent / "cases" / "report"
+
+
+def test_each_output_sums_its_capacitors_to_every_other_net():
+    elements = report.capacitors(CASES / "wiring.spice", "cell")
+    total, parts = report.net_wiring(elements, "OUTP")
+    assert total == pytest.approx(5.5e-15)
+    assert parts == pytest.approx({"VSS": 2e-15, "OUTN": 0.5e-15, "shield": 3e-15})
+    total, parts = report.net_wiring(elements, "OUTN")
+    assert total == pytest.approx(3.0e-15)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_largest_neighbour_is_found_in_either_order(tmp_path, root, capsys, order):
+    lines = (CASES / "wiring.spice").read_text().splitlines()
+    body = [line for line in lines if line.startswith("C")]
+    others = [line for line in lines if not line.startswith("C")]
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("\n".join(others[:-1] + body[::order] + others[-1:]) + "\n")
+    assert main(["report", "wiring", "cell", "--kit", "sky130A", "--netlist", str(netlist),
+                 "--root", str(root)]) == 0
+    out = capsys.readouterr().out
+    assert "| OUTP | 5.50 fF | 0.50 fF | 3.00 fF to shield |" in out
+    assert "| OUTN | 3.00 fF | 0.50 fF | 1.50 fF to VSS |" in out
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no extracted netlist"),
+    (".subckt cell OUTP OUTN VSS\nC0 OUTP VSS 2fF\n.ends\n", "cannot read"),
+    (".subckt cell OUTP OUTN VSS\nC0 OUTP 2e-15\n.ends\n", "cannot read"),
+    (".subckt other OUTP OUTN VSS\nC0 OUTP VSS 2e-15\n.ends\n", "holds no subcircuit cell"),
+    (".subckt cell OUTP OUTN VSS\nC0 OUTN VSS 2e-15\n.ends\n", "no capacitor on OUTP"),
+])
+def test_a_missing_or_garbled_netlist_fails(tmp_path, root, capsys, text, message):
+    netlist = tmp_path / "cell.spice"
+    if text is not None:
+        netlist.write_text(text)
+    assert main(["report", "wiring", "cell", "--kit", "sky130A", "--netlist", str(netlist),
+                 "--root", str(root)]) == 2
+    assert message in capsys.readouterr().err
