@@ -23,7 +23,7 @@ The `vastra` command has five subcommands. They are typed from the project's roo
 | `vastra verify vga-fine --kit sky130A --corners tt,ss` | runs the block's benches through signoff and compares them with the prediction, with `--mc N --seed S` for mismatch samples | vga-fine on both kits |
 | `vastra verify vga-bias --kit sky130A --corners tt,ss_rlow,ff_rhigh` | runs the bias bench on the schematic and on the extracted netlist and compares them | vga-bias on sky130A |
 | `vastra layout vga-unit --kit sky130A` | draws a cell into build/KIT/gds/ | vga-unit on both kits, vga-switch and vga-bias on sky130A |
-| `vastra check sources vga_fine` and `vastra check topology vga_fine` | check a cell's netlists on the two kits | vga_unit, vga_switch, vga_bias and vga_fine |
+| `vastra check sources vga_fine` and `vastra check topology vga_fine` | check a cell's netlists on the two kits | vga_unit, vga_array, vga_switch, vga_bias and vga_fine |
 
 ## Use
 

@@ -3,12 +3,15 @@
 `vastra size vga-fine --kit K --spec specs/vga_fine.toml` turns the specification into the
 stage's sizes and a prediction of every figure at every corner. It reads the limits and corners
 from signoff/vga_fine_K.limits.toml, the design's own inputs from specs/vga_fine.toml, and the
-devices from the tables of `vastra lut`. It writes four files into build/K/.
+devices from the tables of `vastra lut`. It writes these files into build/K/.
 
 | file | holds |
 |---|---|
 | vga_fine.param | pair, cascode, tail and compensation W, L and fingers, the load resistor, the unit counts, the replica, the inverters, and the bias devices of specs/vga_fine.toml with the VCAS reference resistor's length |
 | vga_unit.param | the unit cell's pair, cascode, tail and compensation device, from the same run |
+| vga_array.param | the unit's lines and the six cells' unit counts, for the array netlisted alone |
+| vga_switch.param | the code switch's inverter sizes |
+| vga_bias.param | the unit's lines, the load resistor's width, the replica count and the bias devices |
 | vga_fine.bias.sp | the reference voltage, the input common mode, VCAS, and the reference resistor that the benches put under IBIAS |
 | vga_fine.prediction.json | every figure at every corner and code, the operating point, the VCAS windows, the tail's mismatch and the trials |
 
@@ -37,13 +40,14 @@ VCAS or at ground.
 | gain | the output's response at 100 MHz with all units on the load |
 | bandwidth | the frequency where that response has fallen 3 dB, without wiring (the schematic pole) and with the wiring allowance (the layout pole) |
 | step error | the response of each code at 2.5 GHz against code 0, less 20·log10(N/42); the resistive term is the part at 100 MHz, and the capacitive term the rest |
-| phase | the response's phase at 2.5 GHz; the spread is largest less smallest over the codes |
+| phase | the response's phase at 2.5 GHz; the spread is largest less smallest over the codes (the ac bench takes it relative to code 0 across the 180° seam) |
 | supply current | (42 + bias branches) unit currents, the bias branches being the reference, the replica and the VCAS branch |
 | input 1 dB point | the pair's quasi-static differential current from its table with an ideal tail, the fundamental over one period, and the peak input at which it has fallen 1 dB against the small-signal gm |
 | headroom | VDS less VDSAT of tail, pair and cascode, and the output less the swing at the specification's 1 dB input, the trunk's drop and 0.2 V, above the cascode's source |
 
-The wiring allowance and the trunk's drop come from the floorplan arithmetic of
-specs/vga_fine.toml. The trunk is tapped at its middle and feeds units spread evenly along it,
+The wiring allowance and the trunk's drop come from the floorplan figures of
+specs/vga_fine.toml. One output's allowance is the channel run, the spine and the drops at the
+capacitance per µm, plus 42 times the unit's own output wiring. The trunk is tapped at its middle and feeds units spread evenly along it,
 so its far end drops I·R/8.
 
 ## Steps
