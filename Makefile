@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 VASTRA ?= PYTHONPATH=src $(PYTHON) -m vastra
 BUILD := build
 CELLS := vga_unit vga_array vga_switch vga_bias vga_fine
-DRAWN_sky130 := vga_unit vga_switch vga_bias
+DRAWN_sky130 := vga_unit vga_switch vga_bias vga_array
 DRAWN_sg13g2 := vga_unit
 KIT_sky130 := sky130A
 KIT_sg13g2 := ihp-sg13g2
@@ -34,7 +34,7 @@ TABLES := $(foreach kit,$(KITS),$(foreach entry,$(TABLES_$(kit)),$(call table,$(
 SIZE_SOURCES := src/vastra/size.py src/vastra/resistor.py src/vastra/mismatch.py $(LUT_SOURCES)
 PREDICTIONS := $(foreach kit,$(KITS),$(BUILD)/$(kit)/vga_fine.prediction.json)
 
-.PHONY: install all tables size netlist layout check verify compare mc signoff test clean
+.PHONY: install all tables size netlist layout pictures check verify compare mc signoff test clean
 
 install:
 	$(PYTHON) -m pip install --quiet --editable '.[test]'
@@ -102,6 +102,11 @@ $(foreach kit,$(KITS),$(eval $(call size_rule,$(kit))))
 check: netlist
 	for cell in $(CELLS); do $(VASTRA) check sources $$cell && $(VASTRA) check topology $$cell \
 		|| exit 1; done
+
+# pictures of the drawn cells for the documents, which are committed with their generator
+pictures: layout
+	$(foreach kit,$(KITS),$(foreach cell,$(DRAWN_$(kit)),\
+		$(PYTHON) doc/pictures/draw.py $(kit) $(cell) &&)) true
 
 # the benches on the schematic against sizing's prediction, at the corners where it binds, and
 # the drawn bias after extraction against its schematic

@@ -171,9 +171,14 @@ def areas(built, layout):
         for y in sorted({rect.y0 for rect in rects}):
             found.append((name, kinds.get(name, "resistor"),
                           vga_bias.bound(rect for rect in rects if rect.y0 == y)))
+    # the replica's diffusion, through the unit's placement in the replica group; the unit's
+    # own rail runs on to the ring
     top = layout.top_cell()
     replica = next(instance for instance in top.each_inst() if instance.cell.name == "replica")
-    unit = layout.cell("vga_unit").dbbox().transformed(replica.dcplx_trans)
+    placed = next(instance for instance in replica.cell.each_inst()
+                  if instance.cell.name == "vga_unit")
+    diffusion = layout.cell("vga_unit").dbbox_per_layer(layout.layer(*RULES.LAYERS["diff"]))
+    unit = diffusion.transformed(placed.dcplx_trans).transformed(replica.dcplx_trans)
     found.append(("replica", "unit", Rect(unit.left, unit.bottom, unit.right, unit.top)))
     return found
 

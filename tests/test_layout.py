@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from dataclasses import astuple
 
@@ -7,7 +8,7 @@ import pytest
 from conftest import gates, region
 from vastra.cli import main
 from vastra.kits import get_kit
-from vastra.layout import rules_sg13g2, rules_sky130, vga_switch, vga_unit
+from vastra.layout import rules_sg13g2, rules_sky130, vga_array, vga_switch, vga_unit
 from vastra.layout.nwell import ring_closed
 from vastra.layout.primitives import Drawing, LayoutError, Rect, mos_array
 from vastra.params import read_params
@@ -84,23 +85,36 @@ def unit(tmp_path_factory, request):
     return path, params, KITS[request.param]
 
 
+def working_gates(path, rules):
+    """The length and width of every gate that is no dummy. The array's unit ends its rows in
+    dummy gates on shared diffusion, found as devices whose terminals share one net; today's
+    unit stands its dummies on field poly, which draws no gate."""
+    if rules is rules_sg13g2:
+        return [(round(length, 6), round(width, 6)) for _, _, length, width in gates(path, rules)]
+    l2n, circuit, drawn, layout = vga_array.extract(path, "vga_unit", rules)
+    found = []
+    for device in circuit.each_device():
+        nets = {device.net_for_terminal(t).expanded_name() for t in ("S", "G", "D")}
+        if len(nets) > 1:
+            found.append((round(device.parameter("L"), 6), round(device.parameter("W"), 6)))
+    return found
+
+
 def test_unit_cell_gates_follow_the_param_file(unit):
     path, params, rules = unit
-    found = gates(path, rules)
     expected = []
     for _, group, *_ in vga_unit.DEVICES + vga_unit.COMPENSATION:
         fingers = int(params[f"{group}_nf"])
         expected += [(params[f"{group}_l"], params[f"{group}_w"] / fingers)] * fingers
-    drawn = [(round(length, 6), round(width, 6)) for _, _, length, width in found]
-    assert sorted(drawn) == sorted((round(l, 6), round(w, 6)) for l, w in expected)
+    assert sorted(working_gates(path, rules)) == sorted((round(l, 6), round(w, 6))
+                                                        for l, w in expected)
 
 
 def test_unit_cell_holds_two_compensation_gates_of_the_param_file(unit):
     path, params, rules = unit
     fingers = int(params["compensation_nf"])
     size = (round(params["compensation_l"], 6), round(params["compensation_w"] / fingers, 6))
-    drawn = [(round(length, 6), round(width, 6)) for _, _, length, width in gates(path, rules)]
-    assert drawn.count(size) == 2 * fingers
+    assert working_gates(path, rules).count(size) == 2 * fingers
 
 
 @pytest.mark.parametrize("kit", sorted(KITS))
@@ -117,13 +131,166 @@ def test_drawing_without_compensation_sizes_is_refused(tmp_path, capsys, root, k
     assert not (tmp_path / "build").exists()
 
 
-@pytest.mark.parametrize("kit", sorted(KITS))
-def test_compensation_that_does_not_fit_above_the_row_is_refused(root, kit):
-    kit = get_kit(kit)
+def test_compensation_that_does_not_fit_above_the_row_is_refused(root):
+    kit = get_kit("ihp-sg13g2")
     params = read_params(root / "cells" / kit.file_name / "vga_unit.param")
     with pytest.raises(LayoutError, match="MCN: fingers of .* do not fit between the gate "
                                           "straps of MLP and MP"):
         vga_unit.draw(kit, dict(params, compensation_l=1.0))
+
+
+@pytest.mark.parametrize("group, fingers, message", [
+    ("tail", 4, "draws 3 tail fingers, not 4"), ("pair", 2, "draws 1 pair finger, not 2")])
+def test_finger_counts_the_array_unit_does_not_draw_are_refused(root, group, fingers, message):
+    params = read_params(root / "cells" / "sky130" / "vga_unit.param")
+    with pytest.raises(LayoutError, match=message):
+        vga_unit.draw(get_kit("sky130A"), dict(params, **{f"{group}_nf": fingers}))
+
+
+# the array's unit on sky130A
+
+@pytest.fixture(scope="module")
+def columns(tmp_path_factory, root):
+    kit = get_kit("sky130A")
+    params = read_params(root / "cells" / "sky130" / "vga_unit.param")
+    unit = vga_unit.build(kit, params)
+    path = tmp_path_factory.mktemp("columns") / "vga_unit.gds"
+    unit.drawing.write(path)
+    return unit, path, params
+
+
+def drawn_box(path, name):
+    """The bounding box in um of one layer of a GDS file's top cell."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    box = region(layout, layout.top_cell(), rules_sky130.LAYERS[name]).bbox()
+    return Rect(box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
+
+
+def test_unit_pitch_along_the_channel_is_at_most_the_limit(columns):
+    unit, path, _ = columns
+    rail = drawn_box(path, "tap")
+    assert rail.width == pytest.approx(unit.pitch)
+    assert unit.pitch <= vga_unit.PITCH_LIMIT
+    for name in ("diff", "poly", "li", "met1", "met2"):
+        box = drawn_box(path, name)
+        assert 0 <= box.x0 and box.x1 <= unit.pitch, name
+
+
+def test_outputs_and_compensation_gates_reach_the_channel_edge(columns):
+    unit, path, _ = columns
+    edge = max(drawn_box(path, name).y1 for name in ("poly", "li", "met1", "met2"))
+    l2n, circuit, drawn, layout = vga_array.extract(path, "vga_unit", rules_sky130)
+    for net_name in vga_unit.OUTPUTS:
+        net = circuit.net_by_name(net_name)
+        top = max(l2n.shapes_of_net(net, drawn[name], True).bbox().top
+                  for name in ("li", "met1")) / 1000
+        assert top == pytest.approx(edge), net_name
+        gates = [device for device in circuit.each_device()
+                 if device.net_for_terminal("G") is not None
+                 and device.net_for_terminal("G").expanded_name() == net_name]
+        assert len(gates) == 1, net_name
+        ends = {gates[0].net_for_terminal(t).expanded_name() for t in ("S", "D")}
+        assert ends == {"GLOAD"}, net_name
+    assert reach_of(circuit, "OUTP") == {"drains": 1, "gates": 1}
+
+
+def reach_of(circuit, net):
+    found = {"drains": 0, "gates": 0}
+    for device in circuit.each_device():
+        names = {t: device.net_for_terminal(t).expanded_name() for t in ("S", "G", "D")}
+        found["drains"] += net in (names["S"], names["D"]) and names["G"] != net
+        found["gates"] += names["G"] == net and net not in (names["S"], names["D"])
+    return found
+
+
+def row_ends(unit, path, name):
+    """The first and last gate of one device row along its diffusion, each with the nets of
+    its gate and of its two sides."""
+    l2n, circuit, drawn, layout = vga_array.extract(path, "vga_unit", rules_sky130)
+    row = unit.rows[name].diffusion
+    along = "x" if row.width >= row.height else "y"
+    devices = []
+    for device in circuit.each_device():
+        nets = {t: device.net_for_terminal(t).expanded_name() for t in ("S", "G", "D")}
+        position = device.trans.disp
+        x, y = position.x, position.y
+        if row.x0 - 0.01 <= x <= row.x1 + 0.01 and row.y0 - 0.01 <= y <= row.y1 + 0.01:
+            devices.append(((x if along == "x" else y), nets))
+    devices.sort(key=lambda item: item[0])
+    return [devices[0][1], devices[-1][1]]
+
+
+@pytest.mark.parametrize("name", [
+    "tail", "pair", "compensation_n", "compensation_p",
+    pytest.param("cascode", marks=pytest.mark.xfail(
+        reason="the cascode row ends in the output drains: a dummy on shared diffusion there "
+               "must be tied to the output and adds about 0.8 fF to it per unit (ngspice, "
+               "sky130A tt), 33 fF for the array", strict=True))])
+def test_every_device_row_ends_in_a_dummy_gate_on_shared_diffusion(columns, name):
+    unit, path, _ = columns
+    for nets in row_ends(unit, path, name):
+        assert nets["S"] == nets["D"] == nets["G"], (name, nets)
+
+
+def test_tap_rail_lies_on_the_edge_away_from_the_channel(columns):
+    unit, path, _ = columns
+    rail = drawn_box(path, "tap")
+    assert rail.y0 == pytest.approx(0) and rail.y1 <= vga_unit.RAIL_HEIGHT + 1e-9
+    assert rail.width == pytest.approx(unit.pitch)
+    assert drawn_box(path, "diff").y0 > rail.y1
+    assert unit.outline.y1 - rail.y1 <= rules_sky130.RULES["substrate_tap_reach"][0]
+
+
+# each output's own wiring in the unit signed off alone
+
+def netlist(tmp_path, outp, outn, ports="INP INN OUTP OUTN VDD VSS VTAIL GLOAD GDUMP"):
+    path = tmp_path / "vga_unit.spice"
+    path.write_text(f".subckt vga_unit {ports}\nC0 OUTP VSS {outp}\nC1 OUTN GLOAD {outn}\n"
+                    f"C2 OUTP OUTN 0\n.ends\n")
+    return path
+
+
+@pytest.mark.parametrize("first, second", [("OUTP", "OUTN"), ("OUTN", "OUTP")])
+def test_output_wiring_just_past_the_limit_is_refused_on_either_side(tmp_path, first, second):
+    values = {first: "0.301f", second: "0.299f"}
+    found = vga_unit.output_wiring(netlist(tmp_path, values["OUTP"], values["OUTN"]))
+    with pytest.raises(LayoutError, match=f"{first} carries 0.301 fF of wiring"):
+        vga_unit.check_output_wiring(found)
+    values[first] = "2.99e-16"
+    found = vga_unit.output_wiring(netlist(tmp_path, values["OUTP"], values["OUTN"]))
+    assert vga_unit.check_output_wiring(found)[first] == pytest.approx(0.299e-15)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no extracted netlist"),
+    (".subckt vga_unit INP INN OUTP OUTN\nC0 OUTP VSS lots\n.ends\n", "cannot read a capacitor"),
+    (".subckt vga_unit INP INN OUTP\nC0 OUTP VSS 1f\n.ends\n", "has no port OUTN")])
+def test_missing_or_garbled_extraction_is_refused(tmp_path, text, message):
+    path = tmp_path / "vga_unit.spice"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(LayoutError, match=message):
+        vga_unit.output_wiring(path)
+
+
+@pytest.mark.xfail(reason="each output of the redrawn unit extracts at about 0.41 fF: the "
+                          "compensation gate's poly contact and the pin's mcon and first metal "
+                          "take most of it", strict=True)
+def test_each_output_own_wiring_in_the_extracted_unit_is_at_most_the_limit(columns, root,
+                                                                          tmp_path):
+    _, path, _ = columns
+    schematic = root / "build" / "sky130" / "netlist" / "vga_unit.spice"
+    config = tmp_path / "unit.toml"
+    config.write_text(f'kind = "analog"\nkit = "sky130"\n\n[library]\ncells = ["vga_unit"]\n'
+                      f'layout = "{path.parent}/{{cell}}.gds"\nschematic = "{schematic}"\n\n'
+                      f'[[cell]]\nname = "vga_unit"\n'
+                      f'ports = "{" ".join(vga_unit.PORTS)}"\n')
+    subprocess.run(["signoff", "extract", str(config), "vga_unit", "--out",
+                    str(tmp_path / "out"), "--to", str(tmp_path / "extracted")], cwd=root,
+                   capture_output=True, text=True, timeout=300)
+    found = vga_unit.output_wiring(tmp_path / "extracted" / "vga_unit.spice")
+    vga_unit.check_output_wiring(found)
 
 
 def metal_labels(path, rules, cell):

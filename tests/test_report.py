@@ -45,3 +45,28 @@ def test_a_missing_or_garbled_netlist_fails(tmp_path, root, capsys, text, messag
     assert main(["report", "wiring", "cell", "--kit", "sky130A", "--netlist", str(netlist),
                  "--root", str(root)]) == 2
     assert message in capsys.readouterr().err
+
+
+DRAWN = {"wire_run_um": 200.0, "wire_spine_um": 50.0, "wire_drops_um": 40.0}
+
+
+def test_floorplan_figures_within_a_tenth_of_the_drawing_hold():
+    own = {"wire_run_um": 219.9, "wire_spine_um": 45.1, "wire_drops_um": 40.0}
+    assert all(row[-1] for row in report.floorplan_rows(own, DRAWN))
+
+
+@pytest.mark.parametrize("name, value", [("wire_run_um", 220.2), ("wire_run_um", 179.8),
+                                         ("wire_spine_um", 55.1), ("wire_drops_um", 35.9)])
+def test_a_floorplan_figure_just_past_a_tenth_fails(name, value):
+    own = dict(DRAWN, **{name: value})
+    failed = [row[0] for row in report.floorplan_rows(own, DRAWN) if not row[-1]]
+    assert failed == [name]
+
+
+@pytest.mark.parametrize("drawn, message", [
+    ({"wire_run_um": 200.0, "wire_spine_um": 50.0}, "gives no wire_drops_um"),
+    (dict(DRAWN, wire_spine_um=0.0), "wire_spine_um = 0.0"),
+])
+def test_a_missing_or_empty_drawn_figure_fails(drawn, message):
+    with pytest.raises(report.ReportError, match=message):
+        report.floorplan_rows(DRAWN, drawn)

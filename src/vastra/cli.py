@@ -16,9 +16,11 @@ from .report import ReportError
 from .specification import SpecificationError, read_corners
 from .topology import TopologyError, first_difference, read_netlist, sources
 
-BLOCKS = {"vga-unit": "vga_unit", "vga-switch": "vga_switch", "vga-bias": "vga_bias"}
+BLOCKS = {"vga-unit": "vga_unit", "vga-switch": "vga_switch", "vga-bias": "vga_bias",
+          "vga-array": "vga_array"}
 # the blocks that each kit draws so far
-DRAWN = {"sky130A": ("vga-unit", "vga-switch", "vga-bias"), "ihp-sg13g2": ("vga-unit",)}
+DRAWN = {"sky130A": ("vga-unit", "vga-switch", "vga-bias", "vga-array"),
+         "ihp-sg13g2": ("vga-unit",)}
 SIZED = ("vga-fine",)
 
 

@@ -74,3 +74,22 @@ def wiring(kit, root, cell, spec_path, netlist=None):
         print(f"| {net} | {total * 1e15:.2f} fF | {parts.get(other, 0.0) * 1e15:.2f} fF | "
               f"{parts[largest] * 1e15:.2f} fF to {largest} | {allowance * 1e15:.2f} fF |")
     return 0
+
+
+FLOORPLAN = ("wire_run_um", "wire_spine_um", "wire_drops_um")
+FLOORPLAN_TOLERANCE = 0.10
+
+
+def floorplan_rows(own, drawn):
+    """Each floorplan figure of the specification against the drawn array: name, specified,
+    drawn, relative distance, and whether it lies within tolerance."""
+    rows = []
+    for name in FLOORPLAN:
+        if name not in drawn:
+            raise ReportError(f"the drawn array gives no {name}")
+        if not drawn[name] > 0:
+            raise ReportError(f"the drawn array gives {name} = {drawn[name]!r}")
+        distance = own[name] / drawn[name] - 1
+        rows.append((name, own[name], drawn[name], distance,
+                     abs(distance) <= FLOORPLAN_TOLERANCE))
+    return rows

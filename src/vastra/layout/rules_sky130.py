@@ -22,6 +22,11 @@ LAYERS = {
     "via2": (69, 44),
     "met3": (70, 20),
     "met3_label": (70, 5),
+    "met3_pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
@@ -53,6 +58,7 @@ RULES = {
     "npc_poly_contact_enclosure": (0.1, "licon.15"),
     "npc_diff_contact_space": (0.09, "licon.13"),
     "npc_width": (0.27, "npc.1"),
+    "npc_space": (0.27, "npc.2"),
     # local interconnect
     "li_width": (0.17, "li.1"),
     "li_space": (0.17, "li.3"),
@@ -85,6 +91,18 @@ RULES = {
     "met3_width": (0.3, "m3.1"),
     "met3_space": (0.3, "m3.2"),
     "met3_via2_enclosure": (0.065, "m3.4"),
+    "met3_area": (0.24, "m3.6"),
+    # via3 and met4
+    "via3_size": (0.2, "via3.1"),
+    "via3_space": (0.2, "via3.2"),
+    "met3_via3_enclosure": (0.06, "via3.4"),
+    "met3_via3_enclosure_end": (0.09, "via3.5"),
+    "met4_width": (0.3, "m4.1"),
+    "met4_space": (0.3, "m4.2"),
+    "met4_via3_enclosure": (0.065, "m4.3"),
+    "met4_area": (0.24, "m4.4a"),
+    # latch-up: the farthest any n-diffusion may lie from a substrate tap
+    "substrate_tap_reach": (15.0, "LU.2"),
     # implants
     "implant_width": (0.38, "nsd.1"),
     "implant_space": (0.38, "nsd.2"),
@@ -148,10 +166,13 @@ STACK = {
              ("met1_via1_enclosure", "met1_via1_enclosure_end")),
     "met2": ("via1", ("met2_via1_enclosure_end", "met2_via1_enclosure"),
              ("met2_via2_enclosure_end", "met2_via2_enclosure")),
-    "met3": ("via2", ("met3_via2_enclosure", "met3_via2_enclosure"), (None, None)),
+    "met3": ("via2", ("met3_via2_enclosure", "met3_via2_enclosure"),
+             ("met3_via3_enclosure_end", "met3_via3_enclosure")),
+    "met4": ("via3", ("met4_via3_enclosure", "met4_via3_enclosure"), (None, None)),
 }
 CUTS = {"contact": ("contact_size", "contact_space"), "mcon": ("mcon_size", "mcon_space"),
-        "via1": ("via1_size", "via1_space"), "via2": ("via2_size", "via2_space")}
+        "via1": ("via1_size", "via1_space"), "via2": ("via2_size", "via2_space"),
+        "via3": ("via3_size", "via3_space")}
 
 TAP_IMPLANT = "psdm"
 NTAP_IMPLANT = "nsdm"

@@ -33,9 +33,6 @@ DEVICES = {
     "ML2": ("amplifier_load", "pmos", "VDD", "PASSGATE", "MIRROR"),
     "MP": ("pass", "pmos", "VDD", "VCAS", "PASSGATE"),
 }
-# the dummy fingers of the strips beside the replica, with the unit's tail fingers' size
-STRIP_DUMMY = "MX"
-STRIP_DEVICE = ("tail", "nmos", "VSS", "VSS", "VSS")
 # devices whose fingers share one centroid
 MATCHED = {"mirror": ["MBD", "MBR", "MBV", "MBT"], "amplifier input": ["MA1", "MA2"],
            "amplifier load": ["ML1", "ML2"], "amplifier tail": ["MTD", "MT"]}
@@ -57,6 +54,7 @@ TRUNK_WIDTH = 0.6
 SUPPLY_WIDTH = 2.0
 STRAP_WIDTH = 2.0
 BAR_VIA_SPACE = 1.0
+OUTPUT_SHIFT = 0.5
 
 
 @dataclass
@@ -93,7 +91,7 @@ class Bias:
 
 
 def device(name):
-    return STRIP_DEVICE if name == STRIP_DUMMY else DEVICES[name]
+    return DEVICES[name]
 
 
 # geometry
@@ -290,7 +288,7 @@ def finger_row(d, name, kind, width, length, devices, start, rail=None):
             poly = Rect(x, lower[1], x + length, width + overhang)
         part.box("poly", poly)
         drawn.append(poly)
-        if owner not in (None, STRIP_DUMMY):
+        if owner is not None:
             fingers.setdefault(owner, []).append(Rect(x, 0, x + length, width))
 
     # gate bars
@@ -515,50 +513,62 @@ def resistor_group(d, name, legs):
 
 
 def replica_group(d, kit, params):
-    """The replica unit, drawn as vga_unit draws it, between two strips of dummy tail fingers
-    tied to VSS, inside a substrate ring.
+    """The replica unit, drawn as vga_unit draws it, between the array's dummy columns, inside
+    a substrate ring.
 
-    The strips stand level with the unit's device row, so that its end devices see diffusion and
-    poly beyond the unit's own ring as the array's edge units do.
+    The unit stands turned over, its outputs facing down towards the replica line and its rail
+    up; its rail runs out to the ring on each side. The dummy columns are the ones beside the
+    array's edge units, so that the replica's end devices see the same diffusion and poly.
     """
     part = child(d, "replica")
-    unit = vga_unit.draw(kit, params, "vga_unit")
-    cell = d.layout.create_cell("vga_unit")
-    cell.copy_tree(unit.cell)
-    place(part, cell, kdb.DTrans())
-    box = unit.cell.dbbox()
-    body = Rect(box.left, box.bottom, box.right, box.top)
-
-    width, length, _ = vga_unit.finger_size(params, STRIP_DEVICE[0])
-    strip = finger_row(d, "replica_dummy", "nmos", d.snap(width), length,
-                       [STRIP_DUMMY, STRIP_DUMMY], "VSS", rail="VSS")
-    strips = []
-    for x in (body.x0 - CLEARANCE - strip.outline.x1, body.x1 + CLEARANCE - strip.outline.x0):
-        trans = shift(d, x, 0)
-        place(part, strip.cell, trans)
-        strips.append(placed_row(strip, trans))
-    inner = fenced(d, bound([body] + [row.outline for row in strips]))
+    unit = vga_unit.build(kit, params, "vga_unit")
+    edge, edge_outline = vga_unit.edge_strip(kit, params, unit)
+    cells = {}
+    for drawing in (unit.drawing, edge):
+        cells[drawing.cell.name] = d.layout.create_cell(drawing.cell.name)
+        cells[drawing.cell.name].copy_tree(drawing.cell)
+    height = unit.outline.y1
+    turned = kdb.DTrans(0, True, 0, height)
+    place(part, cells[unit.drawing.cell.name], turned)
+    place(part, cells[edge.cell.name], turned)
+    place(part, cells[edge.cell.name], kdb.DTrans(unit.pitch, 0) * kdb.DTrans(kdb.DTrans.M90)
+          * turned)
+    body = moved(unit.outline, turned)
+    sides = [moved(edge_outline, turned),
+             moved(edge_outline, kdb.DTrans(unit.pitch, 0) * kdb.DTrans(kdb.DTrans.M90)
+                   * turned)]
+    inner = fenced(d, bound([body] + sides))
     ring = guard_ring(part, inner, RING_WIDTH)
-    for row in strips:
-        for metal in row.rails:
-            part.box("met1", Rect(metal.x0, inner.y0, metal.x1, metal.y0))
+    rail = moved(unit.rail, turned)
+    # the rail's implant runs on to the ring's
+    part.box(d.rules.TAP_IMPLANT, Rect(inner.x0, rail.y0 - d.rule("implant_diff_enclosure"),
+                                       inner.x1, inner.y1))
+    # the rail joins the ring on first metal alone, so that the ring's tap and local
+    # interconnect stay closed round the unit
+    for x0, x1 in ((inner.x0, sides[0].x0), (sides[1].x1, inner.x1)):
+        part.box("met1", Rect(x0, rail.y0, x1, rail.y1))
     group = Group("replica", part.cell, ring.grown(d.rule("implant_diff_enclosure")), inner, ring)
 
-    # the unit's port tracks, lengthened where they are too short for a second via
-    nets = {"OUTN": "REPLICA", "OUTP": "REPLICA", "GLOAD": "VCAS", "GDUMP": "VSS"}
-    pins = [shape.dbox for shape in unit.cell.shapes(unit.layers["met2_pin"]).each()
-            if shape.is_box()]
-    least = d.rule("via2_size") + 2 * d.rule("met2_via2_enclosure_end") + 2 * d.rule("met2_space")
-    for shape in unit.cell.shapes(unit.layers["met2_label"]).each():
-        if not shape.is_text():
-            continue
-        text = shape.dtext
-        pin = next(pin for pin in pins if pin.contains(text.position()))
-        track = Rect(pin.left, pin.bottom, pin.right, pin.top)
-        if track.width < least:
-            track = track.grown(on_grid(d, (least - track.width) / 2, True), 0)
-            part.box("met2", track)
-        group.features.setdefault(nets.get(text.string, text.string), []).append(track)
+    # the pins, each the end of its strip that its column comes from
+    above = {"INP": "INP", "INN": "INN", "VTAIL": "VTAIL", "GDUMP": "VSS"}
+    below = {"VDD": "VDD", "GLOAD": "VCAS"}
+    reach = 1.0
+    for pin, net in above.items():
+        rect = moved(unit.pins[pin], turned)
+        group.features[net] = [Rect(rect.x0, rect.y1 - reach, rect.x1, rect.y1)]
+    for pin, net in below.items():
+        rect = moved(unit.pins[pin], turned)
+        group.features[net] = [Rect(rect.x0, rect.y0, rect.x1, rect.y0 + reach)]
+    # each output on a second-metal pad along the unit's channel edge, the positive one moved
+    # outward, clear of the column that reaches VDD's pin beside it
+    half = vga_unit.PIN_WIDTH / 2
+    for net, shift in (("OUTN", 0.0), ("OUTP", OUTPUT_SHIFT)):
+        rect = moved(unit.pins[net], turned)
+        via_stack(part, rect.cx, rect.cy, "met1", "met2")
+        part.box("met2", Rect(rect.cx - half, rect.cy - half, rect.cx + shift + half,
+                              rect.cy + half))
+        group.features.setdefault("REPLICA", []).append(
+            Rect(rect.cx + shift - half, rect.cy - half, rect.cx + shift + half, rect.cy + half))
     return group
 
 
@@ -639,7 +649,7 @@ class Wiring:
             self.via(x, end, count)
         return column
 
-    def reach(self, net, y, targets, low=None):
+    def reach(self, net, y, targets, low=None, width=TRUNK_WIDTH):
         """A column from a line at height y to the targets, at the leftmost place from `low` on
         that every target spans and no other column comes near."""
         margin = self.d.rule("via2_size") / 2 + self.d.rule("met2_via2_enclosure_end")
@@ -648,9 +658,8 @@ class Wiring:
         ends = [y] + [r.cy for r in targets]
         x = on_grid(self.d, least, True)
         while x <= most + 1e-9:
-            if not self.clash("met3", net, self.span(x, min(ends), max(ends), TRUNK_WIDTH),
-                              True):
-                return self.drop(net, x, y, targets)
+            if not self.clash("met3", net, self.span(x, min(ends), max(ends), width), True):
+                return self.drop(net, x, y, targets, width)
             x = self.d.snap(x + 2 * self.d.rules.GRID)
         raise LayoutError(f"no room for a column of {net} between {least:.2f} and "
                           f"{most:.2f} um")
@@ -705,7 +714,7 @@ def device_row(d, params, name, devices, start):
 
 
 def missing_sizes(params):
-    names = {f"{group}_{size}" for group, *_ in list(DEVICES.values()) + [STRIP_DEVICE]
+    names = {f"{group}_{size}" for group, *_ in DEVICES.values()
              for size in ("w", "l", "nf")}
     names |= {f"{group}_{size}" for _, group, *_ in vga_unit.DEVICES + vga_unit.COMPENSATION
               for size in ("w", "l", "nf")}
@@ -846,8 +855,8 @@ def route(d, groups, channels):
     vtail, inputs = channels["above"]
     reach = {}
 
-    def to(net, y, targets, low=None):
-        column = wiring.reach(net, y, targets, low)
+    def to(net, y, targets, low=None, width=TRUNK_WIDTH):
+        column = wiring.reach(net, y, targets, low, width)
         reach.setdefault(net, []).append(column.cx)
         return column
 
@@ -893,19 +902,23 @@ def route(d, groups, channels):
         to("VTAIL", vtail, [target])
 
     # replica unit
-    # Its inputs, VTAIL and GDUMP are reached from above, the shortest tracks first, and its
-    # outputs, supplies and VCAS from below.
+    # Its pins stand a pin pitch apart, so each is reached by a column of the least width: the
+    # inputs, VTAIL and GDUMP from above, its outputs, VDD and VCAS from below.
+    narrow = d.rule("via2_size") + 2 * d.rule("met3_via2_enclosure")
     for net in ("INP", "INN"):
-        column = wiring.reach(net, inputs, [one(replica, net)])
+        column = wiring.reach(net, inputs, [one(replica, net)], width=narrow)
         d.label("met3_label", net, column.cx, inputs)
-    to("VTAIL", vtail, [one(replica, "VTAIL")])
-    lower, upper = sorted(replica.features["VSS"], key=lambda rect: rect.cy)
-    wiring.reach("VSS", vss[2].cy, [upper])
+    to("VTAIL", vtail, [one(replica, "VTAIL")], width=narrow)
+    wiring.reach("VSS", vss[2].cy, [one(replica, "VSS")], width=narrow)
     for target in replica.features["REPLICA"]:
-        to("REPLICA", lines["REPLICA"], [target])
-    wiring.reach("VDD", vdd[1].cy, [one(replica, "VDD")])
-    wiring.reach("VSS", vss[1].cy, [lower])
-    to("VCAS", lines["VCAS"], [one(replica, "VCAS")])
+        to("REPLICA", lines["REPLICA"], [target], width=narrow)
+    # the upper VDD line runs on under the replica's VDD pin
+    target = one(replica, "VDD")
+    if target.x1 > vdd[1].x1:
+        wiring.line("VDD", vdd[1].cy, vdd[1].x1 - SUPPLY_WIDTH, target.x1 + narrow,
+                    vdd[1].height)
+    wiring.reach("VDD", vdd[1].cy, [target], width=narrow)
+    to("VCAS", lines["VCAS"], [one(replica, "VCAS")], width=narrow)
 
     # channel lines
     for net, xs in reach.items():

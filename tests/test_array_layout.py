@@ -1,0 +1,210 @@
+from collections import Counter
+
+import klayout.db as kdb
+import pytest
+
+from vastra.kits import get_kit
+from vastra.layout import rules_sky130, vga_array, vga_unit
+from vastra.layout.primitives import LayoutError, Rect
+from vastra.layout.unit_cell_array import Placement, centroid_offsets, check_centroids
+from vastra.params import read_params
+
+RULES = rules_sky130
+KIT = get_kit("sky130A")
+
+
+@pytest.fixture(scope="module")
+def array(tmp_path_factory, root):
+    params = read_params(root / "cells" / "sky130" / "vga_array.param")
+    built = vga_array.build(KIT, params)
+    path = tmp_path_factory.mktemp("array") / "vga_array.gds"
+    built.drawing.write(path)
+    return built, params, path
+
+
+def centre_of(built):
+    units = [p.outline for p in built.grid.placements]
+    return ((min(r.x0 for r in units) + max(r.x1 for r in units)) / 2,
+            (min(r.y0 for r in units) + max(r.y1 for r in units)) / 2)
+
+
+def lines_of(built):
+    return {net: [channel.lines[net] for channel in built.grid.channels]
+            for net in vga_unit.OUTPUTS}
+
+
+# placement
+
+def test_every_cell_centroid_lies_within_half_a_pitch_of_the_centre(array):
+    built, params, _ = array
+    offsets = centroid_offsets(built.grid.placements, centre_of(built))
+    assert sorted(offsets) == list(range(vga_array.CELLS))
+    counts = Counter(p.cell for p in built.grid.placements)
+    assert [counts[cell] for cell in range(vga_array.CELLS)] == [
+        int(params[f"cell{cell}_units"]) for cell in range(vga_array.CELLS)]
+    for cell, (dx, dy) in offsets.items():
+        assert abs(dx) <= built.pitch / 2, cell
+        assert abs(dy) <= built.grid.row_pitch / 2, cell
+
+
+def test_the_large_cell_in_one_half_is_refused(array):
+    built, _, _ = array
+    places = sorted(built.grid.placements, key=lambda p: (p.row, p.column))
+    cells = [0] * 24 + [1] * 3 + [2] * 3 + [3] * 4 + [4] * 4 + [5] * 4
+    lopsided = [Placement(p.row, p.column, cell, p.trans, p.outline)
+                for p, cell in zip(places, cells)]
+    with pytest.raises(LayoutError, match="cell 0's centroid lies"):
+        check_centroids(lopsided, centre_of(built), built.pitch, built.grid.row_pitch)
+
+
+def two_cells(offset, first):
+    """Cell `first` centred, and the other one `offset` um off the centre along the channel."""
+    second = 1 - first
+    return [Placement(0, 0, first, None, Rect(-1, -1, 1, 1)),
+            Placement(0, 1, second, None, Rect(offset - 1, -1, offset + 1, 1))]
+
+
+@pytest.mark.parametrize("first", [0, 1])
+@pytest.mark.parametrize("offset, passes", [(4.99, True), (5.01, False)])
+def test_centroids_half_a_pitch_off_are_the_limit(first, offset, passes):
+    placements = two_cells(offset, first)
+    if passes:
+        offsets = check_centroids(placements, (0, 0), 10.0, 20.0)
+        assert offsets[1 - first][0] == pytest.approx(offset)
+    else:
+        with pytest.raises(LayoutError, match=f"cell {1 - first}'s centroid"):
+            check_centroids(placements, (0, 0), 10.0, 20.0)
+
+
+@pytest.mark.parametrize("placements, message", [
+    ([], "no units"),
+    ([Placement(0, 0, 0, None, Rect(0, 0, float("nan"), 1))], "no finite outline")])
+def test_centroid_check_refuses_missing_or_garbled_placements(placements, message):
+    with pytest.raises(LayoutError, match=message):
+        check_centroids(placements, (0, 0), 10.0, 20.0)
+
+
+# outputs
+
+def test_every_unit_output_reaches_its_channel(array):
+    built, _, path = array
+    found = vga_array.output_reach(path, RULES)
+    assert vga_array.check_output_reach(found, len(built.grid.placements)) == {
+        "OUTP": {"drains": 42, "gates": 42}, "OUTN": {"drains": 42, "gates": 42}}
+
+
+def without_one_drop(path, target, drop, layer):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    index = layout.find_layer(*RULES.LAYERS[layer])
+    shapes = kdb.Region(top.shapes(index))
+    shapes -= kdb.Region(kdb.DBox(drop.x0, drop.y0 + 0.3, drop.x1, drop.y1 - 0.3)
+                         .to_itype(layout.dbu))
+    top.shapes(index).clear()
+    top.shapes(index).insert(shapes)
+    layout.write(str(target))
+
+
+@pytest.mark.parametrize("net", vga_unit.OUTPUTS)
+def test_an_array_with_one_drop_cut_is_refused(array, tmp_path, net):
+    built, _, path = array
+    near = [drop for channel in built.grid.channels for drop in channel.drops[net]
+            if drop.width < 0.31]
+    without_one_drop(path, tmp_path / "cut.gds", near[3], "met2")
+    found = vga_array.output_reach(tmp_path / "cut.gds", RULES)
+    assert found[net]["drains"] == 41
+    with pytest.raises(LayoutError, match=f"{net} reaches 41 load-cascode drains, not 42"):
+        vga_array.check_output_reach(found, 42)
+
+
+def test_missing_layout_is_refused(tmp_path):
+    with pytest.raises(LayoutError, match="cannot read"):
+        vga_array.output_reach(tmp_path / "none.gds", RULES)
+
+
+def with_a_neighbour(path, target, line, shield, gap):
+    """A copy of the array with a second-metal wire along a line, `gap` um from it on the
+    shield's side, where a wire at the clearance joins the shield."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    index = layout.find_layer(*RULES.LAYERS["met2"])
+    if shield.cy > line.cy:
+        wire = kdb.DBox(line.cx - 5, line.y1 + gap, line.cx + 5, line.y1 + gap + 0.2)
+    else:
+        wire = kdb.DBox(line.cx - 5, line.y0 - gap - 0.2, line.cx + 5, line.y0 - gap)
+    top.shapes(index).insert(wire)
+    layout.write(str(target))
+
+
+def test_outputs_keep_their_clearance_along_the_channel(array):
+    built, _, path = array
+    assert vga_array.channel_clearance(path, RULES, lines_of(built)) == []
+
+
+@pytest.mark.parametrize("net", vga_unit.OUTPUTS)
+@pytest.mark.parametrize("gap, passes", [(1.0, True), (0.99, False)])
+def test_a_wire_just_inside_the_clearance_is_found(array, tmp_path, net, gap, passes):
+    built, _, path = array
+    channel = built.grid.channels[1]
+    with_a_neighbour(path, tmp_path / "near.gds", channel.lines[net], channel.shield, gap)
+    found = vga_array.channel_clearance(tmp_path / "near.gds", RULES, lines_of(built))
+    assert (found == []) == passes
+    if not passes:
+        assert {(entry[0], entry[1]) for entry in found} == {(net, "met2")}
+
+
+def test_clearance_without_lines_is_refused(array):
+    built, _, path = array
+    with pytest.raises(LayoutError, match="no channel lines of OUTP"):
+        vga_array.channel_clearance(path, RULES, {"OUTP": []})
+
+
+# ports and figures
+
+def test_every_port_is_labelled_once_on_metal_in_the_top_cell(array):
+    _, _, path = array
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    found = Counter()
+    for name in ("li", "met1", "met2", "met3", "met4"):
+        label = layout.find_layer(*RULES.LAYERS[f"{name}_label"])
+        metal = layout.find_layer(*RULES.LAYERS[name])
+        if label is None:
+            continue
+        drawn = kdb.Region(top.shapes(metal)) if metal is not None else kdb.Region()
+        for shape in top.shapes(label).each():
+            if shape.is_text():
+                spot = kdb.Box(shape.text.trans.disp, shape.text.trans.disp).enlarged(1, 1)
+                assert drawn.interacting(kdb.Region(spot)).count(), shape.text.string
+                found[shape.text.string] += 1
+    assert found == Counter(vga_array.PORTS)
+
+
+def test_drawn_figures_follow_the_geometry(array):
+    built, params, _ = array
+    figures = vga_array.geometry(KIT, params)
+    assert figures["pitch_um"] == pytest.approx(built.unit.pitch)
+    assert figures["pitch_um"] <= vga_unit.PITCH_LIMIT
+    assert figures["rows"] == 6
+    for net in vga_unit.OUTPUTS:
+        lines = [channel.lines[net] for channel in built.grid.channels]
+        assert figures["run_um"][net] == pytest.approx(sum(line.width for line in lines))
+        assert figures["drop_count"][net] == 42
+        assert figures["spine_um"][net] > max(line.cy for line in lines) - min(
+            line.cy for line in lines)
+
+
+def test_array_sizes_without_cell_counts_are_refused(array):
+    _, params, _ = array
+    cut = {key: value for key, value in params.items() if key != "cell3_units"}
+    with pytest.raises(LayoutError, match="hold no cell3_units$"):
+        vga_array.build(KIT, cut)
+
+
+def test_array_is_refused_on_a_kit_that_draws_no_array_unit(array):
+    _, params, _ = array
+    with pytest.raises(LayoutError, match="which ihp-sg13g2 does not draw yet"):
+        vga_array.build(get_kit("ihp-sg13g2"), params)
