@@ -85,22 +85,28 @@ def comparisons(corner, figures, prediction, tolerance):
     return rows
 
 
-def run(kit, root, corners, samples, seed, benches=BENCHES):
-    """Run the benches through `signoff sim` and return the figures by bench and corner, and the
-    worst step errors of the mismatch samples."""
-    root = Path(root)
-    config = f"signoff/vga_fine_{kit.file_name}.toml"
-    out = root / "build" / "verify" / kit.file_name / "vga_fine"
-    command = ["signoff", "sim", config, *benches, "--schematic", "--corner", ",".join(corners),
-               "--samples", str(samples), "--seed", str(seed), "--out", str(out)]
+def simulate(root, arguments):
+    """One `signoff sim` with its arguments, which must leave its runs' logs."""
     try:
-        done = subprocess.run(command, cwd=root, capture_output=True, text=True)
+        done = subprocess.run(["signoff", "sim", *arguments], cwd=root, capture_output=True,
+                              text=True)
     except OSError as error:
         raise VerifyError(f"cannot run signoff: {error}") from None
     # signoff sim exits 1 when a specification row is missed; the figures are still there
     if done.returncode not in (0, 1):
         raise VerifyError(f"signoff sim stopped with status {done.returncode}: "
                           f"{(done.stdout + done.stderr).strip()[-400:]}")
+    return done
+
+
+def run(kit, root, corners, samples, seed, benches=BENCHES):
+    """Run the benches through `signoff sim` and return the figures by bench and corner, and the
+    worst step errors of the mismatch samples."""
+    root = Path(root)
+    config = f"signoff/vga_fine_{kit.file_name}.toml"
+    out = root / "build" / "verify" / kit.file_name / "vga_fine"
+    done = simulate(root, [config, *benches, "--schematic", "--corner", ",".join(corners),
+                           "--samples", str(samples), "--seed", str(seed), "--out", str(out)])
     figures = {}
     for corner in corners:
         for bench in benches:
@@ -204,17 +210,9 @@ def simulate_bias(kit, root, corners, extracted):
     root = Path(root)
     side = "extracted" if extracted else "schematic"
     out = root / "build" / "verify" / kit.file_name / "vga_bias" / side
-    command = ["signoff", "sim", f"signoff/vga_fine_{kit.file_name}.toml", "bias", "--corner",
-               ",".join(corners), "--samples", "0", "--out", str(out)]
-    if not extracted:
-        command.append("--schematic")
-    try:
-        done = subprocess.run(command, cwd=root, capture_output=True, text=True)
-    except OSError as error:
-        raise VerifyError(f"cannot run signoff: {error}") from None
-    if done.returncode not in (0, 1):
-        raise VerifyError(f"signoff sim stopped with status {done.returncode}: "
-                          f"{(done.stdout + done.stderr).strip()[-400:]}")
+    arguments = [f"signoff/vga_fine_{kit.file_name}.toml", "bias", "--corner", ",".join(corners),
+                 "--samples", "0", "--out", str(out)]
+    simulate(root, arguments + ([] if extracted else ["--schematic"]))
     return {corner: read_figures(out / "spec" / "bias" / corner / "run.log")
             for corner in corners}
 
