@@ -1,8 +1,11 @@
+import subprocess
 from collections import Counter
 
 import klayout.db as kdb
 import pytest
 
+from vastra import report, size
+from vastra.cli import main
 from vastra.kits import get_kit
 from vastra.layout import rules_sky130, vga_array, vga_unit
 from vastra.layout.primitives import LayoutError, Rect
@@ -29,7 +32,7 @@ def centre_of(built):
 
 
 def lines_of(built):
-    return {net: [channel.lines[net] for channel in built.grid.channels]
+    return {net: [(channel.lines[net], channel.layers[net]) for channel in built.grid.channels]
             for net in vga_unit.OUTPUTS}
 
 
@@ -109,9 +112,9 @@ def without_one_drop(path, target, drop, layer):
 @pytest.mark.parametrize("net", vga_unit.OUTPUTS)
 def test_an_array_with_one_drop_cut_is_refused(array, tmp_path, net):
     built, _, path = array
-    near = [drop for channel in built.grid.channels for drop in channel.drops[net]
-            if drop.width < 0.31]
-    without_one_drop(path, tmp_path / "cut.gds", near[3], "met2")
+    drops = [drop for channel in built.grid.channels if channel.layers[net] == "met2"
+             for drop in channel.drops[net]]
+    without_one_drop(path, tmp_path / "cut.gds", drops[3], "met2")
     found = vga_array.output_reach(tmp_path / "cut.gds", RULES)
     assert found[net]["drains"] == 41
     with pytest.raises(LayoutError, match=f"{net} reaches 41 load-cascode drains, not 42"):
@@ -123,17 +126,23 @@ def test_missing_layout_is_refused(tmp_path):
         vga_array.output_reach(tmp_path / "none.gds", RULES)
 
 
-def with_a_neighbour(path, target, line, shield, gap):
-    """A copy of the array with a second-metal wire along a line, `gap` um from it on the
-    shield's side, where a wire at the clearance joins the shield."""
+def with_a_neighbour(path, target, channel, net, gap):
+    """A copy of the array with a second-metal wire along one of the channel's lines, `gap` um
+    from it on the shield's side, between the two drops of one unit, where it touches
+    nothing."""
+    line, shield = channel.lines[net], channel.shield
+    spots = sorted({drop.cx for found in channel.drops.values() for drop in found})
+    left, right = min(((a, b) for a, b in zip(spots, spots[1:]) if b - a > 2),
+                      key=lambda pair: pair[1] - pair[0])
+    x = (left + right) / 2
     layout = kdb.Layout()
     layout.read(str(path))
     top = layout.top_cell()
     index = layout.find_layer(*RULES.LAYERS["met2"])
     if shield.cy > line.cy:
-        wire = kdb.DBox(line.cx - 5, line.y1 + gap, line.cx + 5, line.y1 + gap + 0.2)
+        wire = kdb.DBox(x - 0.5, line.y1 + gap, x + 0.5, line.y1 + gap + 0.2)
     else:
-        wire = kdb.DBox(line.cx - 5, line.y0 - gap - 0.2, line.cx + 5, line.y0 - gap)
+        wire = kdb.DBox(x - 0.5, line.y0 - gap - 0.2, x + 0.5, line.y0 - gap)
     top.shapes(index).insert(wire)
     layout.write(str(target))
 
@@ -148,7 +157,7 @@ def test_outputs_keep_their_clearance_along_the_channel(array):
 def test_a_wire_just_inside_the_clearance_is_found(array, tmp_path, net, gap, passes):
     built, _, path = array
     channel = built.grid.channels[1]
-    with_a_neighbour(path, tmp_path / "near.gds", channel.lines[net], channel.shield, gap)
+    with_a_neighbour(path, tmp_path / "near.gds", channel, net, gap)
     found = vga_array.channel_clearance(tmp_path / "near.gds", RULES, lines_of(built))
     assert (found == []) == passes
     if not passes:
@@ -161,6 +170,24 @@ def test_clearance_without_lines_is_refused(array):
         vga_array.channel_clearance(path, RULES, {"OUTP": []})
 
 
+def test_clearance_of_a_line_on_no_conductor_is_refused(array):
+    built, _, path = array
+    line = built.grid.channels[0].lines["OUTP"]
+    with pytest.raises(LayoutError, match="lies on 'nsdm', which is no conductor"):
+        vga_array.channel_clearance(path, RULES, {"OUTP": [(line, "nsdm")]})
+
+
+def test_outputs_lie_two_levels_apart_and_swap_between_channels(array):
+    built, _, _ = array
+    levels = ["li", "met1", "met2", "met3", "met4", "met5"]
+    seen = []
+    for channel in built.grid.channels:
+        low, high = (levels.index(channel.layers[net]) for net in vga_unit.OUTPUTS)
+        assert abs(low - high) == 2
+        seen.append(channel.layers["OUTP"])
+    assert seen == ["met2", "met4", "met2"]
+
+
 # ports and figures
 
 def test_every_port_is_labelled_once_on_metal_in_the_top_cell(array):
@@ -169,7 +196,7 @@ def test_every_port_is_labelled_once_on_metal_in_the_top_cell(array):
     layout.read(str(path))
     top = layout.top_cell()
     found = Counter()
-    for name in ("li", "met1", "met2", "met3", "met4"):
+    for name in ("li", "met1", "met2", "met3", "met4", "met5"):
         label = layout.find_layer(*RULES.LAYERS[f"{name}_label"])
         metal = layout.find_layer(*RULES.LAYERS[name])
         if label is None:
@@ -208,3 +235,107 @@ def test_array_is_refused_on_a_kit_that_draws_no_array_unit(array):
     _, params, _ = array
     with pytest.raises(LayoutError, match="which ihp-sg13g2 does not draw yet"):
         vga_array.build(get_kit("ihp-sg13g2"), params)
+
+
+# each output's wiring load in the extracted array
+
+def load_netlist(tmp_path, outp, outn, mutual, ports=" ".join(vga_array.PORTS)):
+    path = tmp_path / "vga_array.spice"
+    path.write_text(f".subckt vga_array {ports}\nC0 OUTP VSS {outp}\nC1 OUTN VCAS {outn}\n"
+                    f"C2 OUTP OUTN {mutual}\n.ends\n")
+    return path
+
+
+@pytest.mark.parametrize("first, second", [("OUTP", "OUTN"), ("OUTN", "OUTP")])
+def test_wiring_load_just_past_the_limit_is_refused_on_either_side(tmp_path, first, second):
+    values = {first: "30.01f", second: "29.99f"}
+    found = vga_array.output_load(load_netlist(tmp_path, values["OUTP"], values["OUTN"], "2.5f"))
+    assert found[first] == pytest.approx(35.01e-15)
+    with pytest.raises(LayoutError, match=f"{first} carries 35.01 fF of wiring load"):
+        vga_array.check_output_load(found)
+    values[first] = "2.999e-14"
+    found = vga_array.output_load(load_netlist(tmp_path, values["OUTP"], values["OUTN"], "2.5f"))
+    assert vga_array.check_output_load(found)[first] == pytest.approx(34.99e-15)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no extracted netlist"),
+    (".subckt vga_array OUTP OUTN\nC0 OUTP VSS 0.5ff\n.ends\n", "cannot read a capacitor"),
+    (".subckt vga_array OUTP VSS\nC0 OUTP VSS 1f\n.ends\n", "has no port OUTN")])
+def test_missing_or_garbled_array_extraction_is_refused(tmp_path, text, message):
+    path = tmp_path / "vga_array.spice"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(LayoutError, match=message):
+        vga_array.output_load(path)
+
+
+def test_wiring_load_without_one_output_is_refused():
+    with pytest.raises(LayoutError, match="no wiring load of OUTN"):
+        vga_array.check_output_load({"OUTP": 1e-15})
+
+
+@pytest.fixture(scope="module")
+def extracted(array, root, tmp_path_factory):
+    """Signoff's extraction of the drawn array and of the unit, by cell."""
+    _, params, path = array
+    folder = tmp_path_factory.mktemp("extracted")
+    unit = vga_unit.draw(KIT, params)
+    unit.write(path.parent / "vga_unit.gds")
+    found = {}
+    for cell, ports in (("vga_array", vga_array.PORTS), ("vga_unit", vga_unit.PORTS)):
+        schematic = root / "build" / "sky130" / "netlist" / f"{cell}.spice"
+        config = folder / f"{cell}.toml"
+        config.write_text(f'kind = "analog"\nkit = "sky130"\n\n[library]\ncells = ["{cell}"]\n'
+                          f'layout = "{path.parent}/{{cell}}.gds"\nschematic = "{schematic}"\n\n'
+                          f'[[cell]]\nname = "{cell}"\nports = "{" ".join(ports)}"\n')
+        subprocess.run(["signoff", "extract", str(config), cell, "--out",
+                        str(folder / f"{cell}_out"), "--to", str(folder)], cwd=root,
+                       capture_output=True, text=True, timeout=600)
+        found[cell] = folder / f"{cell}.spice"
+    return found
+
+
+@pytest.mark.xfail(reason="each output of the array loads the stage with 53.1 fF (OUTP) and "
+                          "52.7 fF (OUTN): 42 units of 0.42 fF, 120 um of line, 117 um of drops "
+                          "and a 55 um spine a side, and 4.2 fF between the outputs, counted "
+                          "twice", strict=True)
+def test_each_output_wiring_load_in_the_extracted_array_is_at_most_the_limit(extracted):
+    found = vga_array.output_load(extracted["vga_array"])
+    vga_array.check_output_load(found)
+
+
+# a minimum-width met2 wire 1 um from a grounded neighbour, as Magic extracts it on sky130A
+# (the architecture, section 3.5)
+WIRE_AF_PER_UM = 87
+
+
+def test_the_reported_output_wiring_matches_a_hand_calculation(array, extracted, root, capsys):
+    built, params, _ = array
+    drawn = vga_array.geometry(KIT, params)
+    units = sum(int(params[f"cell{index}_units"]) for index in range(6))
+    own = report.net_wiring(report.capacitors(extracted["vga_unit"]), "OUTP")[0]
+    assert main(["report", "wiring", "vga-array", "--kit", KIT.name, "--netlist",
+                 str(extracted["vga_array"]), "--root", str(root)]) == 0
+    printed = {line.split("|")[1].strip(): float(line.split("|")[2].split()[0])
+               for line in capsys.readouterr().out.splitlines()
+               if line.startswith("| OUT")}
+    for net in ("OUTP", "OUTN"):
+        length = drawn["run_um"][net] + drawn["spine_um"][net] + drawn["drops_um"][net]
+        hand = (WIRE_AF_PER_UM * 1e-18 * length + units * own) * 1e15
+        assert printed[net] == pytest.approx(hand, rel=0.20)
+
+
+@pytest.mark.xfail(reason="the specification keeps the plan's figures (run 210, spine 60 and "
+                          "drops 42 um) because sizing with the drawn figures (120, 55 and "
+                          "117 um at 121 aF/um, and 0.42 fF a unit) finds no design within the "
+                          "supply-current target: the best candidate needs 3.74 mA against "
+                          "3.6 mA", strict=True)
+def test_the_specification_floorplan_follows_the_drawn_array(array, root):
+    _, params, _ = array
+    drawn = vga_array.geometry(KIT, params)
+    own = size.read_spec(root / "specs" / "vga_fine.toml", KIT)["kit"][KIT.name]
+    rows = report.floorplan_rows(own, {"wire_run_um": drawn["run_um"]["OUTP"],
+                                       "wire_spine_um": drawn["spine_um"]["OUTP"],
+                                       "wire_drops_um": drawn["drops_um"]["OUTP"]})
+    assert all(row[-1] for row in rows), rows

@@ -274,9 +274,10 @@ def test_missing_or_garbled_extraction_is_refused(tmp_path, text, message):
         vga_unit.output_wiring(path)
 
 
-@pytest.mark.xfail(reason="each output of the redrawn unit extracts at about 0.41 fF: the "
-                          "compensation gate's poly contact and the pin's mcon and first metal "
-                          "take most of it", strict=True)
+@pytest.mark.xfail(reason="each output of the redrawn unit extracts at 0.42 fF (OUTP) and "
+                          "0.415 fF (OUTN): the compensation gate's contact and field poly take "
+                          "about 0.19 fF, the drain column 0.15 fF (0.07 fF of it to the "
+                          "cascode's source column) and the pin 0.06 fF", strict=True)
 def test_each_output_own_wiring_in_the_extracted_unit_is_at_most_the_limit(columns, root,
                                                                           tmp_path):
     _, path, _ = columns

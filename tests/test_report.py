@@ -9,7 +9,7 @@ CASES = Path(__file__).parent / "cases" / "report"
 
 
 def test_each_output_sums_its_capacitors_to_every_other_net():
-    elements = report.capacitors(CASES / "wiring.spice", "cell")
+    elements = report.capacitors(CASES / "wiring.spice")
     total, parts = report.net_wiring(elements, "OUTP")
     assert total == pytest.approx(5.5e-15)
     assert parts == pytest.approx({"VSS": 2e-15, "OUTN": 0.5e-15, "shield": 3e-15})
@@ -27,15 +27,15 @@ def test_the_largest_neighbour_is_found_in_either_order(tmp_path, root, capsys, 
     assert main(["report", "wiring", "cell", "--kit", "sky130A", "--netlist", str(netlist),
                  "--root", str(root)]) == 0
     out = capsys.readouterr().out
-    assert "| OUTP | 5.50 fF | 0.50 fF | 3.00 fF to shield |" in out
-    assert "| OUTN | 3.00 fF | 0.50 fF | 1.50 fF to VSS |" in out
+    assert "| OUTP | 5.50 fF | 0.50 fF | 6.00 fF | 3.00 fF to shield |" in out
+    assert "| OUTN | 3.00 fF | 0.50 fF | 3.50 fF | 1.50 fF to VSS |" in out
 
 
 @pytest.mark.parametrize("text, message", [
     (None, "no extracted netlist"),
     (".subckt cell OUTP OUTN VSS\nC0 OUTP VSS 2fF\n.ends\n", "cannot read"),
     (".subckt cell OUTP OUTN VSS\nC0 OUTP 2e-15\n.ends\n", "cannot read"),
-    (".subckt other OUTP OUTN VSS\nC0 OUTP VSS 2e-15\n.ends\n", "holds no subcircuit cell"),
+    (".subckt cell OUTN VSS\nC0 OUTN VSS 2e-15\n.ends\n", "has no port OUTP"),
     (".subckt cell OUTP OUTN VSS\nC0 OUTN VSS 2e-15\n.ends\n", "no capacitor on OUTP"),
 ])
 def test_a_missing_or_garbled_netlist_fails(tmp_path, root, capsys, text, message):

@@ -1,11 +1,11 @@
 """Figures read from signoff's extracted netlists, beside what sizing assumed."""
-import re
 from pathlib import Path
 
+from .layout import vga_unit
+from .layout.primitives import LayoutError
 from .size import read_spec, wiring_allowance
 
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
-OUTPUTS = ("OUTP", "OUTN")
+OUTPUTS = tuple(vga_unit.OUTPUTS)
 
 
 class ReportError(Exception):
@@ -17,32 +17,12 @@ def extracted_path(root, kit, cell):
         f"{cell}.spice"
 
 
-def capacitors(path, cell):
-    """Every capacitor of a cell's extracted subcircuit, as its two nets and farads."""
-    path = Path(path)
-    if not path.is_file():
-        raise ReportError(f"{path}: no extracted netlist; run signoff on the configuration first")
-    found, inside, seen = [], False, False
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            seen = seen or inside
-            continue
-        if words[0].lower() == ".ends":
-            inside = False
-            continue
-        if not inside or words[0][0].upper() != "C":
-            continue
-        if len(words) != 4 or not NUMBER.match(words[3]):
-            raise ReportError(f"{path}:{number}: cannot read '{line.strip()}' as a capacitor "
-                              f"between two nets")
-        found.append((words[1], words[2], float(words[3])))
-    if not seen:
-        raise ReportError(f"{path}: holds no subcircuit {cell}")
-    return found
+def capacitors(path):
+    """Every capacitor of an extracted cell, as its two nets and farads."""
+    try:
+        return vga_unit.capacitors(path, OUTPUTS)
+    except LayoutError as error:
+        raise ReportError(str(error)) from None
 
 
 def net_wiring(elements, net):
@@ -62,17 +42,21 @@ def wiring(kit, root, cell, spec_path, netlist=None):
     spec = read_spec(Path(root) / spec_path, kit)
     allowance = wiring_allowance(spec["kit"][kit.name], sum(spec["counts"]))
     path = Path(netlist) if netlist else extracted_path(root, kit, cell)
-    elements = capacitors(path, cell)
+    elements = capacitors(path)
     print(f"{cell} on {kit.name}, from {path}")
-    print("| net | to everything else | to the other output | largest other part | "
-          "allowance of sizing |")
-    print("|---|---|---|---|---|")
+    print("| net | to everything else | to the other output | load on the pole | "
+          "largest other part | allowance of sizing |")
+    print("|---|---|---|---|---|---|")
+
+    # the outputs swing in opposite senses, so the pole sees their mutual part twice
     for net in OUTPUTS:
         total, parts = net_wiring(elements, net)
         other = OUTPUTS[1 - OUTPUTS.index(net)]
+        mutual = parts.get(other, 0.0)
         largest = max((name for name in parts if name != other), key=parts.get)
-        print(f"| {net} | {total * 1e15:.2f} fF | {parts.get(other, 0.0) * 1e15:.2f} fF | "
-              f"{parts[largest] * 1e15:.2f} fF to {largest} | {allowance * 1e15:.2f} fF |")
+        print(f"| {net} | {total * 1e15:.2f} fF | {mutual * 1e15:.2f} fF | "
+              f"{(total + mutual) * 1e15:.2f} fF | {parts[largest] * 1e15:.2f} fF to {largest} | "
+              f"{allowance * 1e15:.2f} fF |")
     return 0
 
 

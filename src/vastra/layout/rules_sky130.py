@@ -27,6 +27,10 @@ LAYERS = {
     "met4": (71, 20),
     "met4_label": (71, 5),
     "met4_pin": (71, 16),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "met5_label": (72, 5),
+    "met5_pin": (72, 16),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
@@ -101,6 +105,14 @@ RULES = {
     "met4_space": (0.3, "m4.2"),
     "met4_via3_enclosure": (0.065, "m4.3"),
     "met4_area": (0.24, "m4.4a"),
+    # via4 and met5
+    "via4_size": (0.8, "via4.1"),
+    "via4_space": (0.8, "via4.2"),
+    "met4_via4_enclosure": (0.19, "via4.4"),
+    "met5_width": (1.6, "m5.1"),
+    "met5_space": (1.6, "m5.2"),
+    "met5_via4_enclosure": (0.31, "m5.3"),
+    "met5_area": (4.0, "m5.4"),
     # latch-up: the farthest any n-diffusion may lie from a substrate tap
     "substrate_tap_reach": (15.0, "LU.2"),
     # implants
@@ -168,11 +180,13 @@ STACK = {
              ("met2_via2_enclosure_end", "met2_via2_enclosure")),
     "met3": ("via2", ("met3_via2_enclosure", "met3_via2_enclosure"),
              ("met3_via3_enclosure_end", "met3_via3_enclosure")),
-    "met4": ("via3", ("met4_via3_enclosure", "met4_via3_enclosure"), (None, None)),
+    "met4": ("via3", ("met4_via3_enclosure", "met4_via3_enclosure"),
+             ("met4_via4_enclosure", "met4_via4_enclosure")),
+    "met5": ("via4", ("met5_via4_enclosure", "met5_via4_enclosure"), (None, None)),
 }
 CUTS = {"contact": ("contact_size", "contact_space"), "mcon": ("mcon_size", "mcon_space"),
         "via1": ("via1_size", "via1_space"), "via2": ("via2_size", "via2_space"),
-        "via3": ("via3_size", "via3_space")}
+        "via3": ("via3_size", "via3_space"), "via4": ("via4_size", "via4_space")}
 
 TAP_IMPLANT = "psdm"
 NTAP_IMPLANT = "nsdm"

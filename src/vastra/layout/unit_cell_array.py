@@ -12,7 +12,11 @@ from .primitives import LayoutError, Rect, cut_array, cut_rules, via_stack
 CHANNEL_CLEARANCE = 1.0
 LINE_WIDTH = 0.3
 SHIELD_WIDTH = 0.6
-DROP_WIDTH = 0.34
+# The two outputs of a channel run on metals two levels apart, so that each strap crosses the
+# other output's line with a level between them and beside the other output's strap on
+# another level. The outputs swap levels from one channel to the next, so that both see the
+# same wiring.
+LEVELS = ("met2", "met4")
 
 
 @dataclass
@@ -27,11 +31,13 @@ class Placement:
 
 @dataclass
 class Channel:
-    """The lines of one output channel, each a rectangle, and the units' drops into it."""
+    """The lines of one output channel, each a rectangle, the units' drops into it, and each
+    output's metal."""
     lines: dict
     shield: Rect
     tap: Rect
     drops: dict = field(default_factory=dict)
+    layers: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -141,9 +147,9 @@ def check_centroids(placements, centre, pitch, row_pitch):
 def unit_cell_array(d, unit, edge, edge_outline, end, grid, rows, columns):
     """Place the units of `grid` (place to cell) in `rows` rows of `columns`: row pairs mirrored
     about an output channel, back to back on their shared rails, with a dummy column at each
-    side and a dummy row beyond the outermost rails. Draw each channel's output lines, its
-    grounded shield over a contacted tap strip, and each unit's two drops into it. Returns the
-    grid's geometry."""
+    side and a dummy row beyond the outermost rails. Draw each channel's output lines and each
+    unit's two drops into it; the caller draws the grounded shield over a contacted tap strip in
+    the rectangle that the channel keeps for it. Returns the grid's geometry."""
     rule = d.rule
     pitch, height, rail = unit.pitch, unit.outline.y1, unit.rail.y1
     channel = 4 * CHANNEL_CLEARANCE + 2 * LINE_WIDTH + SHIELD_WIDTH
@@ -195,7 +201,7 @@ def unit_cell_array(d, unit, edge, edge_outline, end, grid, rows, columns):
         rails.append(Rect(0, y, columns * pitch, y + rail))
     rails.append(Rect(0, top - rail, columns * pitch, top))
 
-    # channels
+    # channels, each output's drop on the metal of its line
     outputs = {"OUTP": unit.pins["OUTP"], "OUTN": unit.pins["OUTN"]}
     channels = []
     for pair in range(rows // 2):
@@ -204,42 +210,59 @@ def unit_cell_array(d, unit, edge, edge_outline, end, grid, rows, columns):
         y_s = below + 2 * CHANNEL_CLEARANCE + LINE_WIDTH + SHIELD_WIDTH / 2
         y_n = below + 3 * CHANNEL_CLEARANCE + LINE_WIDTH + SHIELD_WIDTH + LINE_WIDTH / 2
         heights = {"OUTP": y_p, "OUTN": y_n}
+        first, second = LEVELS if pair % 2 == 0 else LEVELS[::-1]
+        layers = {"OUTP": first, "OUTN": second}
         drops = {"OUTP": [], "OUTN": []}
         reach = {"OUTP": [], "OUTN": []}
         for placement in placements:
             if placement.row // 2 != pair:
                 continue
-            upper = placement.row % 2 == 1
             for net, pin in outputs.items():
                 spot = moved(pin, placement.trans)
                 x, y = spot.cx, spot.cy
-                line = heights[net]
-                near = (net == "OUTP") != upper
-                via_stack(d, x, y, "met1", "met2")
-                if near:
-                    half = LINE_WIDTH / 2
-                    drop = Rect(x - half, min(y, line), x + half, max(y, line))
-                    d.box("met2", drop)
-                else:
-                    via_stack(d, x, y, "met2", "met3")
-                    via_stack(d, x, line, "met2", "met3")
-                    half = DROP_WIDTH / 2
-                    drop = Rect(x - half, min(y, line), x + half, max(y, line))
-                    d.box("met3", drop)
+                line, layer = heights[net], layers[net]
+                # the pads reach into the unit, away from the other output's line
+                stack(d, x, y, "met1", layer, -1 if line > y else 1)
+                half = rule(f"{layer}_width") / 2
+                drop = Rect(x - half, min(y, line), x + half, max(y, line))
+                d.box(layer, drop)
                 drops[net].append(drop)
                 reach[net].append(x)
         lines = {}
         for net, y in heights.items():
-            x0 = min(reach[net]) - CHANNEL_CLEARANCE
-            x1 = max(reach[net]) + CHANNEL_CLEARANCE
+            x0 = min(reach[net]) - LINE_WIDTH / 2
+            x1 = max(reach[net]) + LINE_WIDTH / 2
             lines[net] = Rect(x0, y - LINE_WIDTH / 2, x1, y + LINE_WIDTH / 2)
-            d.box("met2", lines[net])
+            d.box(layers[net], lines[net])
         shield = Rect(0, y_s - SHIELD_WIDTH / 2, columns * pitch, y_s + SHIELD_WIDTH / 2)
-        channels.append(Channel(lines, shield, shield, drops))
+        channels.append(Channel(lines, shield, shield, drops, layers))
 
     reach = end.cell.dbbox().top
     extent = Rect(-edge_outline.width, -reach, columns * pitch + edge_outline.width, top + reach)
     return Grid(placements, channels, pitch, pair_pitch / 2, rows, columns, rails, extent)
+
+
+def stack(d, x, y, bottom, top, toward=0):
+    """A via stack from `bottom` up to `top` at (x, y) whose pads between its ends meet the
+    kit's least area, each stretched from its cuts upward when `toward` is positive, downward
+    when it is negative, and along x when it is zero."""
+    conductors = via_stack(d, x, y, bottom, top)
+    for level, pad in conductors.items():
+        if level in (bottom, top) or f"{level}_area" not in d.rules.RULES:
+            continue
+        area = d.rule(f"{level}_area")
+        if toward:
+            length = d.snap(area / pad.width + d.rules.GRID)
+            if pad.height < length:
+                pad = (Rect(pad.x0, pad.y0, pad.x1, pad.y0 + length) if toward > 0
+                       else Rect(pad.x0, pad.y1 - length, pad.x1, pad.y1))
+        else:
+            half = d.snap(area / pad.height / 2 + d.rules.GRID)
+            if pad.width < 2 * half:
+                pad = Rect(x - half, pad.y0, x + half, pad.y1)
+        d.box(level, pad)
+        conductors[level] = pad
+    return conductors
 
 
 def tap_strip(d, rect):

@@ -5,9 +5,9 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from . import vga_unit
-from .primitives import Drawing, LayoutError, Rect, cut_array, guard_ring, via_stack
+from .primitives import Drawing, LayoutError, Rect, guard_ring, via_stack
 from .unit_cell_array import (CHANNEL_CLEARANCE as CLEARANCE, check_centroids, common_centroid,
-                              tap_strip, unit_cell_array)
+                              stack, tap_strip, unit_cell_array)
 
 PORTS = ["INP", "INN", "OUTP", "OUTN", "VDD", "VSS", "VTAIL", "VCAS", "GLOAD1", "GDUMP1",
          "GLOAD2", "GDUMP2", "GLOAD3", "GDUMP3", "GLOAD4", "GDUMP4", "GLOAD5", "GDUMP5"]
@@ -28,13 +28,18 @@ RIGHT = ["INN", "VDD", "GDUMP3", "GLOAD4", "GDUMP4", "GLOAD5", "GDUMP5"]
 COLUMN_WIDTH = 0.4
 COLUMN_PITCH = 0.8
 SIDE_GAP = 0.8
-# each output's spine over the array, in unit columns, from the array's left edge
-SPINES = {"OUTP": 2.5, "OUTN": 4.5}
+# Each output's spine stands over its own drops in one unit column, and runs on fifth metal,
+# which crosses the third-metal lines and the other output's lines with the least coupling.
+SPINES = {"OUTP": 2, "OUTN": 4}
+SPINE_LAYER = "met5"
 SPINE_WIDTH = 1.0
+# the shield over each channel's tap strip, on the level between the two output lines
+SHIELD_LAYER = "met3"
 RING_WIDTH = 0.6
 RING_CLEARANCE = 0.6
-# the output lines' metal
-LINE_LAYER = "met2"
+# the most load that each output's wiring may put on the stage for sizing to meet the supply
+# limit with its margin
+OUTPUT_LOAD_LIMIT = 35e-15
 
 
 @dataclass
@@ -134,14 +139,14 @@ def build(kit, params, cell_name="vga_array"):
 
     # spines over the array, tied to their own output line in every channel
     spine = {}
-    for net, place in SPINES.items():
-        x = d.snap(place * drawn.pitch)
+    for net, column in SPINES.items():
+        x = d.snap(column * drawn.pitch + unit.pins[net].cx)
         ys = [channel.lines[net].cy for channel in drawn.channels]
-        for y in ys:
-            via_stack(d, x, y, "met2", "met4", 2, 1)
-        rect = Rect(x - SPINE_WIDTH / 2, min(ys) - SPINE_WIDTH / 2, x + SPINE_WIDTH / 2,
-                    max(ys) + SPINE_WIDTH / 2)
-        d.box("met4", rect)
+        for channel in drawn.channels:
+            stack(d, x, channel.lines[net].cy, channel.layers[net], SPINE_LAYER)
+        half = max(SPINE_WIDTH, d.rule(f"{SPINE_LAYER}_width")) / 2
+        rect = Rect(x - half, min(ys) - half, x + half, max(ys) + half)
+        d.box(SPINE_LAYER, rect)
         spine[net] = rect
 
     # the ring, and the rails and the channels' shields across to it
@@ -152,13 +157,24 @@ def build(kit, params, cell_name="vga_array"):
     for rail in drawn.rails:
         tap_strip(d, Rect(inner.x0, rail.y0, extent.x0, rail.y1))
         tap_strip(d, Rect(extent.x1, rail.y0, inner.x1, rail.y1))
+    # The shield of each channel keeps the channel's clearance from every drop, in pieces
+    # between the drops, because a drop crossing it on the next level would load the output
+    # with more than the shield saves between lines two levels apart. The tap strip under it
+    # runs whole, and each piece is tied down to it.
     for channel in drawn.channels:
-        shield = Rect(inner.x0, channel.shield.y0, inner.x1, channel.shield.y1)
-        tap_strip(d, shield)
-        d.box("met2", shield)
-        size, space = d.rule("via1_size"), d.rule("via1_space")
-        margin = d.rule("met1_via1_enclosure_end")
-        cut_array(d, "via1", shield, size, 4 * space, margin, d.rule("met2_via1_enclosure"))
+        strip = Rect(inner.x0, channel.shield.y0, inner.x1, channel.shield.y1)
+        tap_strip(d, strip)
+        drops = [drop for found in channel.drops.values() for drop in found]
+        reach = CLEARANCE + max(drop.width for drop in drops) / 2
+        edges = [strip.x0]
+        for x in sorted({drop.cx for drop in drops}):
+            edges += [x - reach, x + reach]
+        edges.append(strip.x1)
+        shortest = d.rule(f"{SHIELD_LAYER}_area") / strip.height
+        for x0, x1 in zip(edges[::2], edges[1::2]):
+            if x1 - x0 >= shortest:
+                d.box(SHIELD_LAYER, Rect(d.snap(x0), strip.y0, d.snap(x1), strip.y1))
+                stack(d, d.snap((x0 + x1) / 2), strip.cy, "met1", SHIELD_LAYER)
 
     # labels: each line on its side column, the outputs on their spines, VSS on the ring
     for net, x in columns.items():
@@ -169,9 +185,9 @@ def build(kit, params, cell_name="vga_array"):
         d.label("met4_pin", net, x, y)
     for net, rect in spine.items():
         y = drawn.channels[len(drawn.channels) // 2].lines[net].cy + SPINE_WIDTH
-        d.box("met4_pin", Rect(rect.x0, y - 0.5, rect.x1, y + 0.5))
-        d.label("met4_label", net, rect.cx, y)
-        d.label("met4_pin", net, rect.cx, y)
+        d.box(f"{SPINE_LAYER}_pin", Rect(rect.x0, y - 0.5, rect.x1, y + 0.5))
+        d.label(f"{SPINE_LAYER}_label", net, rect.cx, y)
+        d.label(f"{SPINE_LAYER}_pin", net, rect.cx, y)
     side = Rect(outer.x0, inner.y0, inner.x0, inner.y1)
     d.box("met1_pin", side)
     d.label("met1_label", "VSS", side.cx, side.cy)
@@ -197,9 +213,10 @@ def geometry(kit, params):
 
 # checks read back from the drawn layout
 
-CONDUCTORS = ["poly", "li", "met1", "met2", "met3", "met4"]
+CONDUCTORS = ["poly", "li", "met1", "met2", "met3", "met4", "met5"]
 CUTS = [("diff", "contact", "li"), ("poly", "contact", "li"), ("li", "mcon", "met1"),
-        ("met1", "via1", "met2"), ("met2", "via2", "met3"), ("met3", "via3", "met4")]
+        ("met1", "via1", "met2"), ("met2", "via2", "met3"), ("met3", "via3", "met4"),
+        ("met4", "via4", "met5")]
 
 
 def extract(path, cell, rules):
@@ -236,7 +253,7 @@ def extract(path, cell, rules):
         return l2n.make_layer(index, name)
 
     drawn = {name: layer(name) for name in ["diff", "contact", "mcon", "via1", "via2", "via3",
-                                            "nsdm"] + CONDUCTORS}
+                                            "via4", "nsdm"] + CONDUCTORS}
     implant = rules.DEVICES["nmos"]["implant"]
     ndiff = drawn["diff"] & drawn[implant]
     gate = ndiff & drawn["poly"]
@@ -302,9 +319,9 @@ def check_output_reach(found, units):
 
 def channel_clearance(path, rules, lines, cell="vga_array", clearance=None):
     """The places where a conductor of another net comes nearer than the clearance to an
-    output line along its channel. `lines` maps each output to its lines' rectangles. On the
-    lines' own metal nothing else may come near; on the other conductors only a crossing, which
-    spans the whole band about the line, may."""
+    output line along its channel. `lines` maps each output to its lines, each a rectangle and
+    its metal. On a line's own metal nothing else may come near; on the other conductors only a
+    crossing, which spans the whole band about the line, may."""
     clearance = CLEARANCE if clearance is None else clearance
     l2n, circuit, drawn, layout = extract(path, cell, rules)
     if circuit is None:
@@ -317,7 +334,10 @@ def channel_clearance(path, rules, lines, cell="vga_array", clearance=None):
             raise LayoutError(f"{path} holds no net labelled {net_name}")
         if not rects:
             raise LayoutError(f"no channel lines of {net_name} to check")
-        for rect in rects:
+        for rect, metal in rects:
+            if metal not in CONDUCTORS:
+                raise LayoutError(f"a channel line of {net_name} lies on {metal!r}, which is "
+                                  f"no conductor")
             band = kdb.Region(kdb.DBox(rect.x0, rect.y0 - clearance, rect.x1,
                                        rect.y1 + clearance).to_itype(dbu))
             for name in CONDUCTORS:
@@ -327,7 +347,35 @@ def channel_clearance(path, rules, lines, cell="vga_array", clearance=None):
                     box = piece.bbox()
                     crossing = (box.bottom <= band.bbox().bottom
                                 and box.top >= band.bbox().top)
-                    if name == LINE_LAYER or not crossing:
+                    if name == metal or not crossing:
                         found.append((net_name, name, round(box.center().x * dbu, 3),
                                       round(box.center().y * dbu, 3)))
+    return found
+
+
+def output_load(path):
+    """Each output's load from its wiring in farads, read from the extracted array: its
+    capacitance to everything else, and its part to the other output once more, because the
+    two outputs swing in opposite directions."""
+    first, second = vga_unit.OUTPUTS
+    found = dict.fromkeys(vga_unit.OUTPUTS, 0.0)
+    for one, other, farads in vga_unit.capacitors(path):
+        if one == other:
+            continue
+        for net in {one, other} & set(found):
+            found[net] += farads
+            if {one, other} == {first, second}:
+                found[net] += farads
+    return found
+
+
+def check_output_load(found, limit=OUTPUT_LOAD_LIMIT):
+    """Refuse an output whose wiring load exceeds the limit."""
+    for net in vga_unit.OUTPUTS:
+        if net not in found:
+            raise LayoutError(f"no wiring load of {net}")
+    for net, farads in sorted(found.items()):
+        if not farads <= limit * (1 + 1e-9):
+            raise LayoutError(f"{net} carries {farads * 1e15:.2f} fF of wiring load, more than "
+                              f"{limit * 1e15:.2f} fF")
     return found

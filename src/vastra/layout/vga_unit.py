@@ -810,13 +810,13 @@ VALUE = re.compile(r"^([-+0-9.eE]+)([fpnua]?)$")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
 
 
-def output_wiring(path, nets=OUTPUTS):
-    """Each net's wiring capacitance in farads: the sum of the extracted netlist's capacitors
-    that touch it."""
+def capacitors(path, nets=OUTPUTS):
+    """The extracted netlist's capacitors, each as its two nets and its farads. Refused when a
+    capacitor cannot be read or when the extracted cell has no port of `nets`."""
     path = Path(path)
     if not path.is_file():
         raise LayoutError(f"{path}: no extracted netlist")
-    found = dict.fromkeys(nets, 0.0)
+    found = []
     seen = set()
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
@@ -827,12 +827,20 @@ def output_wiring(path, nets=OUTPUTS):
         value = VALUE.match(words[3]) if len(words) >= 4 else None
         if value is None:
             raise LayoutError(f"{path}:{number}: cannot read a capacitor in '{line.strip()}'")
-        farads = float(value.group(1)) * SCALE[value.group(2)]
-        for net in {words[1], words[2]} & set(nets):
-            found[net] += farads
+        found.append((words[1], words[2], float(value.group(1)) * SCALE[value.group(2)]))
     absent = [net for net in nets if net not in seen]
     if absent:
         raise LayoutError(f"{path}: the extracted cell has no port {', '.join(absent)}")
+    return found
+
+
+def output_wiring(path, nets=OUTPUTS):
+    """Each net's wiring capacitance in farads: the sum of the extracted netlist's capacitors
+    that touch it."""
+    found = dict.fromkeys(nets, 0.0)
+    for first, second, farads in capacitors(path, nets):
+        for net in {first, second} & set(nets):
+            found[net] += farads
     return found
 
 
