@@ -293,6 +293,23 @@ figures of the fine stage, and mismatch across reset in ngspice.
        unit's drop in the headroom check.
      - Sizing subtracts I·R/8 of a 1 µm trunk (specs/vga_fine.toml) from the output's headroom
        at every corner. The trunk itself is not drawn yet.
+   * - L6
+     - The drawn sky130A array loads each output with 53.1 fF as the pole sees it (48.9 fF to
+       everything else and 4.2 fF between the outputs, counted twice), where sizing carries
+       25.3 fF and finds no design above about 38 fF. The bandwidth at ss would fall to about
+       2.6 GHz with the present sizes.
+     - serious
+     - Not fixed. The first array drawing gave 65.4 fF, and putting the outputs two metal levels
+       apart with the shield in pieces about the drops gave 53.1 fF. The floor of this floorplan
+       is about 41 fF (292 µm a side at 77 to 87 aF/µm and 42 units of 0.42 fF). Sizing with the
+       drawn figures needs 3.81 mA at tt against its 3.6 mA target, 3.76 mA with the post-layout
+       pole held to 2.9 GHz, and 3.74 mA with cascode ratios of 0.4 and 0.5 added, while 35 fF
+       passes at 3.47 mA. A shorter floorplan or a unit under 0.3 fF must come next, so
+       specs/vga_fine.toml keeps the plan's figures until then.
+     - ``vastra report wiring vga-array`` and doc/studies/array_wiring.py give the drawn
+       figures. ``test_the_specification_floorplan_follows_the_drawn_array`` and the array's
+       load test in tests/test_array_layout.py are listed misses. The trials ran ``vastra size``
+       on commit e28e29b with the drawn figures in a copy of the specification.
 
 .. list-table:: Cases from a second review of the plan
    :header-rows: 1

@@ -11,7 +11,7 @@ import klayout.lay as lay
 
 LAYER_PROPERTIES = {"sky130": "sky130A/libs.tech/klayout/tech/sky130A.lyp",
                     "sg13g2": "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"}
-WIDTH = 1600
+LONGEST = 1000
 
 
 def main(kit, cell):
@@ -31,13 +31,14 @@ def main(kit, cell):
     view.set_config("text-visible", "false")
     view.max_hier()
 
-    # the height follows the cell's aspect, so a long cell is not drawn as a thin line
+    # the picture follows the cell's aspect, so a long cell is not drawn as a thin line
     box = view.cellview(0).layout().top_cell().dbbox()
-    height = max(200, round(WIDTH * box.height() / box.width()))
+    scale = LONGEST / max(box.width(), box.height())
+    width, height = (max(200, round(side * scale)) for side in (box.width(), box.height()))
     out = Path("doc") / "pictures" / f"{cell}_{kit}.png"
-    view.resize(WIDTH, height)
+    view.resize(width, height)
     view.zoom_fit()
-    view.save_image(str(out), WIDTH, height)
+    view.save_image(str(out), width, height)
     print(f"wrote {out}")
     return 0
 

@@ -7,13 +7,14 @@ of six current-steering cells of 24, 3, 3, 4, 4 and 4 unit cells on a shared res
 The fine stage `vga_fine` stands today as a schematic on both kits (doc/vga_fine.md). Its op, ac
 and compression benches run through signoff at five corners with 40 mismatch samples, and every
 binding row of the specification is met at schematic level on both kits. The unit cell
-`vga_unit` is drawn and signed off in layout on both kits, and the code switch `vga_switch` and
-the bias `vga_bias` on sky130A. The rest of the stage's layout and the later blocks are listed
-in `signoff/pending`.
+`vga_unit` is drawn and signed off in layout on both kits, and the array `vga_array`, the code
+switch `vga_switch` and the bias `vga_bias` on sky130A. The array's outputs extract at about
+twice the wiring that sizing allows (doc/vga_fine.md, section Layout). The rest of the stage's
+layout and the later blocks are listed in `signoff/pending`.
 
 ## The tool
 
-The `vastra` command has five subcommands. They are typed from the project's root.
+The `vastra` command has six subcommands. They are typed from the project's root.
 
 | command | does | serves today |
 |---|---|---|
@@ -22,7 +23,8 @@ The `vastra` command has five subcommands. They are typed from the project's roo
 | `vastra size vga-fine --kit sky130A --spec specs/vga_fine.toml --at cells/sky130/vga_fine.param` | predicts given sizes at every corner without a search | vga-fine on both kits |
 | `vastra verify vga-fine --kit sky130A --corners tt,ss` | runs the block's benches through signoff and compares them with the prediction, with `--mc N --seed S` for mismatch samples | vga-fine on both kits |
 | `vastra verify vga-bias --kit sky130A --corners tt,ss_rlow,ff_rhigh` | runs the bias bench on the schematic and on the extracted netlist and compares them | vga-bias on sky130A |
-| `vastra layout vga-unit --kit sky130A` | draws a cell into build/KIT/gds/ | vga-unit on both kits, vga-switch and vga-bias on sky130A |
+| `vastra layout vga-unit --kit sky130A` | draws a cell into build/KIT/gds/ | vga-unit on both kits, vga-array, vga-switch and vga-bias on sky130A |
+| `vastra report wiring vga-array --kit sky130A` | prints each output's extracted wiring beside sizing's allowance | any cell that signoff has extracted |
 | `vastra check sources vga_fine` and `vastra check topology vga_fine` | check a cell's netlists on the two kits | vga_unit, vga_array, vga_switch, vga_bias and vga_fine |
 
 ## Use
@@ -39,6 +41,7 @@ The other targets each do one step.
 | `make tables` | builds every device table that sizing reads, one ngspice a core (doc/device_tables.md) |
 | `make size` | sizes the fine stage on both kits from the tables (doc/sizing.md) |
 | `make netlist`, `make layout` | build every netlist from xschem and every drawn cell |
+| `make pictures` | draws the drawn cells into doc/pictures/ for the documents |
 | `make verify` | runs the op and ac benches at tt and ss on both kits and compares them with the prediction within the tolerances of specs/vga_fine.toml, and compares the sky130A bias after extraction with its schematic |
 | `make compare KIT=sky130` | predicts the committed sizes without a search and compares them with the benches at tt |
 | `make mc KIT=sg13g2 SEED=7 RUNS=300` | runs more mismatch samples than CI does, for one kit and seed |

@@ -5,7 +5,7 @@ The fine stage is 42 unit cells `vga_unit` on a shared pair of load resistors, i
 with `m` set to its count from cells/KIT/vga_array.param, so a patch of that file changes the
 counts. The schematics are cells/sky130/vga_fine.sch and cells/sg13g2/vga_fine.sch, drawn on each
 kit's own symbols, and they include the committed sizes of `vastra size`. On sky130A the unit,
-the switch and the bias are laid out and signed off alone. The array and the whole stage are not
+the array, the switch and the bias are laid out and signed off alone. The whole stage is not
 laid out yet.
 
 ## Cells
@@ -91,25 +91,70 @@ where a voltage moves by more than the extraction tolerance of specs/vga_fine.to
 
 The cells are drawn by `vastra layout CELL --kit sky130A` with the project's own primitives, and
 signoff checks each alone with DRC, LVS and extraction. The figures are from `signoff run
-signoff/vga_fine_sky130.toml` on commit d8f5e1d.
+signoff/vga_fine_sky130.toml --only drc,lvs,pex` on commit e28e29b, and the pictures in
+doc/pictures/ are drawn from the GDS by `make pictures`.
 
 | cell | size | area | groups and rings |
 |---|---|---|---|
-| vga_unit | 16.5 × 13.2 µm | 217 µm² | the unit's devices in one row, in its own substrate ring |
-| vga_switch | 8.0 × 5.0 µm | 40 µm² | the two NMOS in a substrate ring, the two PMOS in an n-well inside an n-tap ring on VCAS |
-| vga_bias | 336.5 × 80.4 µm | 27,045 µm² | the divider, the mirror with the amplifier's load and pass device, and the reference resistor with the NMOS groups and the replica, in bands, each group in a ring of its own |
+| vga_unit | 6.62 × 11.21 µm | 74 µm² | the devices in columns, cascode drains and compensation gates on the channel edge, a substrate-tap rail on the far edge |
+| vga_array | 69.56 × 94.07 µm | 6,544 µm² | 42 units in three row pairs about shared output channels, dummy strips on the edges, a substrate ring |
+| vga_switch | 8.04 × 4.97 µm | 40 µm² | the two NMOS in a substrate ring, the two PMOS in an n-well inside an n-tap ring on VCAS |
+| vga_bias | 334.21 × 80.38 µm | 26,862 µm² | the divider, the mirror with the amplifier's load and pass device, and the reference resistor with the NMOS groups and the replica, in bands, each group in a ring of its own |
+
+The unit on ihp-sg13g2 keeps its earlier drawing in one row (29.72 × 14.21 µm), because the new
+floorplan uses sky130A's local interconnect.
+
+### Unit and array
+
+![The unit cell on sky130A](pictures/vga_unit_sky130.png)
+
+The unit's pitch along the output channel is 6.62 µm. Its devices stand in columns, with the
+load cascodes' drains and the compensation devices' gates at the edge that faces the channel,
+so each output leaves the unit after a short strap. The pair's and the tail's rows end in dummy
+gates on shared diffusion. The cascode row does not, because a dummy at its output end would tie
+to the output and add about 0.8 fF a unit side. Each output's own wiring extracts at 0.42 fF,
+above the 0.3 fF that the plan allows a unit.
+
+![The array on sky130A](pictures/vga_array_sky130.png)
+
+The 42 units stand in six rows of seven, mirrored in pairs about three channels. The units of
+each cell are spread so that every cell's centroid lies within half a pitch of the array's
+centre. In each channel the two outputs run two metal levels apart (met2 and met4, swapped from
+one channel to the next), each unit's drops stay on their own output's metal, and a grounded
+met3 shield in pieces over a contacted tap strip lies between them, at least 1 µm from every
+drop and line. The spines rise on met5 over their own output's drops. The cells' gate lines,
+VTAIL and VCAS run in bundles at the array's sides, never in a channel.
+
+The outputs' extracted wiring, from `vastra report wiring vga-array --kit sky130A` on the same
+run, lies far above the allowance that sizing carries.
+
+| output | to everything else | to the other output | load on the pole | allowance of sizing |
+|---|---|---|---|---|
+| OUTP | 48.94 fF | 4.15 fF | 53.10 fF | 25.27 fF |
+| OUTN | 48.50 fF | 4.15 fF | 52.65 fF | 25.27 fF |
+
+The drawn figures of a side are a channel run of 120.06 µm, a spine of 55.04 µm and 42 drops of
+117.39 µm in all, at 121 aF/µm with the mutual part counted twice, and 0.42 fF a unit
+(doc/studies/array_wiring.py). Sizing with those figures finds no design within its supply
+current target, so specs/vga_fine.toml keeps the plan's figures and the design review's row L6
+gives the trials.
+
+### Bias
+
+![The bias on sky130A](pictures/vga_bias_sky130.png)
 
 The bias is long because of its resistors and its mirror. The reference resistor (242 µm) and
 the two divider legs (300 and 320 µm) are straight strips, because a resistor folded into legs
 simulates with one head resistance a leg, 3 to 4% above the schematic's single device, which
-by estimate would raise VCAS by about 50 mV. The divider's legs lie side by side with a dummy strip on
-each side. The mirror's four copies of 64 fingers share four rows in the order ABCDDCBA, with a
-dummy finger at each row end, so their centroids coincide. The amplifier's input pair and tail
-are drawn ABBA and its load interleaved. The replica is the unit cell as drawn, with a strip of
-dummy tail fingers tied to VSS on each side.
+by estimate would raise VCAS by about 50 mV. The divider's legs lie side by side with a dummy
+strip on each side. The mirror's four copies of 64 fingers share four rows in the order
+ABCDDCBA, with a dummy finger at each row end, so their centroids coincide. The amplifier's
+input pair and tail are drawn ABBA and its load interleaved. The replica is the unit cell as
+drawn, with the array's dummy strips on its sides.
 
 After extraction the bias bench moved as follows (`vastra verify vga-bias --kit sky130A
---corners tt,ss_rlow,ff_rhigh` on commit d8f5e1d).
+--corners tt,ss_rlow,ff_rhigh` on commit e28e29b, the same figures as on commit d8f5e1d with
+the earlier unit).
 
 | corner | VCAS | tail line | replica's node |
 |---|---|---|---|
