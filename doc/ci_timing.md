@@ -180,3 +180,22 @@ netlist (`vastra verify vga-bias` in `make verify`).
 On sky130A the DRC of the three drawn cells took 18 s, LVS 10 s and extraction 10 s, as
 signoff's output gives them. The tests grew by about 50 s, most of it the DRC runs of the
 primitives and the bias layout's tests.
+
+## Run on commit d690495
+
+This run adds the array `vga_array` as a cell on both kits, the redrawn unit and the array's
+layout on sky130A with DRC, LVS and extraction, the extraction of the array and the unit in the
+tests, and the wiring report.
+
+| step | wall time on two CPUs | budget in the architecture, section 6 |
+|---|---|---|
+| install (package and pytest) | 7 s | 6 core-minutes with the tests |
+| tables, sizing, netlists and layouts of both kits | 2 min 48 s | 6 core-minutes for the tables, 2 for sizing, netlists and layouts |
+| tests (502 cases and 4 listed misses) | 3 min 0 s | included in the first row |
+| source scan and topology check of five cells | 6 s | not budgeted |
+| prediction and the extracted bias (`make verify`) | 30 s | not budgeted |
+| `signoff run` of both configurations | 7 min 5 s | 30 core-minutes for each kit's fine stage |
+| whole run | 13 min 36 s (user 20 min 55 s, system 1 min 26 s) | 50 minutes on two CPUs |
+
+On sky130A the DRC of the four drawn cells took 21 s, extraction 22 s and LVS 23 s, as
+signoff's output gives them, and the three faults 53 s.
