@@ -299,9 +299,13 @@ figures of the fine stage, and mismatch across reset in ngspice.
        25.3 fF and finds no design above about 38 fF. The bandwidth at ss would fall to about
        2.6 GHz with the present sizes.
      - serious
-     - Not fixed. The first array drawing gave 65.4 fF, and putting the outputs two metal levels
-       apart with the shield in pieces about the drops gave 53.1 fF. The floor of this floorplan
-       is about 41 fF (292 µm a side at 77 to 87 aF/µm and 42 units of 0.42 fF). Sizing with the
+     - Not fixed after three trials. The first array drawing gave 65.4 fF, and putting the
+       outputs two metal levels apart with the shield in pieces about the drops gave 53.1 fF,
+       which is kept. Stacking both outputs on one track (met2 under met4) shortened the drops
+       to 71 µm and gave 49.6 fF without a shield between them and 53.2 fF with one, and was not
+       kept, because it drops the channel's shield and still lies far above what sizing carries.
+       The floor of this floorplan is about 41 fF (292 µm a side at 77 to 87 aF/µm and 42 units
+       of 0.42 fF), and the spine with its ties alone takes about 7.7 fF a side. Sizing with the
        drawn figures needs 3.81 mA at tt against its 3.6 mA target, 3.76 mA with the post-layout
        pole held to 2.9 GHz, and 3.74 mA with cascode ratios of 0.4 and 0.5 added, while 35 fF
        passes at 3.47 mA. A shorter floorplan or a unit under 0.3 fF must come next, so
