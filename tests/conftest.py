@@ -1,3 +1,4 @@
+import subprocess
 from pathlib import Path
 
 import klayout.db as kdb
@@ -27,3 +28,47 @@ def gates(path, rules):
     scale = layout.dbu
     return sorted((box.left * scale, box.bottom * scale, box.width() * scale, box.height() * scale)
                   for box in (polygon.bbox() for polygon in found.each_merged()))
+
+
+METALS = ("li", "met1", "met2", "met3", "met4", "met5")
+
+
+def metal_labels(path, rules, cell):
+    """Each label in the top cell of a GDS file on a metal's label layer, as its text, its x in
+    um and whether it stands on drawn metal of its own layer."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    assert top.name == cell
+    labelled = []
+    for name in METALS:
+        if f"{name}_label" not in rules.LAYERS:
+            continue
+        label_layer = layout.find_layer(*rules.LAYERS[f"{name}_label"])
+        if label_layer is None:
+            continue
+        drawn = region(layout, top, rules.LAYERS[name])
+        for shape in top.shapes(label_layer).each():
+            if shape.is_text():
+                spot = kdb.Box(shape.text.trans.disp, shape.text.trans.disp).enlarged(1, 1)
+                labelled.append((shape.text.string, shape.text.trans.disp.x * layout.dbu,
+                                 drawn.interacting(kdb.Region(spot)).count() > 0))
+    return labelled
+
+
+def signoff_extract(root, folder, cell, ports, gds):
+    """Signoff's extracted netlist of a drawn cell against the project's schematic. A failed
+    extraction stops the test, so that a listed miss cannot hide it."""
+    schematic = root / "build" / "sky130" / "netlist" / f"{cell}.spice"
+    config = folder / f"{cell}.toml"
+    config.write_text(f'kind = "analog"\nkit = "sky130"\n\n[library]\ncells = ["{cell}"]\n'
+                      f'layout = "{gds.parent}/{{cell}}.gds"\nschematic = "{schematic}"\n\n'
+                      f'[[cell]]\nname = "{cell}"\nports = "{" ".join(ports)}"\n')
+    done = subprocess.run(["signoff", "extract", str(config), cell, "--out",
+                           str(folder / f"{cell}_out"), "--to", str(folder)], cwd=root,
+                          capture_output=True, text=True, timeout=600)
+    netlist = folder / f"{cell}.spice"
+    if done.returncode != 0 or not netlist.is_file():
+        raise RuntimeError(f"signoff extract of {cell} failed: "
+                           f"{(done.stdout + done.stderr).strip()[-400:]}")
+    return netlist

@@ -1,4 +1,3 @@
-import subprocess
 from collections import Counter
 
 import klayout.db as kdb
@@ -11,6 +10,8 @@ from vastra.layout import rules_sky130, vga_array, vga_unit
 from vastra.layout.primitives import LayoutError, Rect
 from vastra.layout.unit_cell_array import Placement, centroid_offsets, check_centroids
 from vastra.params import read_params
+
+from conftest import metal_labels, signoff_extract
 
 RULES = rules_sky130
 KIT = get_kit("sky130A")
@@ -192,22 +193,9 @@ def test_outputs_lie_two_levels_apart_and_swap_between_channels(array):
 
 def test_every_port_is_labelled_once_on_metal_in_the_top_cell(array):
     _, _, path = array
-    layout = kdb.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-    found = Counter()
-    for name in ("li", "met1", "met2", "met3", "met4", "met5"):
-        label = layout.find_layer(*RULES.LAYERS[f"{name}_label"])
-        metal = layout.find_layer(*RULES.LAYERS[name])
-        if label is None:
-            continue
-        drawn = kdb.Region(top.shapes(metal)) if metal is not None else kdb.Region()
-        for shape in top.shapes(label).each():
-            if shape.is_text():
-                spot = kdb.Box(shape.text.trans.disp, shape.text.trans.disp).enlarged(1, 1)
-                assert drawn.interacting(kdb.Region(spot)).count(), shape.text.string
-                found[shape.text.string] += 1
-    assert found == Counter(vga_array.PORTS)
+    labels = metal_labels(path, RULES, "vga_array")
+    assert all(on for _, _, on in labels), labels
+    assert Counter(text for text, _, _ in labels) == Counter(vga_array.PORTS)
 
 
 def test_drawn_figures_follow_the_geometry(array):
@@ -280,26 +268,15 @@ def extracted(array, root, tmp_path_factory):
     """Signoff's extraction of the drawn array and of the unit, by cell."""
     _, params, path = array
     folder = tmp_path_factory.mktemp("extracted")
-    unit = vga_unit.draw(KIT, params)
-    unit.write(path.parent / "vga_unit.gds")
-    found = {}
-    for cell, ports in (("vga_array", vga_array.PORTS), ("vga_unit", vga_unit.PORTS)):
-        schematic = root / "build" / "sky130" / "netlist" / f"{cell}.spice"
-        config = folder / f"{cell}.toml"
-        config.write_text(f'kind = "analog"\nkit = "sky130"\n\n[library]\ncells = ["{cell}"]\n'
-                          f'layout = "{path.parent}/{{cell}}.gds"\nschematic = "{schematic}"\n\n'
-                          f'[[cell]]\nname = "{cell}"\nports = "{" ".join(ports)}"\n')
-        subprocess.run(["signoff", "extract", str(config), cell, "--out",
-                        str(folder / f"{cell}_out"), "--to", str(folder)], cwd=root,
-                       capture_output=True, text=True, timeout=600)
-        found[cell] = folder / f"{cell}.spice"
-    return found
+    vga_unit.draw(KIT, params).write(path.parent / "vga_unit.gds")
+    return {cell: signoff_extract(root, folder, cell, ports, path.parent / f"{cell}.gds")
+            for cell, ports in (("vga_array", vga_array.PORTS), ("vga_unit", vga_unit.PORTS))}
 
 
 @pytest.mark.xfail(reason="each output of the array loads the stage with 53.1 fF (OUTP) and "
                           "52.7 fF (OUTN): 42 units of 0.42 fF, 120 um of line, 117 um of drops "
                           "and a 55 um spine a side, and 4.2 fF between the outputs, counted "
-                          "twice", strict=True)
+                          "twice", strict=True, raises=LayoutError)
 def test_each_output_wiring_load_in_the_extracted_array_is_at_most_the_limit(extracted):
     found = vga_array.output_load(extracted["vga_array"])
     vga_array.check_output_load(found)
@@ -330,7 +307,7 @@ def test_the_reported_output_wiring_matches_a_hand_calculation(array, extracted,
                           "drops 42 um) because sizing with the drawn figures (120, 55 and "
                           "117 um at 121 aF/um, and 0.42 fF a unit) finds no design within the "
                           "supply-current target: the best candidate needs 3.74 mA against "
-                          "3.6 mA", strict=True)
+                          "3.6 mA", strict=True, raises=AssertionError)
 def test_the_specification_floorplan_follows_the_drawn_array(array, root):
     _, params, _ = array
     drawn = vga_array.geometry(KIT, params)

@@ -3,7 +3,7 @@ from collections import Counter
 import klayout.db as kdb
 import pytest
 
-from conftest import gates, region
+from conftest import gates, metal_labels, region
 from vastra.kits import get_kit
 from vastra.layout import rules_sky130, vga_bias, vga_unit
 from vastra.layout.nwell import ring_closed
@@ -213,21 +213,10 @@ def test_ring_check_finds_no_ring_around_two_groups(bias):
 # ports
 
 def test_every_port_is_labelled_once_on_metal_in_the_top_cell(bias):
-    _, _, _, layout = bias
-    top = layout.top_cell()
-    found = Counter()
-    for name in ("li", "met1", "met2", "met3"):
-        label = layout.find_layer(*RULES.LAYERS[f"{name}_label"])
-        metal = layout.find_layer(*RULES.LAYERS[name])
-        if label is None:
-            continue
-        drawn = kdb.Region(top.shapes(metal)) if metal is not None else kdb.Region()
-        for shape in top.shapes(label).each():
-            if shape.is_text():
-                spot = kdb.Box(shape.text.trans.disp, shape.text.trans.disp).enlarged(1, 1)
-                assert drawn.interacting(kdb.Region(spot)).count(), shape.text.string
-                found[shape.text.string] += 1
-    assert found == Counter(vga_bias.PORTS)
+    _, _, path, _ = bias
+    labels = metal_labels(path, RULES, "vga_bias")
+    assert all(on for _, _, on in labels), labels
+    assert Counter(text for text, _, _ in labels) == Counter(vga_bias.PORTS)
 
 
 # refusals

@@ -1,11 +1,10 @@
-import subprocess
 import sys
 from dataclasses import astuple
 
 import klayout.db as kdb
 import pytest
 
-from conftest import gates, region
+from conftest import gates, metal_labels, region, signoff_extract
 from vastra.cli import main
 from vastra.kits import get_kit
 from vastra.layout import rules_sg13g2, rules_sky130, vga_array, vga_switch, vga_unit
@@ -277,50 +276,20 @@ def test_missing_or_garbled_extraction_is_refused(tmp_path, text, message):
 @pytest.mark.xfail(reason="each output of the redrawn unit extracts at 0.42 fF (OUTP) and "
                           "0.415 fF (OUTN): the compensation gate's contact and field poly take "
                           "about 0.19 fF, the drain column 0.15 fF (0.07 fF of it to the "
-                          "cascode's source column) and the pin 0.06 fF", strict=True)
+                          "cascode's source column) and the pin 0.06 fF", strict=True,
+                   raises=LayoutError)
 def test_each_output_own_wiring_in_the_extracted_unit_is_at_most_the_limit(columns, root,
                                                                           tmp_path):
     _, path, _ = columns
-    schematic = root / "build" / "sky130" / "netlist" / "vga_unit.spice"
-    config = tmp_path / "unit.toml"
-    config.write_text(f'kind = "analog"\nkit = "sky130"\n\n[library]\ncells = ["vga_unit"]\n'
-                      f'layout = "{path.parent}/{{cell}}.gds"\nschematic = "{schematic}"\n\n'
-                      f'[[cell]]\nname = "vga_unit"\n'
-                      f'ports = "{" ".join(vga_unit.PORTS)}"\n')
-    subprocess.run(["signoff", "extract", str(config), "vga_unit", "--out",
-                    str(tmp_path / "out"), "--to", str(tmp_path / "extracted")], cwd=root,
-                   capture_output=True, text=True, timeout=300)
-    found = vga_unit.output_wiring(tmp_path / "extracted" / "vga_unit.spice")
+    found = vga_unit.output_wiring(signoff_extract(root, tmp_path, "vga_unit", vga_unit.PORTS,
+                                                   path))
     vga_unit.check_output_wiring(found)
-
-
-def metal_labels(path, rules, cell):
-    """Each label in the top cell of a GDS file that stands on drawn metal of its own layer, as
-    its text and its x in um."""
-    layout = kdb.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-    assert top.name == cell
-    labelled = []
-    for name in ("li", "met1", "met2"):
-        if f"{name}_label" not in rules.LAYERS:
-            continue
-        label_layer = layout.find_layer(*rules.LAYERS[f"{name}_label"])
-        drawn_layer = layout.find_layer(*rules.LAYERS[name])
-        if label_layer is None or drawn_layer is None:
-            continue
-        drawn = kdb.Region(top.shapes(drawn_layer))
-        for shape in top.shapes(label_layer).each():
-            if shape.is_text():
-                spot = kdb.Box(shape.text.trans.disp, shape.text.trans.disp).enlarged(1, 1)
-                if drawn.interacting(kdb.Region(spot)).count():
-                    labelled.append((shape.text.string, shape.text.trans.disp.x * layout.dbu))
-    return labelled
 
 
 def test_unit_cell_labels_every_port_on_metal_in_its_top_cell(unit):
     path, _, rules = unit
-    assert {text for text, _ in metal_labels(path, rules, "vga_unit")} == set(vga_unit.PORTS)
+    assert {text for text, _, on in metal_labels(path, rules, "vga_unit") if on} == \
+        set(vga_unit.PORTS)
 
 
 @pytest.mark.parametrize("rules", [rules_sky130, rules_sg13g2])
@@ -428,7 +397,7 @@ def test_switch_ring_opened_below_its_devices_is_found(switch, tmp_path, kind, l
 
 def test_switch_labels_every_port_once_on_metal_with_the_input_left(switch):
     path, _ = switch
-    labels = metal_labels(path, rules_sky130, "vga_switch")
+    labels = [(text, x) for text, x, on in metal_labels(path, rules_sky130, "vga_switch") if on]
     assert sorted(text for text, _ in labels) == sorted(vga_switch.PORTS)
     place = dict(labels)
     assert all(place[net] < min(place[output] for output in vga_switch.OUTPUTS)

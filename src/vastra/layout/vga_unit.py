@@ -339,6 +339,19 @@ class Capacitor:
                     round(box.top, 6))
 
 
+def tap_rail(d, layers, rail):
+    """A contacted substrate-tap rail on first metal, in its implant."""
+    rule = d.rule
+    for layer in ("tap", "li", "met1"):
+        d.box(layer, rail)
+    margin = max(rule("contact_space"), rule("mcon_space")) / 2 + SLACK
+    cut_array(d, "contact", rail, layers.contact, rule("contact_space"), margin,
+              rule("tap_contact_enclosure_end"))
+    cut_array(d, "mcon", rail, rule("mcon_size"), rule("mcon_space"), margin,
+              rule("met1_mcon_enclosure_end"))
+    d.box(d.rules.TAP_IMPLANT, rail.grown(0, rule("implant_diff_enclosure")))
+
+
 def draw_columns(kit, params, cell_name):
     rules = rules_for(kit)
     sizes = {group: finger_size(params, group)
@@ -418,14 +431,7 @@ def draw_columns(kit, params, cell_name):
 
     # rail and implants
     rail = Rect(0, 0, pitch, RAIL_HEIGHT)
-    for layer in ("tap", "li", "met1"):
-        d.box(layer, rail)
-    margin = max(rule("contact_space"), rule("mcon_space")) / 2 + SLACK
-    cut_array(d, "contact", rail, layers.contact, rule("contact_space"), margin,
-              rule("tap_contact_enclosure_end"))
-    cut_array(d, "mcon", rail, rule("mcon_size"), rule("mcon_space"), margin,
-              rule("met1_mcon_enclosure_end"))
-    d.box(d.rules.TAP_IMPLANT, rail.grown(0, rule("implant_diff_enclosure")))
+    tap_rail(d, layers, rail)
     # the implant spans the pitch, so that the units' implants abut in the array
     every = list(rows.values())
     enclosure = rule("implant_diff_enclosure")
@@ -760,14 +766,7 @@ def edge_strip(kit, params, unit, cell_name="vga_unit_edge"):
     d.box("met1", Rect(strap_x - half, unit.rail.y0, strap_x + half, top))
     edge = d.snap(strap_x - half - rule("diff_space"))
     rail = Rect(edge, unit.rail.y0, 0, unit.rail.y1)
-    for layer in ("tap", "li", "met1"):
-        d.box(layer, rail)
-    margin = max(rule("contact_space"), rule("mcon_space")) / 2 + SLACK
-    cut_array(d, "contact", rail, layers.contact, rule("contact_space"), margin,
-              rule("tap_contact_enclosure_end"))
-    cut_array(d, "mcon", rail, rule("mcon_size"), rule("mcon_space"), margin,
-              rule("met1_mcon_enclosure_end"))
-    d.box(d.rules.TAP_IMPLANT, rail.grown(0, rule("implant_diff_enclosure")))
+    tap_rail(d, layers, rail)
     tail = unit.rows["tail"].diffusion
     enclosure = rule("implant_diff_enclosure")
     d.box(d.rules.DEVICES["nmos"]["implant"],
@@ -790,14 +789,7 @@ def end_row(kit, params, unit, cell_name="vga_unit_end"):
     for _, local in found.columns:
         d.box("li", Rect(local.x0, unit.rail.y0, local.x1, local.y1))
     rail = unit.rail
-    for layer in ("tap", "li", "met1"):
-        d.box(layer, rail)
-    margin = max(rule("contact_space"), rule("mcon_space")) / 2 + SLACK
-    cut_array(d, "contact", rail, layers.contact, rule("contact_space"), margin,
-              rule("tap_contact_enclosure_end"))
-    cut_array(d, "mcon", rail, rule("mcon_size"), rule("mcon_space"), margin,
-              rule("met1_mcon_enclosure_end"))
-    d.box(d.rules.TAP_IMPLANT, rail.grown(0, rule("implant_diff_enclosure")))
+    tap_rail(d, layers, rail)
     enclosure = rule("implant_diff_enclosure")
     d.box(d.rules.DEVICES["nmos"]["implant"],
           Rect(0, found.diffusion.y0 - enclosure, unit.pitch, found.diffusion.y1 + enclosure))
