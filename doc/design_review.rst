@@ -294,26 +294,26 @@ figures of the fine stage, and mismatch across reset in ngspice.
      - Sizing subtracts I·R/8 of a 1 µm trunk (specs/vga_fine.toml) from the output's headroom
        at every corner. The trunk itself is not drawn yet.
    * - L6
-     - The drawn sky130A array loads each output with 53.1 fF as the pole sees it (48.9 fF to
-       everything else and 4.2 fF between the outputs, counted twice), where sizing carries
+     - The drawn sky130A array loads each output with 50.3 fF as the pole sees it (46.2 fF to
+       everything else and 4.1 fF between the outputs, counted twice), where sizing carries
        25.3 fF and finds no design above about 38 fF. The bandwidth at ss would fall to about
        2.6 GHz with the present sizes.
      - serious
-     - Not fixed after three trials. The first array drawing gave 65.4 fF, and putting the
-       outputs two metal levels apart with the shield in pieces about the drops gave 53.1 fF,
-       which is kept. Stacking both outputs on one track (met2 under met4) shortened the drops
-       to 71 µm and gave 49.6 fF without a shield between them and 53.2 fF with one, and was not
-       kept, because it drops the channel's shield and still lies far above what sizing carries.
-       The floor of this floorplan is about 41 fF (292 µm a side at 77 to 87 aF/µm and 42 units
-       of 0.42 fF), and the spine with its ties alone takes about 7.7 fF a side. Sizing with the
-       drawn figures needs 3.81 mA at tt against its 3.6 mA target, 3.76 mA with the post-layout
-       pole held to 2.9 GHz, and 3.74 mA with cascode ratios of 0.4 and 0.5 added, while 35 fF
-       passes at 3.47 mA. A shorter floorplan or a unit under 0.3 fF must come next, so
-       specs/vga_fine.toml keeps the plan's figures until then.
+     - Not fixed after four trials. The first array drawing gave 65.4 fF. Putting the outputs
+       two metal levels apart with the shield in pieces about the drops gave 53.1 fF. Stacking
+       both outputs on one track (met2 under met4) gave 49.6 fF without a shield between them
+       and 53.2 fF with one, and was not kept, because it drops the channel's shield. Trimming
+       the unit's output drain contacts and the compensation gate's poly took the unit from
+       0.42 to 0.36 fF and the array to 50.3 fF, which is kept. The floor of this floorplan is
+       about 41 fF, and the spine with its ties alone takes about 7.7 fF a side. Sizing with the
+       drawn figures needs 3.71 mA at tt against its 3.6 mA target, and at the figures of the
+       second trial 3.76 mA with the post-layout pole held to 2.9 GHz and 3.74 mA with cascode
+       ratios of 0.4 and 0.5 added, while 35 fF passes at 3.47 mA. A shorter floorplan or a
+       smaller unit must come next, so specs/vga_fine.toml keeps the plan's figures until then.
      - ``vastra report wiring vga-array`` and doc/studies/array_wiring.py give the drawn
        figures. ``test_the_specification_floorplan_follows_the_drawn_array`` and the array's
        load test in tests/test_array_layout.py are listed misses. The trials ran ``vastra size``
-       on commit e28e29b with the drawn figures in a copy of the specification.
+       with the drawn figures in a copy of the specification, on the sizing of commit 8c1201e.
 
 .. list-table:: Cases from a second review of the plan
    :header-rows: 1

@@ -273,9 +273,9 @@ def extracted(array, root, tmp_path_factory):
             for cell, ports in (("vga_array", vga_array.PORTS), ("vga_unit", vga_unit.PORTS))}
 
 
-@pytest.mark.xfail(reason="each output of the array loads the stage with 53.1 fF (OUTP) and "
-                          "52.7 fF (OUTN): 42 units of 0.42 fF, 120 um of line, 117 um of drops "
-                          "and a 55 um spine a side, and 4.2 fF between the outputs, counted "
+@pytest.mark.xfail(reason="each output of the array loads the stage with 50.3 fF (OUTP) and "
+                          "50.0 fF (OUTN): 42 units of 0.36 fF, 120 um of line, 117 um of drops "
+                          "and a 55 um spine a side, and 4.1 fF between the outputs, counted "
                           "twice", strict=True, raises=LayoutError)
 def test_each_output_wiring_load_in_the_extracted_array_is_at_most_the_limit(extracted):
     found = vga_array.output_load(extracted["vga_array"])
@@ -305,8 +305,8 @@ def test_the_reported_output_wiring_matches_a_hand_calculation(array, extracted,
 
 @pytest.mark.xfail(reason="the specification keeps the plan's figures (run 210, spine 60 and "
                           "drops 42 um) because sizing with the drawn figures (120, 55 and "
-                          "117 um at 121 aF/um, and 0.42 fF a unit) finds no design within the "
-                          "supply-current target: the best candidate needs 3.74 mA against "
+                          "117 um at 121 aF/um, and 0.36 fF a unit) finds no design within the "
+                          "supply-current target: the best candidate needs 3.71 mA against "
                           "3.6 mA", strict=True, raises=AssertionError)
 def test_the_specification_floorplan_follows_the_drawn_array(array, root):
     _, params, _ = array

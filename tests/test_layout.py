@@ -146,6 +146,60 @@ def test_finger_counts_the_array_unit_does_not_draw_are_refused(root, group, fin
         vga_unit.draw(get_kit("sky130A"), dict(params, **{f"{group}_nf": fingers}))
 
 
+@pytest.mark.parametrize("width, fits", [(0.84, True), (0.845, False)])
+def test_unit_whose_rows_need_more_than_the_pitch_is_refused(root, width, fits):
+    params = dict(read_params(root / "cells" / "sky130" / "vga_unit.param"),
+                  compensation_w=width)
+    if fits:
+        assert vga_unit.build(get_kit("sky130A"), params).pitch == vga_unit.COLUMN_PITCH
+    else:
+        with pytest.raises(LayoutError, match="rows need a pitch of 6.63 um, more than the "
+                                              "6.62 um"):
+            vga_unit.build(get_kit("sky130A"), params)
+
+
+def probe_strip(width, contacts):
+    layers = vga_unit.Layers(Drawing(rules_sky130, "probe"))
+    return vga_unit.strip(layers, width, [0.15], ["A", "B"], ["G"], 0, 0, contacts=contacts)
+
+
+@pytest.mark.parametrize("width, fits", [(0.63, True), (0.625, False)])
+def test_contacts_kept_at_one_end_must_fit_across_the_diffusion(width, fits):
+    if fits:
+        _, local = probe_strip(width, {0: ("top", 2)}).columns[0]
+        assert local.height == pytest.approx(width + 0.04)
+    else:
+        with pytest.raises(LayoutError, match="2 contacts do not fit across 0.625 um"):
+            probe_strip(width, {0: ("top", 2)})
+
+
+@pytest.mark.parametrize("first, second", [("top", "bottom"), ("bottom", "top")])
+def test_contacts_kept_at_one_end_stand_at_that_end(first, second):
+    found = probe_strip(1.01, {0: (first, 1), 1: (second, 1)})
+    ends = {side: local for side, (_, local) in zip((first, second), found.columns)}
+    assert ends["top"].y1 == pytest.approx(1.01 - 0.06 + 0.08)
+    assert ends["bottom"].y0 == pytest.approx(0.06 - 0.08)
+    assert ends["bottom"].y1 < ends["top"].y0
+
+
+def test_contacts_kept_at_no_end_are_refused():
+    with pytest.raises(LayoutError, match="contacts kept at 'middle'"):
+        probe_strip(1.01, {0: ("middle", 1)})
+
+
+@pytest.mark.parametrize("space, fits", [(0.48, True), (0.485, False)])
+def test_compensation_gate_contact_too_near_the_columns_is_refused(space, fits):
+    rules = type(sys)("rules_probe")
+    rules.__dict__.update(vars(rules_sky130))
+    rules.RULES = dict(rules_sky130.RULES, li_space=(space, "li.3"))
+    sizes = {"compensation": (0.68, 0.15, 1)}
+    if fits:
+        vga_unit.Capacitor(rules, sizes, "OUTN")
+    else:
+        with pytest.raises(LayoutError, match="contact is too near the columns"):
+            vga_unit.Capacitor(rules, sizes, "OUTN")
+
+
 # the array's unit on sky130A
 
 @pytest.fixture(scope="module")
@@ -273,10 +327,10 @@ def test_missing_or_garbled_extraction_is_refused(tmp_path, text, message):
         vga_unit.output_wiring(path)
 
 
-@pytest.mark.xfail(reason="each output of the redrawn unit extracts at 0.42 fF (OUTP) and "
-                          "0.415 fF (OUTN): the compensation gate's contact and field poly take "
-                          "about 0.19 fF, the drain column 0.15 fF (0.07 fF of it to the "
-                          "cascode's source column) and the pin 0.06 fF", strict=True,
+@pytest.mark.xfail(reason="each output of the redrawn unit extracts at 0.357 fF (OUTP) and "
+                          "0.354 fF (OUTN): the compensation gate's pad, neck and endcap take "
+                          "about 0.175 fF (0.11 fF of it to the substrate), the drain column "
+                          "and its bridge most of the rest and the pin 0.05 fF", strict=True,
                    raises=LayoutError)
 def test_each_output_own_wiring_in_the_extracted_unit_is_at_most_the_limit(columns, root,
                                                                           tmp_path):

@@ -51,6 +51,11 @@ TAIL_ROW = (["VSS", "VSS", "TAIL", "VSS", "TAIL", "TAIL"],
 PAIR_ROW = (["DP", "DP", "TAIL", "DN", "DN"], ["DP", "INP", "INN", "DN"])
 CASCODE_ROW = (["OUTN", "DP", "VDD", "DN", "OUTP"], ["GLOAD", "GDUMP", "GDUMP", "GLOAD"])
 COMPENSATION_ROW = (["GLOAD", "GLOAD", "GLOAD", "GLOAD"], ["GLOAD", None, "GLOAD"])
+# The output columns keep two contacts at the channel end, so that their local interconnect
+# runs beside the pair's drain columns for less of the width. The pair's drain columns keep
+# every contact, because the cascode's source is a low-impedance node where contact resistance
+# counts.
+CASCODE_CONTACTS = {0: ("top", 2), 4: ("top", 2)}
 # vertical second-metal pins, left to right from the cell's middle, in pin pitches; the array's
 # third-metal lines cross them all and drop a via on their own
 PIN_PLACES = {"GLOAD": -4, "INP": -3, "VTAIL": -1, "GDUMP": 0, "VDD": 1, "INN": 3}
@@ -74,6 +79,9 @@ FLOORPLANS = {"sky130A": "columns", "ihp-sg13g2": "row"}
 # the pitch along the output channel and each output's own wiring in the unit signed off alone
 # (the architecture, section 3.5)
 PITCH_LIMIT = 10.0
+# the pitch of the column floorplan, which the array's channel and the specification's
+# floorplan figures are drawn for; the rows must fit within it
+COLUMN_PITCH = 6.62
 OUTPUT_WIRING_LIMIT = 0.3e-15
 
 
@@ -191,11 +199,14 @@ class Layers:
         return pad, local
 
 
-def strip(layers, width, lengths, nets, gates, x0, y0, wide=None):
+def strip(layers, width, lengths, nets, gates, x0, y0, wide=None, contacts=None):
     """Fingers on one diffusion with its lower left corner at (x0, y0), every column contacted
-    and covered with local interconnect. `wide` maps an inner column to a larger width."""
+    and covered with local interconnect. `wide` maps an inner column to a larger width, and
+    `contacts` maps a column to the end of the diffusion and the count of contacts that it
+    keeps, where the others fill the whole width."""
     d = layers.d
     wide = wide or {}
+    contacts = contacts or {}
     if len(nets) != len(lengths) + 1 or len(gates) != len(lengths):
         raise LayoutError(f"a strip of {len(lengths)} gates needs {len(lengths) + 1} column nets")
     x = x0 + layers.end
@@ -217,23 +228,32 @@ def strip(layers, width, lengths, nets, gates, x0, y0, wide=None):
 
     columns = []
     half = layers.contact / 2
-    for net, cx in zip(nets, centres):
+    space, end = d.rule("contact_space"), d.rule("diff_contact_enclosure_end")
+    for index, (net, cx) in enumerate(zip(nets, centres)):
         cx = d.snap(cx)
-        cuts = cut_array(d, "contact", Rect(cx - half, y0, cx + half, y0 + width),
-                         layers.contact, d.rule("contact_space"), 0,
-                         d.rule("diff_contact_enclosure_end"))
+        low, high = y0, y0 + width
+        if index in contacts:
+            side, count = contacts[index]
+            if side not in ("top", "bottom"):
+                raise LayoutError(f"contacts kept at '{side}', not at the top or the bottom")
+            reach = 2 * end + count * layers.contact + (count - 1) * space
+            if reach > width + 1e-9:
+                raise LayoutError(f"{count} contacts do not fit across {width:g} um")
+            low, high = (high - reach, high) if side == "top" else (low, low + reach)
+        cuts = cut_array(d, "contact", Rect(cx - half, low, cx + half, high), layers.contact,
+                         space, 0, end)
         local = Rect(cuts.x0, cuts.y0 - layers.li_end, cuts.x1, cuts.y1 + layers.li_end)
         d.box("li", local)
         columns.append((net, local))
     return Strip(diffusion, poly, list(gates), columns)
 
 
-def centred(layers, width, lengths, nets, gates, cx, y0, wide=None):
+def centred(layers, width, lengths, nets, gates, cx, y0, wide=None, contacts=None):
     """A strip whose middle lies at cx."""
     trial = strip(Layers(Drawing(layers.d.rules, "trial")), width, lengths, nets, gates, 0, 0,
                   wide)
     return strip(layers, width, lengths, nets, gates,
-                 layers.d.snap(cx - trial.diffusion.width / 2), y0, wide)
+                 layers.d.snap(cx - trial.diffusion.width / 2), y0, wide, contacts)
 
 
 def merged(rects, space):
@@ -269,20 +289,32 @@ class Capacitor:
         layers = Layers(part)
         width, length, _ = sizes["compensation"]
         nets, gates = COMPENSATION_ROW
+        # The columns are contacted at the end away from the gate's contact, which then stands
+        # at the poly contact's spacing from the diffusion, so that the least poly and local
+        # interconnect on the output lie outside the diffusion.
         self.strip = strip(layers, part.snap(width), [length] * len(gates), nets,
-                           [gate or net for gate in gates], 0, 0)
+                           [gate or net for gate in gates], 0, 0,
+                           contacts=dict.fromkeys(range(len(nets)), ("bottom", 1)))
         rule = part.rule
         pad_end = rule("poly_contact_enclosure_end")
-        # the gate's contact keeps the local interconnect spacing to the columns beside it
+        near = part.snap(rule("poly_contact_diff_space") + layers.contact / 2)
+        columns_top = max(local.y1 for _, local in self.strip.columns)
+        if self.strip.diffusion.y1 + near - layers.contact / 2 - layers.li_end < (
+                columns_top + rule("li_space") - 1e-9):
+            raise LayoutError("the compensation gate's contact is too near the columns' local "
+                              "interconnect")
+        # the dummies' contacts keep the local interconnect spacing to the columns beside them
         clear = max(rule("poly_contact_diff_space"),
                     2 * layers.li_end + rule("li_space")
                     - rule("diff_contact_enclosure_end")) + layers.contact / 2
         diffusion = self.strip.diffusion
         gate = self.strip.gates[1]
-        pad, local = layers.poly_contact(gate.cx, part.snap(diffusion.y1 + clear))
+        pad, local = layers.poly_contact(gate.cx, part.snap(diffusion.y1 + near))
         part.box("poly", Rect(gate.x0, gate.y1 - SLACK, gate.x1, pad.y1))
         pads = [pad]
         self.upright_contact = local
+        half = layers.contact / 2
+        self.upright_cut = Rect(local.x0, local.cy - half, local.x1, local.cy + half)
         low = part.snap(diffusion.y0 - clear)
         for index in (0, 2):
             gate = self.strip.gates[index]
@@ -301,20 +333,21 @@ class Capacitor:
             part.box("npc", cover)
         self.upright_bar = bar
         self.part = part
-        # how far the drawing reaches beyond the gate's contact on the side away from it, and
-        # its diffusion's length, which the turn makes its height
+        # how far the drawing reaches beyond the gate's contact on the side away from it, the
+        # contact's distance from a diffusion, and the diffusion's length, which the turn makes
+        # its height
         box = part.cell.dbbox()
-        self.reach = self.upright_contact.cy - box.bottom + clear
-        self.gap = clear
+        self.reach = self.upright_contact.cy - box.bottom
+        self.near = near
         self.length = diffusion.width
 
-    def place(self, d, x, y):
+    def place(self, d, x, y, gap):
         """Copy the capacitor into `d`, turned, with its gate's contact centred at the height y
-        and at the contact spacing beside the diffusion edge of the output column at x."""
+        and `gap` beside the diffusion edge of the output column at x."""
         layers = Layers(d)
         left = self.net == "OUTN"
         column_edge = layers.end - d.rule("contact_gate_space") - layers.contact / 2
-        contact_x = x - column_edge - self.gap if left else x + column_edge + self.gap
+        contact_x = x - column_edge - gap if left else x + column_edge + gap
         # three quarter turns take the left capacitor's upright top to the right, one the
         # right capacitor's to the left
         turn = 3 if left else 1
@@ -328,6 +361,7 @@ class Capacitor:
                 d.cell.shapes(d.layers[key]).insert(self.part.cell.shapes(index),
                                                     self.trans.to_itype(d.layout.dbu))
         self.contact = self.moved(self.upright_contact)
+        self.cut = self.moved(self.upright_cut)
         self.bar = self.moved(self.upright_bar)
         self.strip = Strip(self.moved(self.strip.diffusion),
                            [self.moved(g) for g in self.strip.gates], self.strip.nets,
@@ -365,21 +399,28 @@ def draw_columns(kit, params, cell_name):
             raise LayoutError(f"{group} fingers {width:g} um wide are off the kit's "
                               f"{rules.GRID} um grid")
 
-    def row(layers, group, layout, cx, y0, wide=None):
+    def row(layers, group, layout, cx, y0, wide=None, contacts=None):
         width, length, _ = sizes[group]
         nets, gates = layout
         return centred(layers, layers.d.snap(width), [length] * len(gates), nets, gates, cx,
-                       y0, wide)
+                       y0, wide, contacts)
 
     # the pitch: the tail row, or the cascode row with a turned capacitor on each side
     trial = Layers(Drawing(rules, "trial"))
     cascode_half = row(trial, "cascode", CASCODE_ROW, 0, 0,
                        {2: MIDDLE_COLUMN}).diffusion.width / 2
+    # each capacitor's gate contact stands at the poly contact's spacing from the cascodes too
+    probe = Capacitor(trial.d.rules, sizes, "OUTN")
+    gap = probe.near
     half = max(row(trial, "tail", TAIL_ROW, 0, 0).diffusion.width / 2,
-               cascode_half + Capacitor(trial.d.rules, sizes, "OUTN").reach)
+               cascode_half + gap + probe.reach)
     space = trial.d.rule("diff_space")
     step = 2 * rules.GRID
-    pitch = round(math.ceil((2 * half + space) / step - 1e-6) * step, 6)
+    needed = round(math.ceil((2 * half + space) / step - 1e-6) * step, 6)
+    if needed > COLUMN_PITCH + 1e-9:
+        raise LayoutError(f"the unit's rows need a pitch of {needed:g} um, more than the "
+                          f"{COLUMN_PITCH:g} um that the array is drawn for")
+    pitch = COLUMN_PITCH
 
     d = Drawing(rules, cell_name)
     layers = Layers(d)
@@ -413,7 +454,7 @@ def draw_columns(kit, params, cell_name):
     dummy_pads_y = below_pads(pair.diffusion.y1)
     gate_pads_y = snap(dummy_pads_y + pad_height + poly_space)
     cascodes = row(layers, "cascode", CASCODE_ROW, middle, above_pads(gate_pads_y),
-                   {2: MIDDLE_COLUMN})
+                   {2: MIDDLE_COLUMN}, CASCODE_CONTACTS)
     if abs(cascodes.columns[1][1].cx - pair.columns[1][1].cx) > 1e-6:
         raise LayoutError("the pair's and the cascodes' drain columns do not line up")
 
@@ -424,7 +465,7 @@ def draw_columns(kit, params, cell_name):
         drain = cascodes.columns[column_index][1]
         capacitors[net] = Capacitor(rules, sizes, net)
         pin_top = drain.y1 - rule("mcon_size") / 2 + layers.metal1[1]
-        capacitors[net].place(d, drain.cx, snap(pin_top - capacitors[net].length / 2))
+        capacitors[net].place(d, drain.cx, snap(pin_top - capacitors[net].length / 2), gap)
     rows = {"tail": tail, "pair": pair, "cascode": cascodes,
             "compensation_n": capacitors["OUTN"].strip,
             "compensation_p": capacitors["OUTP"].strip}
@@ -538,8 +579,9 @@ def draw_columns(kit, params, cell_name):
     outputs = {}
     for net, column_index in (("OUTN", 0), ("OUTP", -1)):
         drain = column(cascodes, column_index)
-        local = capacitors[net].contact
-        d.box("li", Rect(min(drain.x0, local.x0), local.y0, max(drain.x1, local.x1), local.y1))
+        cut = capacitors[net].cut
+        d.box("li", Rect(min(drain.x0, cut.x0), cut.y0, max(drain.x1, cut.x1), cut.y1))
+        d.box("li", lengthen(drain, y0=cut.y0))
         outputs[net] = layers.mcon(drain.cx, drain.y1 - rule("mcon_size") / 2)
 
     # nitride cuts over the poly contacts, merged where they would stand too close
@@ -716,17 +758,21 @@ def dummy_strip(layers, width, length, x0, y0, count=2):
     d.box("poly", bar)
     for gate in found.gates:
         d.box("poly", Rect(gate.x0, gate.y1 - SLACK, gate.x1, bar.y0 + SLACK))
-    _, local = layers.poly_contact(found.gates[0].cx, bar.cy)
+    pad, local = layers.poly_contact(found.gates[0].cx, bar.cy)
     every = [column for _, column in found.columns]
     joined = Rect(every[0].x0, local.y0, every[-1].x1, local.y1)
     d.box("li", joined)
     for column in every:
         d.box("li", Rect(column.x0, column.y0, column.x1, joined.y1))
     npc = d.rule("npc_poly_contact_enclosure") - d.rule("poly_contact_enclosure")
-    d.box("npc", Rect(bar.x0, bar.y0, bar.x1, bar.y1).grown(max(npc, 0),
-                                                           d.rule("npc_poly_contact_enclosure")
-                                                           - d.rule("poly_contact_enclosure_end")))
+    d.box("npc", Rect(min(bar.x0, pad.x0), bar.y0, max(bar.x1, pad.x1), bar.y1).grown(
+        max(npc, 0), d.rule("npc_poly_contact_enclosure") - d.rule("poly_contact_enclosure_end")))
     return found, joined
+
+
+# The compensation device's dummy in the edge strip is one finger, which keeps the diffusion
+# spacing to the cascodes' dummy beside it.
+EDGE_FINGERS = {"compensation": 1}
 
 
 def edge_strip(kit, params, unit, cell_name="vga_unit_edge"):
@@ -745,11 +791,12 @@ def edge_strip(kit, params, unit, cell_name="vga_unit_edge"):
     for group, name in places.items():
         width, length, _ = sizes[group]
         row = unit.rows[name]
-        trial = strip(Layers(Drawing(d.rules, "trial")), d.snap(width), [length] * 2,
-                      ["VSS"] * 3, ["VSS"] * 2, 0, 0)
+        count = EDGE_FINGERS.get(group, 2)
+        trial = strip(Layers(Drawing(d.rules, "trial")), d.snap(width), [length] * count,
+                      ["VSS"] * (count + 1), ["VSS"] * count, 0, 0)
         x0 = d.snap(-row.diffusion.x0 - trial.diffusion.width)
         y0 = row.diffusion.y0 if group != "compensation" else row.diffusion.y1 - d.snap(width)
-        found, joined = dummy_strip(layers, d.snap(width), length, x0, y0)
+        found, joined = dummy_strip(layers, d.snap(width), length, x0, y0, count)
         straps.append(joined)
         left = min(left, found.diffusion.x0)
 
