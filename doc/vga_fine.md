@@ -91,7 +91,7 @@ where a voltage moves by more than the extraction tolerance of specs/vga_fine.to
 
 The cells are drawn by `vastra layout CELL --kit sky130A` with the project's own primitives, and
 signoff checks each alone with DRC, LVS and extraction. The figures are from `signoff run
-signoff/vga_fine_sky130.toml --only drc,lvs,pex` on commit e28e29b, and the pictures in
+signoff/vga_fine_sky130.toml --only drc,lvs,pex` on commit b9e77fc, and the pictures in
 doc/pictures/ are drawn from the GDS by `make pictures`.
 
 | cell | size | area | groups and rings |
@@ -112,8 +112,10 @@ The unit's pitch along the output channel is 6.62 µm. Its devices stand in colu
 load cascodes' drains and the compensation devices' gates at the edge that faces the channel,
 so each output leaves the unit after a short strap. The pair's and the tail's rows end in dummy
 gates on shared diffusion. The cascode row does not, because a dummy at its output end would tie
-to the output and add about 0.8 fF a unit side. Each output's own wiring extracts at 0.42 fF,
-above the 0.3 fF that the plan allows a unit.
+to the output and add about 0.8 fF a unit side. The output drain columns keep two contacts at
+the channel end, and the compensation gate's contact stands as close to its diffusion as the
+rules allow. Each output's own wiring extracts at 0.36 fF, above the 0.3 fF that the plan allows
+a unit.
 
 ![The array on sky130A](pictures/vga_array_sky130.png)
 
@@ -130,11 +132,11 @@ run, lies far above the allowance that sizing carries.
 
 | output | to everything else | to the other output | load on the pole | allowance of sizing |
 |---|---|---|---|---|
-| OUTP | 48.94 fF | 4.15 fF | 53.10 fF | 25.27 fF |
-| OUTN | 48.50 fF | 4.15 fF | 52.65 fF | 25.27 fF |
+| OUTP | 46.21 fF | 4.11 fF | 50.32 fF | 25.27 fF |
+| OUTN | 45.87 fF | 4.11 fF | 49.98 fF | 25.27 fF |
 
 The drawn figures of a side are a channel run of 120.06 µm, a spine of 55.04 µm and 42 drops of
-117.39 µm in all, at 121 aF/µm with the mutual part counted twice, and 0.42 fF a unit
+116.97 µm in all, at 121 aF/µm with the mutual part counted twice, and 0.36 fF a unit
 (doc/studies/array_wiring.py). Sizing with those figures finds no design within its supply
 current target, so specs/vga_fine.toml keeps the plan's figures and the design review's row L6
 gives the trials.
@@ -153,8 +155,8 @@ input pair and tail are drawn ABBA and its load interleaved. The replica is the 
 drawn, with the array's dummy strips on its sides.
 
 After extraction the bias bench moved as follows (`vastra verify vga-bias --kit sky130A
---corners tt,ss_rlow,ff_rhigh` on commit e28e29b, the same figures as on commit d8f5e1d with
-the earlier unit).
+--corners tt,ss_rlow,ff_rhigh` on commit b9e77fc, the same figures as on commit d8f5e1d with
+the first unit).
 
 | corner | VCAS | tail line | replica's node |
 |---|---|---|---|
