@@ -199,3 +199,18 @@ tests, and the wiring report.
 
 On sky130A the DRC of the four drawn cells took 21 s, extraction 22 s and LVS 23 s, as
 signoff's output gives them, and the three faults 53 s.
+
+## Run on commit 9819b75
+
+This run adds the trimmed unit and the tests' shared extraction. It is the last run of the
+change that draws the array.
+
+| step | wall time on two CPUs | budget in the architecture, section 6 |
+|---|---|---|
+| install (package and pytest) | 9 s | 6 core-minutes with the tests |
+| tables, sizing, netlists and layouts of both kits | 2 min 51 s | 6 core-minutes for the tables, 2 for sizing, netlists and layouts |
+| tests (511 cases and 4 listed misses) | 2 min 34 s | included in the first row |
+| source scan and topology check of five cells | 8 s | not budgeted |
+| prediction and the extracted bias (`make verify`) | 32 s | not budgeted |
+| `signoff run` of both configurations | 5 min 54 s | 30 core-minutes for each kit's fine stage |
+| whole run | 12 min 8 s (user 18 min 36 s, system 1 min 25 s) | 50 minutes on two CPUs |
