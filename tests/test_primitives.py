@@ -14,7 +14,7 @@ from vastra.layout import rules_sg13g2, rules_sky130
 from vastra.layout.mos_capacitor import mos_capacitor
 from vastra.layout.nwell import least_clearance, least_ring_width, ring_closed, well_ring
 from vastra.layout.poly_resistor import body_length, poly_resistor, square_legs
-from vastra.layout.primitives import Drawing, LayoutError, Rect, guard_ring, mos_array
+from vastra.layout.primitives import Drawing, LayoutError, Rect, guard_ring, mos_array, via_stack
 
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 PDK_ROOT = Path(os.environ["PDK_ROOT"])
@@ -409,3 +409,16 @@ def test_capacitor_extracts_as_tied_nfet_fingers(tmp_path):
 def test_capacitor_sizes_the_kit_cannot_draw_are_refused(width, fingers, message):
     with pytest.raises(LayoutError, match=message):
         mos_capacitor(Drawing(rules_sky130, "probe"), "MC", width, 2, fingers, 0, 0)
+
+
+def drawn_widths(d, levels):
+    return {level: kdb.Region(d.cell.shapes(d.layers[level])).bbox().width() for level in levels}
+
+
+@pytest.mark.parametrize("x", [1.0025, 0.9975, 1.0075])
+def test_a_via_stack_off_the_grid_keeps_its_full_pads(x):
+    d = Drawing(rules_sky130, "stack")
+    conductors = via_stack(d, x, 1.0, "met1", "met3")
+    reference = Drawing(rules_sky130, "reference")
+    via_stack(reference, 1.0, 1.0, "met1", "met3")
+    assert drawn_widths(d, conductors) == drawn_widths(reference, conductors)

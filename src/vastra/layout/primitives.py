@@ -125,6 +125,8 @@ def via_stack(d, x, y, bottom, top, columns=1, rows=1):
     around the contacts. Each conductor on the way encloses the cuts below and above it by the
     kit's rules.
     """
+    # an off-grid centre would let each edge round its own way and leave a pad short
+    x, y = d.snap(x), d.snap(y)
     stack = d.rules.STACK
     order = ["base"] + list(stack)
     first = 1 if bottom in ("diff", "tap", "poly") else order.index(bottom) + 1
