@@ -52,9 +52,6 @@ def layout(args):
 
 
 def table(args):
-    import os
-    from concurrent.futures import ProcessPoolExecutor, as_completed
-
     from . import lut
 
     kit = get_kit(args.kit)
@@ -62,43 +59,19 @@ def table(args):
     device, corners = lut.plan(kit, args.device, args.l, args.root, args.corner)
     if args.jobs is not None and args.jobs < 1:
         raise TableError(f"--jobs {args.jobs}: give at least one job")
-    build = dict(root=args.root, width=args.w, fingers=args.nf)
-
-    def name(corner):
-        return lut.table_path(args.root, kit, device, args.l, corner).stem
-
-    def failure(corner, error):
-        print(f"vastra: table {name(corner)} failed: {error}", file=sys.stderr, flush=True)
-
-    # one table runs here; more run one ngspice a worker, each in its own run folder
-    if len(corners) == 1:
-        try:
-            path = lut.build(kit, device, args.l, corners[0], **build)
-        except Exception as error:
-            failure(corners[0], error)
-            return 2
-        print(f"wrote {path}", flush=True)
-        return 0
 
     failed = []
-    workers = min(args.jobs or os.cpu_count() or 1, len(corners))
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(lut.build, kit, device, args.l, corner, **build): corner
-                   for corner in corners}
-        for future in as_completed(futures):
-            try:
-                path = future.result()
-            except Exception as error:
-                failed.append(futures[future])
-                failure(futures[future], error)
-            else:
-                print(f"wrote {path}", flush=True)
-    if failed:
-        print(f"vastra: {len(failed)} of {len(corners)} tables failed: "
-              f"{', '.join(name(corner) for corner in corners if corner in failed)}",
+    for corner, path, error in lut.build_corners(kit, device, args.l, corners, args.jobs,
+                                                 root=args.root, width=args.w, fingers=args.nf):
+        if error is None:
+            print(f"wrote {path}", flush=True)
+            continue
+        failed.append(lut.table_path(args.root, kit, device, args.l, corner).stem)
+        print(f"vastra: table {failed[-1]} failed: {error}", file=sys.stderr, flush=True)
+    if failed and len(corners) > 1:
+        print(f"vastra: {len(failed)} of {len(corners)} tables failed: {', '.join(failed)}",
               file=sys.stderr)
-        return 2
-    return 0
+    return 2 if failed else 0
 
 
 def sized_block(args, error):

@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import zipfile
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -219,6 +220,27 @@ def plan(kit, device, length, root=".", corner=None):
         raise TableError(f"unknown corner '{corner}' on {kit.name}: the corners are "
                          f"{', '.join(corners)}")
     return full, [corner]
+
+
+def build_corners(kit, device, length, corners, jobs=None, **options):
+    """Build a device's table at each corner, one ngspice a worker, and yield each corner with
+    its table's path, or with the error that stopped it."""
+    if len(corners) == 1:
+        try:
+            yield corners[0], build(kit, device, length, corners[0], **options), None
+        except Exception as error:
+            yield corners[0], None, error
+        return
+
+    workers = min(jobs or os.cpu_count() or 1, len(corners))
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(build, kit, device, length, corner, **options): corner
+                   for corner in corners}
+        for future in as_completed(futures):
+            try:
+                yield futures[future], future.result(), None
+            except Exception as error:
+                yield futures[future], None, error
 
 
 def build(kit, device, length, corner_name, root=".", width=1.0, fingers=1):
