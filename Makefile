@@ -3,8 +3,8 @@ export PDK_ROOT ?= /opt/pdk
 JOBS ?= $(shell nproc)
 VASTRA ?= PYTHONPATH=src $(PYTHON) -m vastra
 BUILD := build
-CELLS := vga_unit vga_array vga_switch vga_bias vga_fine
-DRAWN_sky130 := vga_unit vga_switch vga_bias vga_array
+CELLS := vga_core vga_tail vga_unit vga_core_array vga_tail_array vga_switch vga_bias vga_fine
+DRAWN_sky130 := vga_unit vga_switch vga_bias
 DRAWN_sg13g2 := vga_unit
 KIT_sky130 := sky130A
 KIT_sg13g2 := ihp-sg13g2
@@ -58,25 +58,34 @@ $(XSCHEM_HOME)/.xschem:
 	mkdir -p $@
 
 define kit_rules
-# the fine stage holds the array, the switch and the bias. The array holds the unit cells, and
-# the bias holds a unit as its replica. Their symbols lie beside the schematics.
-$(BUILD)/$(1)/netlist/vga_fine.spice: cells/$(1)/vga_unit.sch cells/$(1)/vga_unit.param \
-	cells/$(1)/vga_unit.sym cells/$(1)/vga_array.sch cells/$(1)/vga_array.param \
-	cells/$(1)/vga_array.sym cells/$(1)/vga_switch.sch cells/$(1)/vga_switch.param \
-	cells/$(1)/vga_switch.sym cells/$(1)/vga_bias.sch cells/$(1)/vga_bias.param \
-	cells/$(1)/vga_bias.sym
+# a cell's netlist follows its schematic, its sizes and the cells that it places, whose symbols
+# lie beside their schematics. The unit is a core and a tail, the two arrays place cores and
+# tails with the counts of vga_counts.param, the bias holds a unit as its replica, and the fine
+# stage holds the two arrays, the switch and the bias.
+CORE_$(1) := $(addprefix cells/$(1)/vga_core.,sch sym param)
+TAIL_$(1) := $(addprefix cells/$(1)/vga_tail.,sch sym param)
+UNIT_$(1) := $$(CORE_$(1)) $$(TAIL_$(1)) $(addprefix cells/$(1)/vga_unit.,sch sym)
+COUNTS_$(1) := cells/$(1)/vga_counts.param
+$(BUILD)/$(1)/netlist/vga_core.spice: $$(CORE_$(1))
+$(BUILD)/$(1)/netlist/vga_tail.spice: $$(TAIL_$(1))
+$(BUILD)/$(1)/netlist/vga_unit.spice: $$(UNIT_$(1))
+$(BUILD)/$(1)/netlist/vga_core_array.spice: $$(CORE_$(1)) $$(COUNTS_$(1))
+$(BUILD)/$(1)/netlist/vga_tail_array.spice: $$(TAIL_$(1)) $$(COUNTS_$(1))
+$(BUILD)/$(1)/netlist/vga_switch.spice: cells/$(1)/vga_switch.param
+$(BUILD)/$(1)/netlist/vga_bias.spice: $$(UNIT_$(1)) cells/$(1)/vga_bias.param
+$(BUILD)/$(1)/netlist/vga_fine.spice: $$(UNIT_$(1)) $$(COUNTS_$(1)) cells/$(1)/vga_fine.param \
+	$(addprefix cells/$(1)/,vga_core_array.sch vga_core_array.sym vga_tail_array.sch \
+	vga_tail_array.sym vga_switch.sch vga_switch.sym vga_switch.param vga_bias.sch \
+	vga_bias.sym vga_bias.param)
 
-$(BUILD)/$(1)/netlist/vga_array.spice $(BUILD)/$(1)/netlist/vga_bias.spice: \
-	cells/$(1)/vga_unit.sch cells/$(1)/vga_unit.param cells/$(1)/vga_unit.sym
-
-$(BUILD)/$(1)/netlist/%.spice: cells/$(1)/%.sch cells/$(1)/%.param | $(XSCHEM_HOME)/.xschem
+$(BUILD)/$(1)/netlist/%.spice: cells/$(1)/%.sch | $(XSCHEM_HOME)/.xschem
 	mkdir -p $$(@D)
 	$(XSCHEM) --rcfile $(XSCHEMRC_$(1)) --tcl 'set undo_type memory; set top_is_subckt 1; \
 		append XSCHEM_LIBRARY_PATH :$(abspath cells/$(1))' -o $$(@D) -N $$(@F) $$<
 	grep -q '^\.subckt $$* ' $$@
 
 # each drawn cell from its sizes, named with dashes on the command line
-$(DRAWN_$(1):%=$(BUILD)/$(1)/gds/%.gds): $(BUILD)/$(1)/gds/%.gds: cells/$(1)/%.param \
+$(DRAWN_$(1):%=$(BUILD)/$(1)/gds/%.gds): $(BUILD)/$(1)/gds/%.gds: $(wildcard cells/$(1)/*.param) \
 		$(wildcard src/vastra/*.py src/vastra/layout/*.py)
 	$(VASTRA) layout $$(subst _,-,$$*) --kit $(KIT_$(1))
 endef

@@ -980,8 +980,10 @@ class Run:
         folder.mkdir(parents=True, exist_ok=True)
         head = f"* Written by vastra size: {command}\n"
         devices = self.devices(design)
-        unit = "".join(f".param {role}_w={value[0]:.6g} {role}_l={value[1]:.6g} "
-                       f"{role}_nf={value[2]}\n" for role, value in devices.items())
+        lines = {role: f".param {role}_w={value[0]:.6g} {role}_l={value[1]:.6g} "
+                       f"{role}_nf={value[2]}\n" for role, value in devices.items()}
+        unit = "".join(lines.values())
+        core = "".join(lines[role] for role in ROLES if role != "tail")
         resistor = result["resistor"]
         counts = " ".join(f"cell{index}_units={count}"
                           for index, count in enumerate(self.spec["counts"]))
@@ -994,7 +996,6 @@ class Run:
                     f"inverter_pmos_l={shortest:.6g} inverter_pmos_nf=1\n")
         bias_lines = self.bias_lines(design, devices)
         fine = unit + load + f".param {counts} replica_units=1\n" + inverter + bias_lines
-        array = unit + f".param {counts}\n"
 
         # the bias cell takes the reference resistor's width from the load's line
         bias_cell = unit + load + ".param replica_units=1\n" + bias_lines
@@ -1014,9 +1015,10 @@ class Run:
         prediction = self.prediction(result, command, devices, {
             "vref": reference_v, "width_um": resistor["width_um"], "length_um": reference_l,
             "ibias_ua": design.unit_current * 1e6})
-        outputs = {"vga_fine.param": head + fine, "vga_unit.param": head + unit,
-                   "vga_array.param": head + array, "vga_switch.param": head + inverter,
-                   "vga_bias.param": head + bias_cell,
+        outputs = {"vga_fine.param": head + fine, "vga_core.param": head + core,
+                   "vga_tail.param": head + lines["tail"],
+                   "vga_counts.param": head + f".param {counts}\n",
+                   "vga_switch.param": head + inverter, "vga_bias.param": head + bias_cell,
                    "vga_fine.bias.sp": bias,
                    "vga_fine.prediction.json": json.dumps(prediction, indent=1,
                                                           default=_plain) + "\n"}
