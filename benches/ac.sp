@@ -23,8 +23,8 @@ Cloadn outn 0 50f
 .control
 * the operating point that the op bench prints, so that a run of this bench alone compares it
 op
-let pair_vgs_v = v(inp) - v(xdut.xarray.xc0.tail)
-let tail_v = v(xdut.xarray.xc0.tail)
+let pair_vgs_v = v(inp) - v(xdut.cs0)
+let tail_v = v(xdut.cs0)
 let vcas_v = v(xdut.vcas)
 let output_cm_v = (v(outp) + v(outn)) / 2
 print pair_vgs_v tail_v vcas_v output_cm_v

@@ -22,8 +22,8 @@ Cloadn outn 0 50f
 
 .control
 op
-let pair_vgs_v = v(inp) - v(xdut.xarray.xc0.tail)
-let tail_v = v(xdut.xarray.xc0.tail)
+let pair_vgs_v = v(inp) - v(xdut.cs0)
+let tail_v = v(xdut.cs0)
 let vcas_v = v(xdut.vcas)
 let output_cm_v = (v(outp) + v(outn)) / 2
 let ibias_ua = i(vsense) * 1e6
