@@ -1,3 +1,4 @@
+import shutil
 import sys
 from dataclasses import astuple
 
@@ -5,12 +6,12 @@ import klayout.db as kdb
 import pytest
 
 from conftest import gates, metal_labels, region, signoff_extract
-from vastra.cli import main
+from vastra.cli import block_sizes, main
 from vastra.kits import get_kit
 from vastra.layout import rules_sg13g2, rules_sky130, vga_array, vga_switch, vga_unit
 from vastra.layout.nwell import ring_closed
 from vastra.layout.primitives import Drawing, LayoutError, Rect, mos_array
-from vastra.params import read_params
+from vastra.params import ParamError, read_params
 
 KITS = {"sky130A": rules_sky130, "ihp-sg13g2": rules_sg13g2}
 
@@ -78,7 +79,7 @@ def test_gate_below_mirrors_the_device_about_its_diffusion(tmp_path, rules):
 def unit(tmp_path_factory, request):
     kit = get_kit(request.param)
     root = request.config.rootpath
-    params = read_params(root / "cells" / kit.file_name / "vga_unit.param")
+    params = block_sizes(root, kit, "vga-unit")
     path = tmp_path_factory.mktemp("unit") / "vga_unit.gds"
     vga_unit.draw(kit, params).write(path)
     return path, params, KITS[request.param]
@@ -119,10 +120,11 @@ def test_unit_cell_holds_two_compensation_gates_of_the_param_file(unit):
 @pytest.mark.parametrize("kit", sorted(KITS))
 def test_drawing_without_compensation_sizes_is_refused(tmp_path, capsys, root, kit):
     name = get_kit(kit).file_name
-    committed = (root / "cells" / name / "vga_unit.param").read_text().splitlines()
-    param = tmp_path / "cells" / name / "vga_unit.param"
+    committed = (root / "cells" / name / "vga_core.param").read_text().splitlines()
+    param = tmp_path / "cells" / name / "vga_core.param"
     param.parent.mkdir(parents=True)
     param.write_text("\n".join(line for line in committed if "compensation" not in line) + "\n")
+    shutil.copy(root / "cells" / name / "vga_tail.param", param.parent)
 
     assert main(["layout", "vga-unit", "--kit", kit, "--root", str(tmp_path)]) == 2
     assert capsys.readouterr().err == (f"vastra: the sizes of vga_unit on {kit} hold no "
@@ -130,9 +132,39 @@ def test_drawing_without_compensation_sizes_is_refused(tmp_path, capsys, root, k
     assert not (tmp_path / "build").exists()
 
 
+def test_unit_sizes_are_the_core_and_tail_files_together(root):
+    kit = get_kit("sky130A")
+    folder = root / "cells" / kit.file_name
+    assert block_sizes(root, kit, "vga-unit") == (read_params(folder / "vga_core.param")
+                                                  | read_params(folder / "vga_tail.param"))
+
+
+@pytest.mark.parametrize("block, missing", [("vga-unit", "vga_tail"), ("vga-unit", "vga_core"),
+                                            ("vga-core-array", "vga_counts"),
+                                            ("vga-tail-array", "vga_tail")])
+def test_a_missing_sizes_file_is_refused(tmp_path, root, block, missing):
+    folder = tmp_path / "cells" / "sky130"
+    shutil.copytree(root / "cells" / "sky130", folder)
+    (folder / f"{missing}.param").unlink()
+    with pytest.raises(ParamError, match=f"{missing}.param: no such .param file"):
+        block_sizes(tmp_path, get_kit("sky130A"), block)
+
+
+def test_a_size_given_in_two_files_is_refused(tmp_path, capsys, root):
+    folder = tmp_path / "cells" / "sky130"
+    shutil.copytree(root / "cells" / "sky130", folder)
+    core = folder / "vga_core.param"
+    core.write_text(core.read_text() + ".param tail_w=1\n")
+
+    assert main(["layout", "vga-unit", "--kit", "sky130A", "--root", str(tmp_path)]) == 2
+    assert capsys.readouterr().err == (f"vastra: {folder / 'vga_tail.param'}: tail_w is given in "
+                                       f"{core} too\n")
+    assert not (tmp_path / "build").exists()
+
+
 def test_compensation_that_does_not_fit_above_the_row_is_refused(root):
     kit = get_kit("ihp-sg13g2")
-    params = read_params(root / "cells" / kit.file_name / "vga_unit.param")
+    params = block_sizes(root, kit, "vga-unit")
     with pytest.raises(LayoutError, match="MCN: fingers of .* do not fit between the gate "
                                           "straps of MLP and MP"):
         vga_unit.draw(kit, dict(params, compensation_l=1.0))
@@ -141,14 +173,14 @@ def test_compensation_that_does_not_fit_above_the_row_is_refused(root):
 @pytest.mark.parametrize("group, fingers, message", [
     ("tail", 4, "draws 3 tail fingers, not 4"), ("pair", 2, "draws 1 pair finger, not 2")])
 def test_finger_counts_the_array_unit_does_not_draw_are_refused(root, group, fingers, message):
-    params = read_params(root / "cells" / "sky130" / "vga_unit.param")
+    params = block_sizes(root, get_kit("sky130A"), "vga-unit")
     with pytest.raises(LayoutError, match=message):
         vga_unit.draw(get_kit("sky130A"), dict(params, **{f"{group}_nf": fingers}))
 
 
 @pytest.mark.parametrize("width, fits", [(0.84, True), (0.845, False)])
 def test_unit_whose_rows_need_more_than_the_pitch_is_refused(root, width, fits):
-    params = dict(read_params(root / "cells" / "sky130" / "vga_unit.param"),
+    params = dict(block_sizes(root, get_kit("sky130A"), "vga-unit"),
                   compensation_w=width)
     if fits:
         assert vga_unit.build(get_kit("sky130A"), params).pitch == vga_unit.COLUMN_PITCH
@@ -205,7 +237,7 @@ def test_compensation_gate_contact_too_near_the_columns_is_refused(space, fits):
 @pytest.fixture(scope="module")
 def columns(tmp_path_factory, root):
     kit = get_kit("sky130A")
-    params = read_params(root / "cells" / "sky130" / "vga_unit.param")
+    params = block_sizes(root, get_kit("sky130A"), "vga-unit")
     unit = vga_unit.build(kit, params)
     path = tmp_path_factory.mktemp("columns") / "vga_unit.gds"
     unit.drawing.write(path)
@@ -481,11 +513,21 @@ def test_garbled_switch_sizes_are_refused(tmp_path, capsys):
     assert not (tmp_path / "build").exists()
 
 
-@pytest.mark.parametrize("block", ["vga-switch", "vga-bias"])
-def test_blocks_a_kit_does_not_draw_yet_are_refused(tmp_path, capsys, block):
-    assert main(["layout", block, "--kit", "ihp-sg13g2", "--root", str(tmp_path)]) == 2
-    assert capsys.readouterr().err == (f"vastra: {block} is not drawn on ihp-sg13g2 yet: the "
-                                       "blocks drawn there are vga-unit\n")
+@pytest.mark.parametrize("kit, block, drawn", [
+    ("ihp-sg13g2", "vga-switch", "vga-unit"), ("ihp-sg13g2", "vga-bias", "vga-unit"),
+    ("sky130A", "vga-tail", "vga-unit, vga-switch, vga-bias"),
+    ("sky130A", "vga-core-array", "vga-unit, vga-switch, vga-bias"),
+    ("sky130A", "vga-tail-array", "vga-unit, vga-switch, vga-bias")])
+def test_blocks_a_kit_does_not_draw_yet_are_refused(tmp_path, capsys, kit, block, drawn):
+    assert main(["layout", block, "--kit", kit, "--root", str(tmp_path)]) == 2
+    assert capsys.readouterr().err == (f"vastra: {block} is not drawn on {kit} yet: the "
+                                       f"blocks drawn there are {drawn}\n")
+    assert not (tmp_path / "build").exists()
+
+
+def test_the_whole_unit_array_is_no_block_any_more(tmp_path, capsys):
+    assert main(["layout", "vga-array", "--kit", "sky130A", "--root", str(tmp_path)]) == 2
+    assert "unknown block 'vga-array'" in capsys.readouterr().err
     assert not (tmp_path / "build").exists()
 
 

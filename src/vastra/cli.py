@@ -16,11 +16,14 @@ from .report import ReportError
 from .specification import SpecificationError, read_corners
 from .topology import TopologyError, first_difference, read_netlist, sources
 
-BLOCKS = {"vga-unit": "vga_unit", "vga-switch": "vga_switch", "vga-bias": "vga_bias",
-          "vga-array": "vga_array"}
+BLOCKS = {"vga-unit": "vga_unit", "vga-tail": "vga_tail", "vga-core-array": "vga_core_array",
+          "vga-tail-array": "vga_tail_array", "vga-switch": "vga_switch", "vga-bias": "vga_bias"}
+# the sizes files in cells/KIT/ that each block's layout reads
+SIZES = {"vga-unit": ("vga_core", "vga_tail"), "vga-tail": ("vga_tail",),
+         "vga-core-array": ("vga_core", "vga_counts"), "vga-tail-array": ("vga_tail", "vga_counts"),
+         "vga-switch": ("vga_switch",), "vga-bias": ("vga_bias",)}
 # the blocks that each kit draws so far
-DRAWN = {"sky130A": ("vga-unit", "vga-switch", "vga-bias", "vga-array"),
-         "ihp-sg13g2": ("vga-unit",)}
+DRAWN = {"sky130A": ("vga-unit", "vga-switch", "vga-bias"), "ihp-sg13g2": ("vga-unit",)}
 SIZED = ("vga-fine",)
 
 
@@ -42,13 +45,26 @@ def layout(args):
         if error.name != name:
             raise
         raise LayoutError(f"{args.block} has no layout module yet: {name} is missing") from None
-    params = read_params(Path(args.root) / "cells" / kit.file_name / f"{cell}.param")
+    params = block_sizes(args.root, kit, args.block)
     drawing = module.draw(kit, params, cell)
     out = Path(args.root) / "build" / kit.file_name / "gds" / f"{cell}.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
     drawing.write(out)
     print(f"wrote {out}")
     return 0
+
+
+def block_sizes(root, kit, block):
+    """The sizes that a block's layout reads, from its sizes files in cells/KIT/. A name that two
+    files give is refused, because the layout could take either."""
+    sizes, given = {}, {}
+    for name in SIZES[block]:
+        path = Path(root) / "cells" / kit.file_name / f"{name}.param"
+        for key, value in read_params(path).items():
+            if key in sizes:
+                raise ParamError(f"{path}: {key} is given in {given[key]} too")
+            sizes[key], given[key] = value, path
+    return sizes
 
 
 def table(args):
@@ -215,7 +231,7 @@ def main(argv=None):
     reported = reports.add_subparsers(dest="report", required=True)
     wired = reported.add_parser("wiring", help="each output's extracted capacitance to "
                                 "everything else, beside sizing's wiring allowance")
-    wired.add_argument("cell", help="the extracted cell, such as vga-array")
+    wired.add_argument("cell", help="the extracted cell, such as vga-core-array")
     wired.add_argument("--kit", required=True, help="sky130A or ihp-sg13g2")
     wired.add_argument("--spec", default="specs/vga_fine.toml", help="the block's design inputs")
     wired.add_argument("--netlist", help="the extracted netlist (default: signoff's, in "
