@@ -56,10 +56,10 @@ def metal_labels(path, rules, cell):
     return labelled
 
 
-def signoff_extract(root, folder, cell, ports, gds):
-    """Signoff's extracted netlist of a drawn cell against the project's schematic. A failed
-    extraction stops the test, so that a listed miss cannot hide it."""
-    schematic = root / "build" / "sky130" / "netlist" / f"{cell}.spice"
+def signoff_extract(root, folder, cell, ports, gds, schematic=None):
+    """Signoff's extracted netlist of a drawn cell against the project's schematic, or against
+    the netlist given. A failed extraction stops the test, so that a listed miss cannot hide it."""
+    schematic = schematic or root / "build" / "sky130" / "netlist" / f"{cell}.spice"
     config = folder / f"{cell}.toml"
     config.write_text(f'kind = "analog"\nkit = "sky130"\n\n[library]\ncells = ["{cell}"]\n'
                       f'layout = "{gds.parent}/{{cell}}.gds"\nschematic = "{schematic}"\n\n'

@@ -19,7 +19,10 @@ KIT = get_kit("sky130A")
 
 @pytest.fixture(scope="module")
 def array(tmp_path_factory, root):
-    params = read_params(root / "cells" / "sky130" / "vga_array.param")
+    # the whole units take the core's and the tail's sizes, and the counts of the split stage
+    params = {}
+    for name in ("vga_core", "vga_tail", "vga_counts"):
+        params.update(read_params(root / "cells" / "sky130" / f"{name}.param"))
     built = vga_array.build(KIT, params)
     path = tmp_path_factory.mktemp("array") / "vga_array.gds"
     built.drawing.write(path)
@@ -269,8 +272,27 @@ def extracted(array, root, tmp_path_factory):
     _, params, path = array
     folder = tmp_path_factory.mktemp("extracted")
     vga_unit.draw(KIT, params).write(path.parent / "vga_unit.gds")
-    return {cell: signoff_extract(root, folder, cell, ports, path.parent / f"{cell}.gds")
+    unit = root / "build" / "sky130" / "netlist" / "vga_unit.spice"
+    schematics = {"vga_array": whole_unit_array(folder, unit, params), "vga_unit": unit}
+    return {cell: signoff_extract(root, folder, cell, ports, path.parent / f"{cell}.gds",
+                                  schematics[cell])
             for cell, ports in (("vga_array", vga_array.PORTS), ("vga_unit", vga_unit.PORTS))}
+
+
+def whole_unit_array(folder, unit, params):
+    """The schematic of the array of whole units, which the split stage no longer holds: six
+    calls of the unit with the cells' counts, beside the unit's netlist."""
+    counts = " ".join(f"cell{index}_units={int(params[f'cell{index}_units'])}"
+                      for index in range(vga_array.CELLS))
+    lines = [f".subckt vga_array {' '.join(vga_array.PORTS)}", f".param {counts}"]
+    for index in range(vga_array.CELLS):
+        gates = f"GLOAD{index} GDUMP{index}" if index else "VCAS VSS"
+        lines.append(f"XC{index} INP INN OUTP OUTN VDD VSS VTAIL {gates} vga_unit "
+                     f"m=cell{index}_units")
+    path = folder / "schematic" / "vga_array.spice"
+    path.parent.mkdir()
+    path.write_text(unit.read_text() + "\n".join(lines + [".ends", ""]))
+    return path
 
 
 @pytest.mark.xfail(reason="each output of the array loads the stage with 50.3 fF (OUTP) and "

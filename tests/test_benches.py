@@ -99,7 +99,7 @@ def tanh_stage(folder, gain, limit):
 
 def run_bench(folder, bench):
     """A project bench on the test stage of stage.sp, with the parameters that signoff gives,
-    returning its printed figures and its output."""
+    returning its printed figures and all that ngspice printed."""
     deck = (f"* {bench} bench on a test stage\n.param vdd=1.2 vcm=0.6 vref=0.4\n"
             ".include stage.sp\n" + (ROOT / "benches" / f"{bench}.sp").read_text()
             .split("\n", 1)[1])
@@ -107,7 +107,14 @@ def run_bench(folder, bench):
     shown = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
                            text=True, check=True)
     return {name: float(value) for name, value in
-            re.findall(r"^(\w+) = (\S+)", shown.stdout, re.M)}, shown.stdout
+            re.findall(r"^(\w+) = (\S+)", shown.stdout, re.M)}, shown.stdout + shown.stderr
+
+
+def failed_lines(text):
+    """ngspice's lines on a probe or expression that it could not evaluate, after which it
+    runs on and prints the other figures."""
+    return [line for line in text.splitlines()
+            if re.search(r"error|no such vector|not found|not available", line, re.I)]
 
 
 def run_p1db(folder):
@@ -139,17 +146,17 @@ def test_p1db_prints_nothing_for_a_stage_that_never_compresses(tmp_path):
     assert run_p1db(tmp_path) is None
 
 
-def linear_stage(folder, ohms, farads):
-    """A linear stage for the ac bench, written here as a test input: a transconductance into
-    a resistor to 1 V on each output, so that the pole is 1/(2*pi*R*C) with the bench's load."""
+def linear_stage(folder, ohms, farads, tail="CS0"):
+    """A linear stage for the ac and op benches, written here as a test input: a
+    transconductance into a resistor to 1 V on each output, so that the pole is 1/(2*pi*R*C)
+    with the bench's load, and a divider that holds the tail net at 0.5 V."""
     (folder / "stage.sp").write_text(
-        ".subckt tail_node TAIL VSS\nRT TAIL VSS 1k\n.ends\n"
         ".subckt vga_fine INP INN OUTP OUTN B0 B1 B2 B3 B4 IBIAS VDD VSS\n"
         "VONE one VSS 1\n"
         "GP OUTP one INP INN 1m\nGN OUTN one INN INP 1m\n"
         f"RP OUTP one {ohms}\nRN OUTN one {ohms}\n"
         f"CP OUTP VSS {farads - 50e-15}\nCN OUTN VSS {farads - 50e-15}\n"
-        "XC0 TAIL VSS tail_node\nRV VCAS VSS 1k\nRI IBIAS VSS 1k\n"
+        f"RT1 one {tail} 1k\nRT2 {tail} VSS 1k\nRV VCAS VSS 1k\nRI IBIAS VSS 1k\n"
         ".ends\n"
         ".subckt vga_fine_reference plus minus\nR1 plus minus 8k\n.ends\n")
 
@@ -158,9 +165,28 @@ def test_ac_bench_bandwidth_of_a_fixed_rc_load(tmp_path):
     ohms, farads = 1000.0, 80e-15
     linear_stage(tmp_path, ohms, farads)
     figures, text = run_bench(tmp_path, "ac")
+    assert failed_lines(text) == []
     assert figures["bw_ghz"] == pytest.approx(1 / (2 * math.pi * ohms * farads) / 1e9, rel=0.03)
     # each side carries gm*vd into R, so the differential gain is 2*gm*R
     assert figures["gain_db"] == pytest.approx(20 * math.log10(2e-3 * ohms), abs=0.02)
     errors, worst, spread = POST.figures(text)
     assert worst == pytest.approx(-20 * math.log10(24 / 42), abs=0.01)
     assert spread == pytest.approx(0.0, abs=1e-6)
+
+
+# the benches read the tail node on the stage's own net CS0, which joins cell 0's cores and tails
+@pytest.mark.parametrize("bench", ["ac", "op"])
+def test_benches_read_the_tail_node_of_the_stage(tmp_path, bench):
+    linear_stage(tmp_path, 1000.0, 80e-15)
+    figures, text = run_bench(tmp_path, bench)
+    assert failed_lines(text) == []
+    assert figures["tail_v"] == pytest.approx(0.5)
+    assert figures["pair_vgs_v"] == pytest.approx(0.6 - 0.5)
+
+
+@pytest.mark.parametrize("bench", ["ac", "op"])
+def test_a_probe_of_a_node_the_stage_lacks_is_seen(tmp_path, bench):
+    linear_stage(tmp_path, 1000.0, 80e-15, tail="CS9")
+    figures, text = run_bench(tmp_path, bench)
+    assert any("cs0" in line for line in failed_lines(text))
+    assert "tail_v" not in figures

@@ -15,8 +15,8 @@ from vastra.topology import first_difference, read_netlist, sources
 # the thermometer code of the architecture, section 1.1: units on the load at codes 0 to 5,
 # kept here apart from the sizing input
 UNITS_ON_LOAD = [42, 38, 34, 30, 27, 24]
-DUMPED_BY = {"B0": "XARRAY.XC5", "B1": "XARRAY.XC4", "B2": "XARRAY.XC3", "B3": "XARRAY.XC2",
-             "B4": "XARRAY.XC1"}
+DUMPED_BY = {"B0": "XCORE.XC5", "B1": "XCORE.XC4", "B2": "XCORE.XC3", "B3": "XCORE.XC2",
+             "B4": "XCORE.XC1"}
 
 
 def netlist(root, kit):
@@ -28,7 +28,7 @@ def code_table(path, kit, counts, bench):
     inverters that pull each cell's load line to VSS and the bench's sources."""
     devices = read_netlist(path, kit.name, "vga_fine").devices
     cascodes = {found[1]: device for device in devices
-                if (found := re.fullmatch(r"(XARRAY\.XC\d)\.XMLP", device.name))}
+                if (found := re.fullmatch(r"(XCORE\.XC\d)\.XMLP", device.name))}
     drivers = {}
     for cell, cascode in cascodes.items():
         line = cascode.nets[1]
@@ -47,7 +47,7 @@ def code_table(path, kit, counts, bench):
 
 @pytest.mark.parametrize("kit", KITS.values(), ids=lambda kit: kit.file_name)
 def test_each_code_dumps_the_cells_of_the_architecture(root, kit):
-    counts = read_params(root / "cells" / kit.file_name / "vga_array.param")
+    counts = read_params(root / "cells" / kit.file_name / "vga_counts.param")
     bench = (root / "benches" / "op.sp").read_text()
     table, drivers = code_table(netlist(root, kit), kit,
                                 {key: int(value) for key, value in counts.items()}, bench)
@@ -64,7 +64,7 @@ def test_swapped_code_bits_are_seen(root, tmp_path, kit):
     assert count == 2
     copy = tmp_path / "vga_fine.spice"
     copy.write_text(swapped)
-    counts = read_params(root / "cells" / kit.file_name / "vga_array.param")
+    counts = read_params(root / "cells" / kit.file_name / "vga_counts.param")
     bench = (root / "benches" / "op.sp").read_text()
     _, drivers = code_table(copy, kit, {key: int(value) for key, value in counts.items()}, bench)
     assert drivers != DUMPED_BY
@@ -114,7 +114,7 @@ def op_current(project, kit):
 def hand_sum(root, kit, spec_branches):
     """Units times the unit current, plus the bias branches, with IBIAS at tt."""
     bias = read_param_lines(root / "cells" / kit.file_name / "vga_fine.bias.sp")
-    counts = read_params(root / "cells" / kit.file_name / "vga_array.param")
+    counts = read_params(root / "cells" / kit.file_name / "vga_counts.param")
     tt = {"name": "tt", "process": "tt", "vdd": kit.vdd, "temp": 25}
     ohms = resistor.measure(kit, [tt], bias["reference_w"], bias["reference_l"], root)["tt"].ohms
     units = sum(int(counts[f"cell{index}_units"]) for index in range(6))
@@ -130,17 +130,18 @@ def test_supply_current_agrees_with_a_hand_sum_and_a_doubled_cell_does_not(root,
     for folder in ("cells", "benches", "signoff"):
         shutil.copytree(root / folder, project / folder)
     (project / "build" / kit.file_name / "netlist").mkdir(parents=True)
-    shutil.copy(netlist(root, kit), project / "build" / kit.file_name / "netlist")
-    shutil.copy(root / "build" / kit.file_name / "netlist" / "vga_unit.spice",
-                project / "build" / kit.file_name / "netlist")
+    for built in (root / "build" / kit.file_name / "netlist").glob("*.spice"):
+        shutil.copy(built, project / "build" / kit.file_name / "netlist")
     assert op_current(project, kit) == pytest.approx(expected, rel=0.10)
 
-    # the units' multiplier is the array's own parameter, which shadows the fine stage's copy
+    # the cores' and tails' multiplier is each array's own parameter, which shadows the fine
+    # stage's copy
     built = project / "build" / kit.file_name / "netlist" / "vga_fine.spice"
     text = built.read_text()
-    counts = r"^(\.subckt vga_array (?:(?!\.ends).*\n)*?\.param .*)cell0_units=24\b"
+    counts = (r"^(\.subckt vga_(?:core|tail)_array (?:(?!\.ends).*\n)*?\.param .*)"
+              r"cell0_units=24\b")
     doubled, count = re.subn(counts, r"\1cell0_units=48", text, flags=re.M)
-    assert count == 1
+    assert count == 2
     built.write_text(doubled)
     assert op_current(project, kit) != pytest.approx(expected, rel=0.10)
 
