@@ -1,4 +1,6 @@
-"""The floorplan figures of the wiring allowance, from the drawn array and its extraction.
+"""The floorplan figures of the wiring allowance, from the drawn array of whole units and its
+extraction. The fine configurations list the array up to commit 84b0738, so its GDS and
+extraction come from that commit, and the script then reads the split stage's sizes files:
 
     make layout
     signoff run signoff/vga_fine_sky130.toml --only drc,lvs,pex
@@ -22,7 +24,9 @@ ROOT = Path(__file__).resolve().parents[2]
 
 def main():
     kit = get_kit("sky130A")
-    params = read_params(ROOT / "cells" / "sky130" / "vga_array.param")
+    params = {}
+    for name in ("vga_core", "vga_tail", "vga_counts"):
+        params.update(read_params(ROOT / "cells" / "sky130" / f"{name}.param"))
     drawn = vga_array.geometry(kit, params)
     units = sum(int(params[f"cell{index}_units"]) for index in range(6))
 

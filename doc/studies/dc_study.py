@@ -23,18 +23,17 @@ from vastra.lut import operating_point
 ROOT = Path(__file__).resolve().parents[2]
 KITS = {"sky130": "sky130A", "sg13g2": "ihp-sg13g2"}
 INIT = {"sky130": "sky130A/libs.tech/ngspice/spinit", "sg13g2": "ihp-sg13g2/libs.tech/ngspice/.spiceinit"}
-DEVICES = {"tail": "xdut.xarray.xc0.xmt", "pair": "xdut.xarray.xc0.xmp",
-           "cascode": "xdut.xarray.xc0.xmln", "replica": "xdut.xbias.xrep.xmt",
-           "on": "xdut.xarray.xc1.xmcp", "dumped": "xdut.xarray.xc1.xmcp"}
-NODES = ("xdut.xarray.xc0.tail", "xdut.xarray.xc0.dp", "outp", "xdut.vcas",
-         "xdut.xbias.xrep.tail")
+DEVICES = {"tail": "xdut.xtails.xt0.xmt", "pair": "xdut.xcore.xc0.xmp",
+           "cascode": "xdut.xcore.xc0.xmln", "replica": "xdut.xbias.xrep.xtail.xmt",
+           "on": "xdut.xcore.xc1.xmcp", "dumped": "xdut.xcore.xc1.xmcp"}
+NODES = ("xdut.cs0", "xdut.xcore.xc0.dp", "outp", "xdut.vcas", "xdut.xbias.xrep.cs")
 
 
 def main(folder_name):
     kit = get_kit(KITS[folder_name])
     runs = ROOT / "build" / "signoff" / f"vga_fine_{folder_name}.sim.op" / "spec" / "op"
     prediction = json.loads((ROOT / "build" / folder_name / "vga_fine.prediction.json").read_text())
-    counts = re.search(r"cell0_units=(\d+)", (ROOT / "cells" / folder_name / "vga_array.param")
+    counts = re.search(r"cell0_units=(\d+)", (ROOT / "cells" / folder_name / "vga_counts.param")
                        .read_text())
     units = int(counts.group(1))
     probes = {name: {quantity: operating_point(kit, path, kit.nmos, quantity)
@@ -68,7 +67,7 @@ def main(folder_name):
 
         def device(name, quantity):
             return value[probes[name][quantity].lower()]
-        source, drain = node["xdut.xarray.xc0.tail"], node["xdut.xarray.xc0.dp"]
+        source, drain = node["xdut.cs0"], node["xdut.xcore.xc0.dp"]
         tail = source - device("tail", "vdsat")
         pair = drain - source - device("pair", "vdsat")
         cascode = node["outp"] - drain - device("cascode", "vdsat")

@@ -8,8 +8,9 @@ devices from the tables of `vastra lut`. It writes these files into build/K/.
 | file | holds |
 |---|---|
 | vga_fine.param | pair, cascode, tail and compensation W, L and fingers, the load resistor, the unit counts, the replica, the inverters, and the bias devices of specs/vga_fine.toml with the VCAS reference resistor's length |
-| vga_unit.param | the unit cell's pair, cascode, tail and compensation device, from the same run |
-| vga_array.param | the unit's lines and the six cells' unit counts, for the array netlisted alone |
+| vga_core.param | the pair, cascode and compensation device of the unit's core, from the same run |
+| vga_tail.param | the unit's tail |
+| vga_counts.param | the six cells' unit counts, which the core block and the tail array both include |
 | vga_switch.param | the code switch's inverter sizes |
 | vga_bias.param | the unit's lines, the load resistor's width, the replica count and the bias devices |
 | vga_fine.bias.sp | the reference voltage, the input common mode, VCAS, and the reference resistor that the benches put under IBIAS |

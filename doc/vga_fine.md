@@ -1,31 +1,44 @@
 # The fine stage, vga_fine
 
-The fine stage is 42 unit cells `vga_unit` on a shared pair of load resistors, in six cells of
-24, 3, 3, 4, 4 and 4 units. The cells lie in the array `vga_array`, each one instance of the unit
-with `m` set to its count from cells/KIT/vga_array.param, so a patch of that file changes the
-counts. The schematics are cells/sky130/vga_fine.sch and cells/sg13g2/vga_fine.sch, drawn on each
-kit's own symbols, and they include the committed sizes of `vastra size`. On sky130A the unit,
-the array, the switch and the bias are laid out and signed off alone. The whole stage is not
-laid out yet.
+The fine stage is 42 unit cells on a shared pair of load resistors, in six cells of 24, 3, 3, 4,
+4 and 4 units. Each unit is a core, the pair with its cascodes and compensation devices, and a
+tail. The stage holds the cores of all cells in the core block `vga_core_array` and the tails in
+the tail array `vga_tail_array`, and each cell's tails reach its cores on one common-source line,
+CS0 to CS5. Each cell is one instance of the core and one of the tail with `m` set to its count
+from cells/KIT/vga_counts.param, which both arrays include, so a patch of that file changes a
+cell's cores and tails together. The schematics are cells/sky130/vga_fine.sch and
+cells/sg13g2/vga_fine.sch, drawn on each kit's own symbols, and they include the committed sizes
+of `vastra size`. On sky130A the unit, the switch and the bias are laid out and signed off alone.
+The two arrays, the tail and the whole stage are not laid out yet.
 
 ## Cells
 
-The stage is drawn from the array, the switch and the bias besides its two load resistors, and
-the array is drawn from the unit cell. Each cell has a schematic and a symbol in cells/KIT/ and
-its own sizes file, which `vastra size` writes together with vga_fine.param, so each cell can be
-netlisted and checked alone.
+The stage is drawn from the two arrays, the switch and the bias besides its two load resistors.
+The arrays are drawn from the core and the tail, and the unit, which the bias holds as its
+replica, is one core and one tail. Each cell has a schematic and a symbol in cells/KIT/ and
+includes the sizes files that `vastra size` writes together with vga_fine.param, so each cell
+can be netlisted and checked alone.
 
-| cell | instances | ports, in order | contents |
-|---|---|---|---|
-| vga_array | XARRAY in vga_fine | INP INN OUTP OUTN VDD VSS VTAIL VCAS GLOAD1 GDUMP1 GLOAD2 GDUMP2 GLOAD3 GDUMP3 GLOAD4 GDUMP4 GLOAD5 GDUMP5 | the six cells of units XC0 to XC5, with the load gates of XC0 on VCAS and its dump gates on VSS, and those of cell k on GLOADk and GDUMPk |
-| vga_unit | XC0 to XC5 in vga_array, `m` = cell0_units to cell5_units, and XREP in vga_bias | INP INN OUTP OUTN VDD VSS VTAIL GLOAD GDUMP | the differential pair, its tail and the load and dump cascodes |
-| vga_switch | XS1 to XS5 in vga_fine, one for each switched cell | B GLOAD GDUMP VCAS VSS | the two inverters on the VCAS supply that drive one cell's cascode gates |
-| vga_bias | XBIAS in vga_fine | INP INN IBIAS VTAIL VCAS VDD VSS | the IBIAS mirror, the replica unit with its follower and sink, the VCAS regulator and the decoupling of VTAIL and VCAS |
+| cell | instances | ports, in order | contents | sizes |
+|---|---|---|---|---|
+| vga_core_array | XCORE in vga_fine | INP INN OUTP OUTN VDD VSS VCAS GLOAD1 GDUMP1 GLOAD2 GDUMP2 GLOAD3 GDUMP3 GLOAD4 GDUMP4 GLOAD5 GDUMP5 CS0 CS1 CS2 CS3 CS4 CS5 | the cores of the six cells XC0 to XC5, with the load gates of XC0 on VCAS and its dump gates on VSS, those of cell k on GLOADk and GDUMPk, and the common source of cell k on CSk | vga_counts.param |
+| vga_tail_array | XTAILS in vga_fine | CS0 CS1 CS2 CS3 CS4 CS5 VTAIL VSS | the tails of the six cells XT0 to XT5, the drains of cell k on CSk | vga_counts.param |
+| vga_core | XC0 to XC5 in vga_core_array, `m` = cell0_units to cell5_units, and XCORE in vga_unit | INP INN OUTP OUTN VDD VSS CS GLOAD GDUMP | the differential pair on CS, the load and dump cascodes and the two compensation devices | vga_core.param |
+| vga_tail | XT0 to XT5 in vga_tail_array, `m` = cell0_units to cell5_units, and XTAIL in vga_unit | CS VTAIL VSS | the tail device | vga_tail.param |
+| vga_unit | XREP in vga_bias | INP INN OUTP OUTN VDD VSS VTAIL GLOAD GDUMP | one core and one tail joined on the internal net CS | none of its own |
+| vga_switch | XS1 to XS5 in vga_fine, one for each switched cell | B GLOAD GDUMP VCAS VSS | the two inverters on the VCAS supply that drive one cell's cascode gates | vga_switch.param |
+| vga_bias | XBIAS in vga_fine | INP INN IBIAS VTAIL VCAS VDD VSS | the IBIAS mirror, the replica unit with its follower and sink, the VCAS regulator and the decoupling of VTAIL and VCAS | vga_bias.param |
+
+The common-source lines carry no differential signal, so the split does not change the circuit.
+The op, ac and compression benches gave the same figures at every corner on the split schematics
+as on the whole units (`signoff sim signoff/vga_fine_KIT.toml op ac p1db --schematic --samples
+0`, commit 84b0738 against commit 4d48ae0): none moved on sky130A, and none by more than 1 kHz of
+bandwidth, 1e-6 dB of step error or 0.4 nA of supply current on ihp-sg13g2.
 
 The cell counts also stand in vga_fine.param, which sizing's prediction reads. Note that the
-netlist takes the units' multipliers from the array's own copy, because a parameter defined
-inside a subcircuit shadows the one of the circuit that calls it. A change of the counts must
-therefore be made in vga_array.param.
+netlist takes the multipliers of the cores and tails from each array's own copy, because a
+parameter defined inside a subcircuit shadows the one of the circuit that calls it. A change of
+the counts must therefore be made in vga_counts.param.
 
 ## Ports
 
@@ -51,7 +64,7 @@ the second drives the dump line from the first. A gate therefore sees exactly VC
 the inverters draw no static current. The 24-unit cell keeps its load gates on VCAS and its dump
 gates on ground.
 
-| bit | cell it dumps | units left on the load when it and every lower bit are high |
+| bit | cores it dumps | units left on the load when it and every lower bit are high |
 |---|---|---|
 | B0 | XC5 (4 units) | 38 |
 | B1 | XC4 (4 units) | 34 |
@@ -78,7 +91,8 @@ centre of the window that every corner shares.
 ## Benches
 
 `benches/op.sp` prints the operating point at code 0 (pair VGS, tail node, VCAS, output common
-mode and IBIAS) and the current from VDD at each code. The fine configurations run it on the
+mode and IBIAS) and the current from VDD at each code. It and the ac bench read the tail node on
+CS0, the common-source line of the 24-unit cell, which is a net of vga_fine itself. The fine configurations run it on the
 schematic at every corner, so signoff judges supply_current there. Its figures at every corner
 and their tables are in the DC study of the fine stage.
 
@@ -97,7 +111,7 @@ doc/pictures/ are drawn from the GDS by `make pictures`.
 | cell | size | area | groups and rings |
 |---|---|---|---|
 | vga_unit | 6.62 × 11.21 µm | 74 µm² | the devices in columns, cascode drains and compensation gates on the channel edge, a substrate-tap rail on the far edge |
-| vga_array | 69.56 × 94.07 µm | 6,544 µm² | 42 units in three row pairs about shared output channels, dummy strips on the edges, a substrate ring |
+| vga_array | 69.56 × 94.07 µm | 6,544 µm² | 42 whole units in three row pairs about shared output channels, dummy strips on the edges, a substrate ring; no longer a cell of the stage |
 | vga_switch | 8.04 × 4.97 µm | 40 µm² | the two NMOS in a substrate ring, the two PMOS in an n-well inside an n-tap ring on VCAS |
 | vga_bias | 334.21 × 80.38 µm | 26,862 µm² | the divider, the mirror with the amplifier's load and pass device, and the reference resistor with the NMOS groups and the replica, in bands, each group in a ring of its own |
 
@@ -119,7 +133,9 @@ a unit.
 
 ![The array on sky130A](pictures/vga_array_sky130.png)
 
-The 42 units stand in six rows of seven, mirrored in pairs about three channels. The units of
+The array of whole units was the stage's first floorplan and is no longer one of its cells,
+because its outputs extract at about twice the wiring that sizing allows. The figures below
+record it as drawn at commit b9e77fc. The 42 units stand in six rows of seven, mirrored in pairs about three channels. The units of
 each cell are spread so that every cell's centroid lies within half a pitch of the array's
 centre. In each channel the two outputs run two metal levels apart (met2 and met4, swapped from
 one channel to the next), each unit's drops stay on their own output's metal, and a grounded
