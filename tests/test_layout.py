@@ -8,7 +8,7 @@ import pytest
 from conftest import gates, metal_labels, region, signoff_extract
 from vastra.cli import block_sizes, main
 from vastra.kits import get_kit
-from vastra.layout import rules_sg13g2, rules_sky130, vga_array, vga_switch, vga_unit
+from vastra.layout import readback, rules_sg13g2, rules_sky130, vga_switch, vga_unit
 from vastra.layout.nwell import ring_closed
 from vastra.layout.primitives import Drawing, LayoutError, Rect, mos_array
 from vastra.params import ParamError, read_params
@@ -91,7 +91,7 @@ def working_gates(path, rules):
     unit stands its dummies on field poly, which draws no gate."""
     if rules is rules_sg13g2:
         return [(round(length, 6), round(width, 6)) for _, _, length, width in gates(path, rules)]
-    l2n, circuit, drawn, layout = vga_array.extract(path, "vga_unit", rules)
+    l2n, circuit, drawn, layout = readback.extract(path, "vga_unit", rules)
     found = []
     for device in circuit.each_device():
         nets = {device.net_for_terminal(t).expanded_name() for t in ("S", "G", "D")}
@@ -265,7 +265,7 @@ def test_unit_pitch_along_the_channel_is_at_most_the_limit(columns):
 def test_outputs_and_compensation_gates_reach_the_channel_edge(columns):
     unit, path, _ = columns
     edge = max(drawn_box(path, name).y1 for name in ("poly", "li", "met1", "met2"))
-    l2n, circuit, drawn, layout = vga_array.extract(path, "vga_unit", rules_sky130)
+    l2n, circuit, drawn, layout = readback.extract(path, "vga_unit", rules_sky130)
     for net_name in vga_unit.OUTPUTS:
         net = circuit.net_by_name(net_name)
         top = max(l2n.shapes_of_net(net, drawn[name], True).bbox().top
@@ -292,7 +292,7 @@ def reach_of(circuit, net):
 def row_ends(unit, path, name):
     """The first and last gate of one device row along its diffusion, each with the nets of
     its gate and of its two sides."""
-    l2n, circuit, drawn, layout = vga_array.extract(path, "vga_unit", rules_sky130)
+    l2n, circuit, drawn, layout = readback.extract(path, "vga_unit", rules_sky130)
     row = unit.rows[name].diffusion
     along = "x" if row.width >= row.height else "y"
     devices = []
