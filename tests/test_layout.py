@@ -515,9 +515,8 @@ def test_garbled_switch_sizes_are_refused(tmp_path, capsys):
 
 @pytest.mark.parametrize("kit, block, drawn", [
     ("ihp-sg13g2", "vga-switch", "vga-unit"), ("ihp-sg13g2", "vga-bias", "vga-unit"),
-    ("sky130A", "vga-tail", "vga-unit, vga-switch, vga-bias"),
-    ("sky130A", "vga-core-array", "vga-unit, vga-switch, vga-bias"),
-    ("sky130A", "vga-tail-array", "vga-unit, vga-switch, vga-bias")])
+    ("sky130A", "vga-tail", "vga-unit, vga-core-array, vga-switch, vga-bias"),
+    ("sky130A", "vga-tail-array", "vga-unit, vga-core-array, vga-switch, vga-bias")])
 def test_blocks_a_kit_does_not_draw_yet_are_refused(tmp_path, capsys, kit, block, drawn):
     assert main(["layout", block, "--kit", kit, "--root", str(tmp_path)]) == 2
     assert capsys.readouterr().err == (f"vastra: {block} is not drawn on {kit} yet: the "
