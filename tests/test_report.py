@@ -47,6 +47,42 @@ def test_a_missing_or_garbled_netlist_fails(tmp_path, root, capsys, text, messag
     assert message in capsys.readouterr().err
 
 
+def report_on(root, netlist, *extra):
+    return main(["report", "wiring", "cell", "--kit", "sky130A", "--netlist", str(netlist),
+                 "--root", str(root), *extra])
+
+
+@pytest.mark.parametrize("case, over, under", [("load_outp_over", "OUTP", "OUTN"),
+                                               ("load_outn_over", "OUTN", "OUTP")])
+def test_a_load_just_over_the_limit_fails_on_either_side(root, capsys, case, over, under):
+    assert report_on(root, CASES / f"{case}.spice") == 1
+    out = capsys.readouterr().out
+    assert f"| {over} | 19.10 fF | 1.00 fF | 20.10 fF | 16.10 fF to VSS |" in out
+    assert f"{over} puts 20.10 fF on the pole" in out
+    assert f"{under} puts" not in out
+
+
+def test_loads_just_under_the_limit_pass(root, capsys):
+    assert report_on(root, CASES / "load_under.spice") == 0
+    out = capsys.readouterr().out
+    for net in ("OUTP", "OUTN"):
+        assert f"| {net} | 18.90 fF | 1.00 fF | 19.90 fF |" in out
+    assert "both outputs within the limit of 20.00 fF a side" in out
+
+
+@pytest.mark.parametrize("value", [None, "0", "\"20\""])
+def test_a_specification_without_a_positive_limit_fails(tmp_path, root, capsys, value):
+    spec = tmp_path / "vga_fine.toml"
+    lines = (root / "specs" / "vga_fine.toml").read_text().splitlines()
+    kept = [line for line in lines if not line.startswith("output_load_ff")]
+    assert len(kept) == len(lines) - 1
+    if value is not None:
+        kept.insert(0, f"output_load_ff = {value}")
+    spec.write_text("\n".join(kept) + "\n")
+    assert report_on(root, CASES / "load_under.spice", "--spec", str(spec)) == 2
+    assert "no positive output_load_ff" in capsys.readouterr().err
+
+
 DRAWN = {"wire_run_um": 200.0, "wire_spine_um": 50.0, "wire_drops_um": 40.0}
 
 
