@@ -99,9 +99,17 @@ def test_a_floorplan_figure_just_past_a_tenth_fails(name, value):
     assert failed == [name]
 
 
+@pytest.mark.parametrize("own, holds", [(0.0, True), (0.1, False)])
+def test_a_part_that_the_block_does_not_draw_holds_only_at_zero(own, holds):
+    drawn = dict(DRAWN, wire_spine_um=0.0)
+    rows = report.floorplan_rows(dict(DRAWN, wire_spine_um=own), drawn)
+    assert [row[-1] for row in rows] == [True, holds, True]
+
+
 @pytest.mark.parametrize("drawn, message", [
     ({"wire_run_um": 200.0, "wire_spine_um": 50.0}, "gives no wire_drops_um"),
-    (dict(DRAWN, wire_spine_um=0.0), "wire_spine_um = 0.0"),
+    (dict(DRAWN, wire_spine_um=-1.0), "wire_spine_um = -1.0"),
+    (dict(DRAWN, wire_run_um=float("nan")), "wire_run_um = nan"),
 ])
 def test_a_missing_or_empty_drawn_figure_fails(drawn, message):
     with pytest.raises(report.ReportError, match=message):

@@ -93,14 +93,19 @@ FLOORPLAN_TOLERANCE = 0.10
 
 def floorplan_rows(own, drawn):
     """Each floorplan figure of the specification against the drawn block: name, specified,
-    drawn, relative distance, and whether it lies within tolerance."""
+    drawn, relative distance, and whether it lies within tolerance. A part that the block does
+    not draw, such as a spine, is drawn as zero and holds only where the specification gives
+    zero too."""
     rows = []
     for name in FLOORPLAN:
         if name not in drawn:
             raise ReportError(f"the drawn block gives no {name}")
-        if not drawn[name] > 0:
+        if not drawn[name] >= 0 or drawn[name] == float("inf"):
             raise ReportError(f"the drawn block gives {name} = {drawn[name]!r}")
-        distance = own[name] / drawn[name] - 1
+        if drawn[name] > 0:
+            distance = own[name] / drawn[name] - 1
+        else:
+            distance = 0.0 if own[name] == 0 else float("inf")
         rows.append((name, own[name], drawn[name], distance,
                      abs(distance) <= FLOORPLAN_TOLERANCE))
     return rows

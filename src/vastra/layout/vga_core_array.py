@@ -14,6 +14,8 @@ PORTS = ["INP", "INN", "OUTP", "OUTN", "VDD", "VSS", "VCAS", "GLOAD1", "GDUMP1",
          "CS2", "CS3", "CS4", "CS5"]
 OUTPUTS = ("OUTP", "OUTN")
 CELLS = 6
+# the kits that draw the block; its rows stand on sky130A's local interconnect
+KITS = ("sky130A",)
 
 # each output line keeps this far from every other conductor along the channel (design review,
 # finding W1)
@@ -819,6 +821,9 @@ def draw(kit, params, cell_name="vga_core_array"):
 
 
 def build(kit, params, cell_name="vga_core_array"):
+    if kit.name not in KITS:
+        raise LayoutError(f"{cell_name} is drawn on {', '.join(KITS)} only, because its rows "
+                          f"stand on sky130A's local interconnect")
     missing = counts_of(params)
     if missing:
         raise LayoutError(f"the sizes of {cell_name} on {kit.name} hold no {', '.join(missing)}")
@@ -908,14 +913,14 @@ def tap_line(d, rect):
 
 def geometry(kit, params):
     """The drawn figures of each output that sizing's wiring allowance takes: the line's run in
-    the block, the drain straps from the output drains to the line, and the compensation gates'
-    heads and their poly from the diffusion to the head."""
+    the block, the drain straps that drop from each shared output drain to the line, and the
+    compensation gates' heads with their poly from the diffusion up to the heads."""
     core = build(kit, params)
     found = {}
     for net, figures in core.figures.items():
-        found[net] = {"run_um": figures.line.width,
-                      "straps_um": sum(rect.height for rect in figures.straps),
-                      "strap_count": len(figures.straps),
+        found[net] = {"run_um": round(figures.line.width, 3),
+                      "drops_um": round(sum(rect.height for rect in figures.straps), 3),
+                      "drop_count": len(figures.straps),
                       "head_count": len(figures.heads),
-                      "gate_poly_um": sum(rect.height for rect in figures.gate_poly)}
+                      "gate_poly_um": round(sum(rect.height for rect in figures.gate_poly), 3)}
     return found
