@@ -1,10 +1,10 @@
 """The floorplan figures of the wiring allowance, from the drawn core block and its extraction.
 
     make layout
-    signoff run signoff/vga_fine_sky130.toml --only drc,lvs,pex --out build/signoff/core -j 2
-    PYTHONPATH=src python3 doc/studies/core_wiring.py build/signoff/core/netlists/vga_core_array.spice
+    signoff run signoff/vga_fine_sky130.toml --only drc,lvs,pex -j 2
+    PYTHONPATH=src python3 doc/studies/core_wiring.py [NETLIST]
 
-It prints each output's drawn figures and extracted load, and the lines of specs/vga_fine.toml's
+NETLIST is the block's extracted netlist, by default signoff's of the run above. It prints each output's drawn figures and extracted load, and the lines of specs/vga_fine.toml's
 [kit.sky130A] that the allowance would take. The capacitance per um is that of the drawn output
 line alone: a probe of the channel, the block's two lines at their width and clearance PROBE_UM
 long inside a substrate ring, which signoff extracts against a schematic of its ports. Each
