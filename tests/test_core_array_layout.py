@@ -260,6 +260,41 @@ def test_a_row_of_one_device_is_refused():
         readback.check_row_ends([(0.5, 0.5, SOURCE)], {"load": ROW})
 
 
+# substrate taps
+
+def drawn_region(path, name):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    index = layout.find_layer(*RULES.LAYERS[name])
+    return kdb.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+
+
+def test_every_finger_stands_within_latch_up_reach_of_a_substrate_tap(core):
+    _, _, path = core
+    reach = RULES.RULES["substrate_tap_reach"][0]
+    diffusion = drawn_region(path, "diff") & drawn_region(path, "nsdm")
+    taps = drawn_region(path, "tap") & drawn_region(path, "psdm")
+    assert not diffusion.is_empty() and not taps.is_empty()
+    assert (diffusion - taps.sized(round(reach * 1000))).is_empty()
+    assert not (diffusion - taps.sized(round(reach / 4 * 1000))).is_empty()
+
+
+def enclosed(path):
+    """Whether the substrate taps close round every diffusion of the block."""
+    taps = drawn_region(path, "tap")
+    inside = taps.holes() + taps
+    return (drawn_region(path, "diff") - inside).is_empty()
+
+
+def test_the_block_stands_in_a_closed_substrate_ring(core, tmp_path):
+    built, _, path = core
+    assert enclosed(path)
+    ring = built.outline
+    without(path, tmp_path / "opened.gds", "tap",
+            Rect(ring.cx - 0.1, ring.y0 - 1, ring.cx + 0.1, ring.y0 + 2))
+    assert not enclosed(tmp_path / "opened.gds")
+
+
 # ports, figures and sizes
 
 def test_every_port_is_labelled_once_on_metal_in_the_top_cell(core):
