@@ -200,14 +200,14 @@ def finger(params, group):
 
 @dataclass
 class Unit:
-    """One unit's place in the rows: its cell, its gate and its source column in the cascode
-    rows, and its drain and source columns in the pair row."""
+    """One unit's place in the rows: its group, its cell, its gate and its source column in the
+    cascode rows, and its drain column in the pair row."""
     name: str
+    group: int
     cell: int
     gate: float
     source: float
     pair_drain: float
-    pair_source: float
 
 
 class Side:
@@ -307,7 +307,6 @@ class Side:
                     breaks[index] = up_to_grid(self.d, breaks[index] + short)
                     widened = True
             if not widened:
-                self.breaks = breaks
                 return
         raise CoreError("the gate lines find no room between the unit groups")
 
@@ -374,15 +373,11 @@ class Side:
                 column = sources[position]
                 gate = self.d.snap(self.column_x(group, column)
                                    + (self.pitch / 2 if column == 0 else -self.pitch / 2))
-                if len(group.cells) == 1:
-                    drain = pair.index("source")
-                    source = pair.index("inner")
-                else:
-                    drain, source = column, 1
-                found.append(Unit(f"{index}_{position}", cell, gate,
-                                  self.column_x(group, column), self.column_x(group, drain),
-                                  self.column_x(group, source)))
+                drain = pair.index("source") if len(group.cells) == 1 else column
+                found.append(Unit(f"{index}_{position}", index, cell, gate,
+                                  self.column_x(group, column), self.column_x(group, drain)))
         return found
+
     # drawing
 
     def draw(self):
@@ -404,7 +399,7 @@ class Side:
 
     def owners(self, group, index):
         """The units of a group whose own columns are the group's columns, by column."""
-        units = [unit for unit in self.unit_list if unit.name.startswith(f"{index}_")]
+        units = [unit for unit in self.unit_list if unit.group == index]
         kinds = self.columns_of(group)
         found, position = {}, 0
         for column, kind in enumerate(kinds):
@@ -428,7 +423,7 @@ class Side:
             else:
                 nets.append(f"DP{owners[column].name}")
         gates = [gate_net(unit.cell) for unit in units]
-        ends = [kind for kind in kinds]
+        ends = list(kinds)
         x0 = group.x0
         if index == 0:
             nets.insert(0, nets[0])
@@ -449,7 +444,7 @@ class Side:
         d, rule, layers = self.d, self.rule, self.layers
         width = self.cascode[0]
         contact = layers.contact
-        # Z1 between the rows: the dump gates' bar, then the load gates' bar
+        # between the rows: the dump gates' bar, then the load gates' bar
         dump_bar = d.snap(width + rule("poly_contact_diff_space") + contact / 2)
         bar_half = contact / 2 + rule("poly_contact_enclosure")
         half_pad = rule("via1_size") / 2 + rule("met1_via1_enclosure")
@@ -502,7 +497,7 @@ class Side:
                          max(x + mcon_end, stub + via_end), y + half_pad)
                 via_pads(d, stub, y, "met1", "met2")
 
-            # sources and the dummies' columns rise on local interconnect through Z1
+            # sources and the dummies' columns rise on local interconnect between the rows
             for column, (net, lower) in enumerate(dump.columns):
                 if net.startswith("DP"):
                     upper = load.columns[column][1]
