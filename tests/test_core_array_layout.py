@@ -377,10 +377,6 @@ def test_the_reported_load_matches_a_hand_calculation(core, extracted, root, cap
         assert load == pytest.approx(hand, rel=0.20), net
 
 
-@pytest.mark.xfail(reason="the specification keeps the plan's floorplan figures (run 210, spine "
-                          "60 and drops 42 um) until sizing runs again with the drawn block's "
-                          "(run 30.64, no spine, drain straps 49.68 um a side)", strict=True,
-                   raises=AssertionError)
 def test_the_specification_floorplan_follows_the_drawn_block(core, root):
     _, params, _ = core
     drawn = vga_core_array.geometry(KIT, params)["OUTP"]

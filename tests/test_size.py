@@ -322,3 +322,27 @@ def test_sky130_load_resistor_takes_an_allowed_width(root):
     assert width in (0.35, 0.69, 1.41, 2.85, 5.73)
     committed = read_params(root / "cells" / "sky130" / "vga_fine.param")
     assert committed["resistor_w"] in (0.35, 0.69, 1.41, 2.85, 5.73)
+
+
+def test_wiring_allowance_adds_the_line_the_units_and_the_trunk():
+    own = {"wire_af_per_um": 144, "wire_run_um": 30.0, "wire_spine_um": 0.0,
+           "wire_drops_um": 50.0, "unit_output_ff": 0.1, "trunk_af_per_um": 183,
+           "trunk_length_um": 20.0}
+    hand = 144e-18 * 80.0 + 42 * 0.1e-15 + 183e-18 * 20.0
+    assert size.wiring_allowance(own, 42) == pytest.approx(hand, rel=1e-9)
+    assert size.wiring_allowance(dict(own, trunk_length_um=0.0), 42) == pytest.approx(
+        hand - 3.66e-15, rel=1e-9)
+
+
+def test_trunk_drop_is_the_whole_side_current_on_the_trunk_and_an_eighth_on_the_line(tmp_path,
+                                                                                       spec):
+    model = stage(tmp_path, spec)
+    model.own = dict(model.own, trunk_ohm_per_square=0.05, trunk_width_um=1.0,
+                     trunk_length_um=20.0, line_ohm_per_square=0.125, line_width_um=0.4,
+                     wire_run_um=32.0, wire_spine_um=0.0)
+    side = 21 * DESIGN.unit_current
+    hand = side * (0.05 * 20.0 / 1.0 + 0.125 * 32.0 / 0.4 / 8)
+    assert model.trunk_drop(DESIGN) == pytest.approx(hand, rel=1e-6)
+    # a trunk twice as long drops its part twice over
+    model.own["trunk_length_um"] = 40.0
+    assert model.trunk_drop(DESIGN) == pytest.approx(hand + side * 1.0, rel=1e-6)

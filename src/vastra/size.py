@@ -23,7 +23,8 @@ SPEC_KEYS = {
 KIT_KEYS = ("pair_lengths", "cascode_lengths", "tail_lengths", "compensation_lengths",
             "least_width_um", "finger_width_um", "resistor_width_um", "tail_vds_v",
             "wire_af_per_um", "wire_run_um", "wire_spine_um", "wire_drops_um", "unit_output_ff",
-            "trunk_ohm_per_square", "trunk_width_um", "trunk_length_um")
+            "line_ohm_per_square", "line_width_um", "trunk_ohm_per_square", "trunk_width_um",
+            "trunk_length_um", "trunk_af_per_um")
 
 
 ROLES = ("pair", "cascode", "tail", "compensation")
@@ -404,11 +405,15 @@ class Stage:
         return abs(gain(GAIN_FREQUENCY)) * self.input_p1db * 1e-3 / 2
 
     def trunk_drop(self, design):
-        # a centre-tapped trunk feeding units spread evenly along it drops I*R/8 to its far end
+        """The drop from the load resistor to the farthest unit: the trunk carries the side's
+        whole current to the line's middle, and the line, fed at its middle by units spread
+        evenly along it, drops I*R/8 to its far end."""
         side = self.total / 2 * self.current(design)
-        resistance = self.own["trunk_ohm_per_square"] * self.own["trunk_length_um"] \
-            / self.own["trunk_width_um"]
-        return side * resistance / 8
+        own = self.own
+        trunk = own["trunk_ohm_per_square"] * own["trunk_length_um"] / own["trunk_width_um"]
+        line = own["line_ohm_per_square"] * (own["wire_run_um"] + own["wire_spine_um"]) \
+            / own["line_width_um"]
+        return side * (trunk + line / 8)
 
     def compression(self, design, points=32):
         """Peak differential input at which the pair's fundamental has lost 1 dB, from the
@@ -475,9 +480,10 @@ def _smooth(x, y, slope, value):
 
 def wiring_allowance(own, units):
     """One output's wiring in farads: the channel run, the spine and the drops at the drawn
-    capacitance per um, and each unit's own output wiring."""
+    capacitance per um, each unit's own output wiring, and the trunk to the load resistor."""
     length = own["wire_run_um"] + own["wire_spine_um"] + own["wire_drops_um"]
-    return own["wire_af_per_um"] * 1e-18 * length + units * own["unit_output_ff"] * 1e-15
+    return (own["wire_af_per_um"] * length + own["trunk_af_per_um"] * own["trunk_length_um"]) \
+        * 1e-18 + units * own["unit_output_ff"] * 1e-15
 
 
 def _limit(limits, row, bound):
