@@ -13,7 +13,8 @@ XSCHEMRC_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 KITS := sky130 sg13g2
 
 # xschem needs a configuration folder of its own, and undo kept in memory, or runs that start
-# together fail
+# together fail. Each kit's xschemrc adds the library of the kit named by PDK, so PDK is set to
+# the kit being netlisted.
 XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x
 
@@ -80,7 +81,7 @@ $(BUILD)/$(1)/netlist/vga_fine.spice: $$(UNIT_$(1)) $$(COUNTS_$(1)) cells/$(1)/v
 
 $(BUILD)/$(1)/netlist/%.spice: cells/$(1)/%.sch | $(XSCHEM_HOME)/.xschem
 	mkdir -p $$(@D)
-	$(XSCHEM) --rcfile $(XSCHEMRC_$(1)) --tcl 'set undo_type memory; set top_is_subckt 1; \
+	PDK=$(KIT_$(1)) $(XSCHEM) --rcfile $(XSCHEMRC_$(1)) --tcl 'set undo_type memory; set top_is_subckt 1; \
 		append XSCHEM_LIBRARY_PATH :$(abspath cells/$(1))' -o $$(@D) -N $$(@F) $$<
 	grep -q '^\.subckt $$* ' $$@
 
@@ -117,11 +118,16 @@ pictures: layout
 	$(foreach kit,$(KITS),$(foreach cell,$(DRAWN_$(kit)),\
 		$(PYTHON) doc/pictures/draw.py $(kit) $(cell) &&)) true
 
-# the benches on the schematic against sizing's prediction, at the corners where it binds, and
-# the drawn bias after extraction against its schematic
+# the benches on the schematic against sizing's prediction, at the corners where it binds, the
+# drawn bias after extraction against its schematic, and the core block's extracted output load
+# against its limit
 verify: netlist size layout
 	$(foreach kit,$(KITS),$(VASTRA) verify vga-fine --kit $(KIT_$(kit)) --corners tt,ss &&) true
 	$(VASTRA) verify vga-bias --kit sky130A --corners tt,ss_rlow,ff_rhigh
+	signoff extract signoff/vga_fine_sky130.toml vga_core_array --out $(BUILD)/extract/sky130 \
+		--to $(BUILD)/extract/sky130
+	$(VASTRA) report wiring vga-core-array --kit sky130A \
+		--netlist $(BUILD)/extract/sky130/vga_core_array.spice
 
 # the prediction of the committed sizes, without a search, against the benches at tt:
 # make compare KIT=sg13g2
