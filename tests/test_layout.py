@@ -212,6 +212,16 @@ def columns(tmp_path_factory, root):
     return unit, path, params
 
 
+@pytest.fixture(scope="module")
+def array_unit(tmp_path_factory, root):
+    """The unit as the whole-unit array places it, without the tail array's edge strips."""
+    params = read_params(root / "cells" / "sky130" / "vga_unit.param")
+    unit = vga_unit.build(get_kit("sky130A"), params, tail_edges=False)
+    path = tmp_path_factory.mktemp("array_unit") / "vga_unit.gds"
+    unit.drawing.write(path)
+    return unit, path
+
+
 def drawn_box(path, name):
     """The bounding box in um of one layer of a GDS file's top cell."""
     layout = kdb.Layout()
@@ -220,8 +230,8 @@ def drawn_box(path, name):
     return Rect(box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
 
 
-def test_unit_pitch_along_the_channel_is_at_most_the_limit(columns):
-    unit, path, _ = columns
+def test_unit_pitch_along_the_channel_is_at_most_the_limit(array_unit):
+    unit, path = array_unit
     rail = drawn_box(path, "tap")
     assert rail.width == pytest.approx(unit.pitch)
     assert unit.pitch <= vga_unit.PITCH_LIMIT
@@ -286,13 +296,29 @@ def test_every_device_row_ends_in_a_dummy_gate_on_shared_diffusion(columns, name
         assert nets["S"] == nets["D"] == nets["G"], (name, nets)
 
 
-def test_tap_rail_lies_on_the_edge_away_from_the_channel(columns):
-    unit, path, _ = columns
+@pytest.mark.parametrize("drawn", ["columns", "array_unit"])
+def test_tap_rail_lies_on_the_edge_away_from_the_channel(request, drawn):
+    unit, path = request.getfixturevalue(drawn)[:2]
     rail = drawn_box(path, "tap")
     assert rail.y0 == pytest.approx(0) and rail.y1 <= vga_unit.RAIL_HEIGHT + 1e-9
-    assert rail.width == pytest.approx(unit.pitch)
+    assert rail.width == pytest.approx(unit.rail.width)
     assert drawn_box(path, "diff").y0 > rail.y1
     assert unit.outline.y1 - rail.y1 <= rules_sky130.RULES["substrate_tap_reach"][0]
+
+
+def test_core_rows_stand_within_the_pitch_and_the_tail_between_its_edge_strips(columns):
+    unit, path, _ = columns
+    for name in ("pair", "cascode", "compensation_n", "compensation_p"):
+        row = unit.rows[name].diffusion
+        assert 0 <= row.x0 and row.x1 <= unit.pitch, name
+    tail = unit.rows["tail"].diffusion
+    left, right = (unit.rows[name].diffusion for name in ("tail_edge_left", "tail_edge_right"))
+    assert tail.x0 - left.x1 == pytest.approx(vga_unit.TAIL_GAP)
+    assert right.x0 - tail.x1 == pytest.approx(vga_unit.TAIL_GAP)
+    assert (left.y0, left.y1) == (right.y0, right.y1) == (tail.y0, tail.y1)
+    assert drawn_box(path, "diff").x0 == pytest.approx(left.x0)
+    assert drawn_box(path, "diff").x1 == pytest.approx(right.x1)
+    assert unit.rail.x0 <= left.x0 and right.x1 <= unit.rail.x1
 
 
 # each output's own wiring in the unit signed off alone

@@ -84,7 +84,7 @@ def build(kit, params, cell_name="vga_array"):
     if vga_unit.FLOORPLANS.get(kit.name) != "columns":
         raise LayoutError(f"{cell_name} is drawn from the array's unit, which {kit.name} does "
                           f"not draw yet")
-    unit = vga_unit.build(kit, params, "vga_unit")
+    unit = vga_unit.build(kit, params, "vga_unit", tail_edges=False)
     edge, edge_outline = vga_unit.edge_strip(kit, params, unit)
     end, _ = vga_unit.end_row(kit, params, unit)
     d = Drawing(vga_unit.rules_for(kit), cell_name)

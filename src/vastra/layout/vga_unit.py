@@ -129,13 +129,15 @@ def draw(kit, params, cell_name="vga_unit"):
     return build(kit, params, cell_name).drawing
 
 
-def build(kit, params, cell_name="vga_unit"):
-    """Draw the unit cell in the floorplan of its kit."""
+def build(kit, params, cell_name="vga_unit", tail_edges=True):
+    """Draw the unit cell in the floorplan of its kit. In the column floorplan the tail has the
+    tail array's edge strips beside it, unless `tail_edges` is false, as the whole-unit array
+    draws it."""
     missing = missing_sizes(params)
     if missing:
         raise LayoutError(f"the sizes of {cell_name} on {kit.name} hold no {', '.join(missing)}")
     if FLOORPLANS.get(kit.name) == "columns":
-        return draw_columns(kit, params, cell_name)
+        return draw_columns(kit, params, cell_name, tail_edges)
     return draw_row(kit, params, cell_name)
 
 
@@ -277,6 +279,15 @@ def merged(rects, space):
     return rects
 
 
+def nitride_cuts(d, pads):
+    """Nitride cuts over the poly contacts' pads, merged where they would stand too close."""
+    npc = d.rule("npc_poly_contact_enclosure")
+    covers = [pad.grown(npc - d.rule("poly_contact_enclosure"),
+                        npc - d.rule("poly_contact_enclosure_end")) for pad in pads]
+    for cover in merged(covers, d.rule("npc_space")):
+        d.box("npc", cover)
+
+
 class Capacitor:
     """A compensation device drawn upright in a cell of its own and turned by a quarter, so that
     its gate's contact faces the output column beside it. Upright, the gate rises to its
@@ -386,7 +397,104 @@ def tap_rail(d, layers, rail):
     d.box(d.rules.TAP_IMPLANT, rail.grown(0, rule("implant_diff_enclosure")))
 
 
-def draw_columns(kit, params, cell_name):
+def lengthen(rect, y0=None, y1=None):
+    return Rect(rect.x0, rect.y0 if y0 is None else min(rect.y0, y0), rect.x1,
+                rect.y1 if y1 is None else max(rect.y1, y1))
+
+
+# the tail, which the unit, vga_tail and the tail array draw alike
+
+@dataclass
+class TailRow:
+    """A drawn tail: its strip, its gate bar, its poly pads for the nitride cut, and the
+    first-metal pads of its joined drains and of its gate."""
+    strip: Strip
+    bar: Rect
+    pads: list
+    drain: Rect
+    gate: Rect
+
+
+def tail_row(layers, size, cx, rail):
+    """The tail's fingers of TAIL_ROW centred at cx above a substrate-tap rail: the sources
+    down to the rail on local interconnect, the gates' bar and the dummies' pads above the
+    diffusion, the drains joined on local interconnect level with the bar, and an mcon with its
+    first-metal pad on the gate's contact and on the joined drains at cx. The caller draws the
+    nitride cut over the pads."""
+    d = layers.d
+    rule, snap = d.rule, d.snap
+    width, length, fingers = size
+    nets, gates = TAIL_ROW
+    working = sum(1 for gate in gates if gate == "VTAIL")
+    if fingers != working:
+        raise LayoutError(f"the tail row draws {working} fingers, not {fingers}")
+    implant_gap = 2 * rule("implant_diff_enclosure") + rule("implant_opposite_space")
+    found = centred(layers, snap(width), [length] * len(gates), nets, gates, cx,
+                    snap(rail.y1 + implant_gap + SLACK))
+    pad_height = layers.contact + 2 * rule("poly_contact_enclosure_end")
+    clear = max(rule("poly_contact_diff_space"),
+                2 * layers.li_end + rule("li_space") - rule("diff_contact_enclosure_end"))
+    bar_y = snap(found.diffusion.y1 + clear - rule("poly_contact_enclosure_end"))
+    bar_pad_y = bar_y + pad_height / 2
+
+    # sources down to the rail, the gate bar and the dummies' pads above
+    for net, local in found.columns:
+        if net == "VSS":
+            d.box("li", lengthen(local, y0=rail.y0))
+    bar = Rect(found.gates[1].x0, bar_y, found.gates[3].x1, bar_y + pad_height)
+    d.box("poly", bar)
+    for index in (1, 2, 3):
+        d.box("poly", lengthen(found.gates[index], y1=bar.y0))
+    pad, gate_local = layers.poly_contact(found.gates[1].cx, bar_pad_y)
+    pads = [pad]
+    for index, far_index in ((0, 0), (4, 5)):
+        gate = found.gates[index]
+        pad, local = layers.poly_contact(gate.cx, bar_pad_y)
+        d.box("poly", lengthen(gate, y0=pad.y0, y1=pad.y1))
+        d.box("poly", Rect(min(gate.x0, pad.x0), pad.y0, max(gate.x1, pad.x1), pad.y1))
+        pads.append(pad)
+        far = found.columns[far_index][1]
+        d.box("li", Rect(min(far.x0, local.x0), local.y0, max(far.x1, local.x1), local.y1))
+        d.box("li", lengthen(far, y1=local.y1))
+
+    # the drains meet on local interconnect level with the bar
+    drains = [local for net, local in found.columns if net == "TAIL"]
+    join = Rect(drains[0].x0, gate_local.y0, drains[-1].x1, gate_local.y1)
+    d.box("li", join)
+    for local in drains:
+        d.box("li", lengthen(local, y1=join.y1))
+    drain = layers.mcon(cx, join.cy)
+    gate = layers.mcon(gate_local.cx, bar_pad_y)
+    return TailRow(found, bar, pads, drain, gate)
+
+
+# The tail array keeps this space between neighbouring tails' diffusions and between its edge
+# tails and the dummy strips beyond them; the unit keeps it to the same dummy strips beside its
+# own tail, so that the replica's tail sees the edge tails' neighbours.
+TAIL_GAP = 0.27
+TAIL_EDGE_FINGERS = 2
+
+
+def tail_edge_width(layers, size):
+    """The diffusion's width of the dummy strip beside a tail."""
+    width, length, _ = size
+    trial = strip(Layers(Drawing(layers.d.rules, "trial")), layers.d.snap(width),
+                  [length] * TAIL_EDGE_FINGERS, ["VSS"] * (TAIL_EDGE_FINGERS + 1),
+                  ["VSS"] * TAIL_EDGE_FINGERS, 0, 0)
+    return trial.diffusion.width
+
+
+def tail_edge(layers, size, x0, y0, rail):
+    """The dummy strip beside a tail, its diffusion's lower left corner at (x0, y0): the tail's
+    fingers on VSS, their columns down to the rail."""
+    width, length, _ = size
+    found, _ = dummy_strip(layers, layers.d.snap(width), length, x0, y0, TAIL_EDGE_FINGERS)
+    for _, local in found.columns:
+        layers.d.box("li", lengthen(local, y0=rail.y0))
+    return found
+
+
+def draw_columns(kit, params, cell_name, tail_edges=True):
     rules = rules_for(kit)
     sizes = {group: finger_size(params, group)
              for group in ("tail", "pair", "cascode", "compensation")}
@@ -444,9 +552,10 @@ def draw_columns(kit, params, cell_name):
                 2 * layers.li_end + rule("li_space") - rule("diff_contact_enclosure_end"))
 
     # rows from the rail up, centred on the cell's middle, with the pads of each gap between
-    implant_gap = 2 * rule("implant_diff_enclosure") + rule("implant_opposite_space")
-    tail = row(layers, "tail", TAIL_ROW, middle, snap(RAIL_HEIGHT + implant_gap + SLACK))
-    bar_y = below_pads(tail.diffusion.y1)
+    rail = Rect(0, 0, pitch, RAIL_HEIGHT)
+    drawn_tail = tail_row(layers, sizes["tail"], middle, rail)
+    tail = drawn_tail.strip
+    bar_y = drawn_tail.bar.y0
     # the room above the tail's gate bar lets the pins span every third-metal line of the
     # array
     low_pads_y = snap(bar_y + pad_height + poly_space + TRACK_ROOM)
@@ -470,22 +579,27 @@ def draw_columns(kit, params, cell_name):
             "compensation_n": capacitors["OUTN"].strip,
             "compensation_p": capacitors["OUTP"].strip}
 
+    # the tail array's edge strips beside the tail, with the rail run on under them
+    enclosure = rule("implant_diff_enclosure")
+    implant = d.rules.DEVICES["nmos"]["implant"]
+    if tail_edges:
+        width = tail_edge_width(layers, sizes["tail"])
+        edges = [tail_edge(layers, sizes["tail"], x0, tail.diffusion.y0, rail)
+                 for x0 in (tail.diffusion.x0 - TAIL_GAP - width, tail.diffusion.x1 + TAIL_GAP)]
+        rows["tail_edge_left"], rows["tail_edge_right"] = edges
+        rail = Rect(edges[0].diffusion.x0, rail.y0, edges[1].diffusion.x1, rail.y1)
+        for edge in edges:
+            d.box(implant, edge.diffusion.grown(enclosure))
+
     # rail and implants
-    rail = Rect(0, 0, pitch, RAIL_HEIGHT)
     tap_rail(d, layers, rail)
     # the implant spans the pitch, so that the units' implants abut in the array
     every = list(rows.values())
-    enclosure = rule("implant_diff_enclosure")
-    d.box(d.rules.DEVICES["nmos"]["implant"],
-          Rect(0, tail.diffusion.y0 - enclosure, pitch,
-               max(s.diffusion.y1 for s in every) + enclosure))
+    d.box(implant, Rect(0, tail.diffusion.y0 - enclosure, pitch,
+                        max(s.diffusion.y1 for s in every) + enclosure))
 
     def column(strip_, index):
         return strip_.columns[index][1]
-
-    def lengthen(rect, y0=None, y1=None):
-        return Rect(rect.x0, rect.y0 if y0 is None else min(rect.y0, y0), rect.x1,
-                    rect.y1 if y1 is None else max(rect.y1, y1))
 
     def gate_pad(gate, x, y):
         """A poly pad centred on (x, y) joined to a gate that stands above or below it."""
@@ -495,31 +609,7 @@ def draw_columns(kit, params, cell_name):
         pads.append(pad)
         return pad, local
 
-    pads = []
-    bar_pad_y = bar_y + pad_height / 2
-
-    # tail: sources down to the rail, the gate bar and the dummies' pads above
-    for net, local in tail.columns:
-        if net == "VSS":
-            d.box("li", lengthen(local, y0=rail.y0))
-    bar = Rect(tail.gates[1].x0, bar_y, tail.gates[3].x1, bar_y + pad_height)
-    d.box("poly", bar)
-    for index in (1, 2, 3):
-        d.box("poly", lengthen(tail.gates[index], y1=bar.y0))
-    pad, vtail_local = layers.poly_contact(tail.gates[1].cx, bar_pad_y)
-    pads.append(pad)
-    for index, far_index in ((0, 0), (4, 5)):
-        gate = tail.gates[index]
-        pad, local = gate_pad(gate, gate.cx, bar_pad_y)
-        far = column(tail, far_index)
-        d.box("li", Rect(min(far.x0, local.x0), local.y0, max(far.x1, local.x1), local.y1))
-        d.box("li", lengthen(far, y1=local.y1))
-    # the tail's drains meet on local interconnect level with the bar
-    drains = [local for net, local in tail.columns if net == "TAIL"]
-    join = Rect(drains[0].x0, vtail_local.y0, drains[-1].x1, vtail_local.y1)
-    d.box("li", join)
-    for local in drains:
-        d.box("li", lengthen(local, y1=join.y1))
+    pads = list(drawn_tail.pads)
 
     # pair: its gates' pads below; each dummy's pad above, tied to both its columns
     low_pad_y = low_pads_y + pad_height / 2
@@ -540,7 +630,9 @@ def draw_columns(kit, params, cell_name):
     # on local interconnect to the cascodes' sources
     half_metal = layers.metal1[0]
     x = column(pair, 2).cx
-    bottom = layers.mcon(x, join.cy)
+    if abs(x - drawn_tail.drain.cx) > 1e-6:
+        raise LayoutError("the tail's drain pad and the pair's middle column do not line up")
+    bottom = drawn_tail.drain
     top = layers.mcon(x, column(pair, 2).y0 + column(pair, 2).height / 3)
     d.box("met1", Rect(x - half_metal, bottom.y0, x + half_metal, top.y1))
     for index in (1, 3):
@@ -584,11 +676,7 @@ def draw_columns(kit, params, cell_name):
         d.box("li", lengthen(drain, y0=cut.y0))
         outputs[net] = layers.mcon(drain.cx, drain.y1 - rule("mcon_size") / 2)
 
-    # nitride cuts over the poly contacts, merged where they would stand too close
-    npc = rule("npc_poly_contact_enclosure")
-    covers = [p.grown(npc - rule("poly_contact_enclosure"), npc - pad_end) for p in pads]
-    for cover in merged(covers, rule("npc_space")):
-        d.box("npc", cover)
+    nitride_cuts(d, pads)
 
     # pins: second-metal strips from the rail up to the load gates' pads, crossed by the
     # array's third-metal lines; VDD and GDUMP reach on to their contacts
@@ -613,7 +701,7 @@ def draw_columns(kit, params, cell_name):
                            y + half_y))
         layers.via1(x, y, pad=False)
 
-    reach("VTAIL", layers.mcon(vtail_local.cx, bar_pad_y), bar_pad_y)
+    reach("VTAIL", drawn_tail.gate, drawn_tail.gate.cy)
     for net, metal in input_pads.items():
         reach(net, metal, low_pad_y)
     reach("GDUMP", gdump_pad, dummy_pad_y)
@@ -778,7 +866,9 @@ EDGE_FINGERS = {"compensation": 1}
 def edge_strip(kit, params, unit, cell_name="vga_unit_edge"):
     """The dummy column beside a unit's left edge, whose right edge abuts the unit: dummy
     fingers of the tail, the pair, the cascodes and the compensation devices, each mirrored from
-    the unit's own row about the shared edge, on VSS, over the unit's rail."""
+    the unit's own row about the shared edge, on VSS, over the unit's rail. The tail's dummy is
+    left out where the unit has the tail array's edge strips beside its tail, and the rail then
+    ends where the unit's begins."""
     d = Drawing(rules_for(kit), cell_name)
     layers = Layers(d)
     rule = d.rule
@@ -786,6 +876,8 @@ def edge_strip(kit, params, unit, cell_name="vga_unit_edge"):
              for group in ("tail", "pair", "cascode", "compensation")}
     places = {"tail": "tail", "pair": "pair", "cascode": "cascode",
               "compensation": "compensation_n"}
+    if "tail_edge_left" in unit.rows:
+        del places["tail"]
     straps = []
     left = 0.0
     for group, name in places.items():
@@ -812,7 +904,7 @@ def edge_strip(kit, params, unit, cell_name="vga_unit_edge"):
     top = max(joined.y1 for joined in straps)
     d.box("met1", Rect(strap_x - half, unit.rail.y0, strap_x + half, top))
     edge = d.snap(strap_x - half - rule("diff_space"))
-    rail = Rect(edge, unit.rail.y0, 0, unit.rail.y1)
+    rail = Rect(edge, unit.rail.y0, unit.rail.x0, unit.rail.y1)
     tap_rail(d, layers, rail)
     tail = unit.rows["tail"].diffusion
     enclosure = rule("implant_diff_enclosure")
