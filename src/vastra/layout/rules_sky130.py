@@ -188,6 +188,11 @@ CUTS = {"contact": ("contact_size", "contact_space"), "mcon": ("mcon_size", "mco
         "via1": ("via1_size", "via1_space"), "via2": ("via2_size", "via2_space"),
         "via3": ("via3_size", "via3_space"), "via4": ("via4_size", "via4_space")}
 
+# sheet resistance of each conductor in ohms per square, from the resist lines of the kit's
+# Magic technology file
+SHEET_OHMS = {"li": 12.8, "met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047,
+              "met5": 0.029}
+
 TAP_IMPLANT = "psdm"
 NTAP_IMPLANT = "nsdm"
 # Magic finds the substrate under a tap ring without a marker on this kit
