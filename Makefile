@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 VASTRA ?= PYTHONPATH=src $(PYTHON) -m vastra
 BUILD := build
 CELLS := vga_core vga_tail vga_unit vga_core_array vga_tail_array vga_switch vga_bias vga_fine
-DRAWN_sky130 := vga_unit vga_switch vga_bias
+DRAWN_sky130 := vga_unit vga_switch vga_bias vga_tail vga_tail_array
 DRAWN_sg13g2 := vga_unit
 KIT_sky130 := sky130A
 KIT_sg13g2 := ihp-sg13g2

@@ -247,7 +247,7 @@ def columns(tmp_path_factory, root):
 @pytest.fixture(scope="module")
 def array_unit(tmp_path_factory, root):
     """The unit as the whole-unit array places it, without the tail array's edge strips."""
-    params = read_params(root / "cells" / "sky130" / "vga_unit.param")
+    params = block_sizes(root, get_kit("sky130A"), "vga-unit")
     unit = vga_unit.build(get_kit("sky130A"), params, tail_edges=False)
     path = tmp_path_factory.mktemp("array_unit") / "vga_unit.gds"
     unit.drawing.write(path)
@@ -541,9 +541,8 @@ def test_garbled_switch_sizes_are_refused(tmp_path, capsys):
 
 @pytest.mark.parametrize("kit, block, drawn", [
     ("ihp-sg13g2", "vga-switch", "vga-unit"), ("ihp-sg13g2", "vga-bias", "vga-unit"),
-    ("sky130A", "vga-tail", "vga-unit, vga-switch, vga-bias"),
-    ("sky130A", "vga-core-array", "vga-unit, vga-switch, vga-bias"),
-    ("sky130A", "vga-tail-array", "vga-unit, vga-switch, vga-bias")])
+    ("ihp-sg13g2", "vga-tail", "vga-unit"), ("ihp-sg13g2", "vga-tail-array", "vga-unit"),
+    ("sky130A", "vga-core-array", "vga-unit, vga-switch, vga-bias, vga-tail, vga-tail-array")])
 def test_blocks_a_kit_does_not_draw_yet_are_refused(tmp_path, capsys, kit, block, drawn):
     assert main(["layout", block, "--kit", kit, "--root", str(tmp_path)]) == 2
     assert capsys.readouterr().err == (f"vastra: {block} is not drawn on {kit} yet: the "

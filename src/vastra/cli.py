@@ -23,7 +23,8 @@ SIZES = {"vga-unit": ("vga_core", "vga_tail"), "vga-tail": ("vga_tail",),
          "vga-core-array": ("vga_core", "vga_counts"), "vga-tail-array": ("vga_tail", "vga_counts"),
          "vga-switch": ("vga_switch",), "vga-bias": ("vga_bias",)}
 # the blocks that each kit draws so far
-DRAWN = {"sky130A": ("vga-unit", "vga-switch", "vga-bias"), "ihp-sg13g2": ("vga-unit",)}
+DRAWN = {"sky130A": ("vga-unit", "vga-switch", "vga-bias", "vga-tail", "vga-tail-array"),
+         "ihp-sg13g2": ("vga-unit",)}
 SIZED = ("vga-fine",)
 
 

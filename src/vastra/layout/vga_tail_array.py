@@ -31,6 +31,8 @@ LINE_WIDTHS = {0: (1.2, 2.0), 1: (0.5, 0.8), 2: (0.5, 0.8), 3: (0.5, 0.8), 4: (0
                5: (0.5, 0.8)}
 LINE_SPACE = 0.3
 SPINE_SPACE = 0.5
+# first and second vias side by side in each tail's drop, which halves their resistance
+DROP_CUTS = 2
 # the most that a cell's line may drop from its farthest tail to its pin, at the cell's
 # largest current (the architecture, section 3.5)
 DROP_LIMIT = 2e-3
@@ -145,8 +147,8 @@ def build(kit, params, cell_name="vga_tail_array", line_widths=None):
     for row in range(ROWS):
         y = row * ROW_PITCH + gate.cy
         for column in range(COLUMNS):
-            via_stack(d, column * pitch + gate.cx, y, "met1", VTAIL_LAYER)
-        reach = (COLUMNS - 1) * pitch + gate.cx + pad_half(d)["met2"][0]
+            pad = via_stack(d, column * pitch + gate.cx, y, "met1", VTAIL_LAYER)
+        reach = pad[VTAIL_LAYER].x1
         line = Rect(vtail_x - VTAIL_WIDTH / 2, y - VTAIL_WIDTH / 2, reach, y + VTAIL_WIDTH / 2)
         d.box(VTAIL_LAYER, line)
         vtail_rows.append(line)
@@ -163,7 +165,7 @@ def build(kit, params, cell_name="vga_tail_array", line_widths=None):
         y = base + landings[placement.cell]
         d.box("met1", Rect(x - layers.metal1[0], y - half["met1"][1], x + layers.metal1[0],
                            base + drain.y1))
-        via_stack(d, x, y, "met1", LINE_LAYER)
+        via_stack(d, x, y, "met1", LINE_LAYER, columns=DROP_CUTS)
         taps[(placement.cell, placement.row)].append(x)
 
     # spines side by side about the middle, CS0 on the left
@@ -192,11 +194,12 @@ def build(kit, params, cell_name="vga_tail_array", line_widths=None):
                         y - width / 2, max(xs + [x1 - half[LINE_LAYER][0]])
                         + half[LINE_LAYER][0], y + width / 2)
             d.box(LINE_LAYER, rect)
-            cut_array(d, "via3", Rect(x0, rect.y0, x1, rect.y1), *via, margin, margin)
+            field = junction(d, Rect(x0, rect.y0, x1, rect.y1))
+            cut_array(d, "via3", field, *via, margin, margin)
             found.append((rect, sorted(xs)))
         if not found:
             raise LayoutError(f"cell {cell} has no tail")
-        lines[f"CS{cell}"] = Line(f"CS{cell}", found, Rect(x0, found[0][0].y0, x1, 0))
+        lines[f"CS{cell}"] = found
 
     # the ring round the tails, their dummies, their rails' implant and VTAIL's column; each
     # rail runs out to it
@@ -217,11 +220,10 @@ def build(kit, params, cell_name="vga_tail_array", line_widths=None):
     top = snap(outer.y1 + rule("implant_diff_enclosure") + PIN_LENGTH)
     pins = {}
     for cell in range(CELLS):
-        line = lines[f"CS{cell}"]
-        line.spine = Rect(line.spine.x0, line.spine.y0, line.spine.x1, top)
-        d.box(SPINE_LAYER, line.spine)
-        pins[line.net] = (SPINE_LAYER, Rect(line.spine.x0, top - PIN_LENGTH, line.spine.x1,
-                                            top))
+        net, (x0, x1) = f"CS{cell}", spine_x[cell]
+        lines[net] = Line(net, lines[net], Rect(x0, lines[net][0][0].y0, x1, top))
+        d.box(SPINE_LAYER, lines[net].spine)
+        pins[net] = (SPINE_LAYER, Rect(x0, top - PIN_LENGTH, x1, top))
     column = Rect(vtail_x - VTAIL_WIDTH / 2, vtail_rows[0].y0, vtail_x + VTAIL_WIDTH / 2, top)
     d.box(VTAIL_LAYER, column)
     pins["VTAIL"] = (VTAIL_LAYER, Rect(column.x0, top - PIN_LENGTH, column.x1, top))
@@ -236,11 +238,24 @@ def build(kit, params, cell_name="vga_tail_array", line_widths=None):
                      Rect(box.left, box.bottom, box.right, box.top))
 
 
+def junction(d, overlap):
+    """The field of third vias where a line crosses its spine: their overlap, grown where it is
+    too small for one via, with pads on both metals over the growth."""
+    least = d.rule("via3_size") + 2 * max(d.rule("met3_via3_enclosure_end"),
+                                          d.rule("met4_via3_enclosure"))
+    grow_x = max(0.0, (least - overlap.width) / 2)
+    grow_y = max(0.0, (least - overlap.height) / 2)
+    if grow_x or grow_y:
+        overlap = overlap.grown(grow_x, grow_y)
+        for layer in (LINE_LAYER, SPINE_LAYER):
+            d.box(layer, overlap)
+    return overlap
+
+
 def pad_half(d):
-    """Half the width and height of the pads that a via stack from first to third metal draws
-    on each of its metals."""
+    """Half the width and height of the pads that a tail's drop draws on each of its metals."""
     trial = Drawing(d.rules, "trial")
-    conductors = via_stack(trial, 0, 0, "met1", LINE_LAYER)
+    conductors = via_stack(trial, 0, 0, "met1", LINE_LAYER, columns=DROP_CUTS)
     return {level: (rect.width / 2, rect.height / 2) for level, rect in conductors.items()}
 
 
@@ -263,20 +278,24 @@ def check_row_pitch(tail):
 def line_heights(d, tail, line_widths):
     """The height of each cell's line in a row, and of its tails' drops into it. The drops lie
     between the rail and the VTAIL line, each first via keeping the spacing to both on first
-    and second metal, and each line holds its drops' pads."""
+    and second metal. A line at least as wide as a drop's third-metal pad holds the pad; a
+    narrower one has it centred on the line and is spaced from its neighbours as if it were
+    as wide as that pad or its spine's junction, whichever is wider."""
     rule = d.rule
     half = pad_half(d)
     low = tail.rail.y1 + rule("met1_space") + half["met1"][1] + SLACK
     high = (tail.pins["VTAIL"].cy - VTAIL_WIDTH / 2 - rule(f"{VTAIL_LAYER}_space")
             - half["met2"][1] - SLACK)
-    inset = half[LINE_LAYER][1]
-    widths = [line_widths[cell][0] for cell in range(CELLS)]
+    pad = 2 * half[LINE_LAYER][1]
+    least = junction(Drawing(d.rules, "trial"), Rect(0, 0, 0, 0)).height
+    widths = [max(line_widths[cell][0], pad, least) for cell in range(CELLS)]
+    slack = [(width - pad) / 2 for width in widths]
     offsets = [0.0]
     for below, above in zip(widths, widths[1:]):
         offsets.append(offsets[-1] + (below + above) / 2 + LINE_SPACE)
     # the lowest line's least and greatest centre, midway between
-    least = low - widths[0] / 2 + inset
-    greatest = high + widths[-1] / 2 - inset - offsets[-1]
+    least = low - slack[0]
+    greatest = high + slack[-1] - offsets[-1]
     if least > greatest + 1e-9:
         raise LayoutError(f"the common-source lines of {', '.join(f'{w:g}' for w in widths)} um "
                           f"do not fit between the rail and the VTAIL line")
@@ -287,9 +306,7 @@ def line_heights(d, tail, line_widths):
         raise LayoutError(f"the common-source lines take {band:.3f} um of a {ROW_PITCH:g} um row")
     landings = {cell: d.snap(min(max(heights[cell], low), high)) for cell in range(CELLS)}
     for cell, y in landings.items():
-        width = widths[cell]
-        if not heights[cell] - width / 2 + inset - 1e-9 <= y <= heights[cell] + width / 2 \
-                - inset + 1e-9:
+        if abs(y - heights[cell]) > slack[cell] + 1e-9:
             raise LayoutError(f"CS{cell}'s drops cannot land on its line")
     return heights, landings
 
