@@ -1,3 +1,4 @@
+import json
 from collections import Counter
 
 import klayout.db as kdb
@@ -7,6 +8,7 @@ from conftest import metal_labels, region
 from vastra.cli import block_sizes, main
 from vastra.kits import get_kit
 from vastra.layout import rules_sky130, vga_tail, vga_tail_array, vga_unit
+from vastra.layout.nwell import ring_closed
 from vastra.layout.primitives import LayoutError, Rect
 from vastra.layout.unit_cell_array import Placement, centroid_offsets, check_centroids
 from vastra.layout.vga_array import extract
@@ -14,7 +16,7 @@ from vastra.layout.vga_array import extract
 RULES = rules_sky130
 KIT = get_kit("sky130A")
 REACH = RULES.RULES["substrate_tap_reach"][0]
-FINGERS = 3
+LIMIT = vga_tail_array.DROP_LIMIT
 
 
 @pytest.fixture(scope="module")
@@ -60,6 +62,10 @@ def counts_of(params):
     return [int(params[f"cell{cell}_units"]) for cell in range(vga_tail_array.CELLS)]
 
 
+def fingers_of(params):
+    return int(params["tail_nf"])
+
+
 # placement
 
 def test_every_cell_centroid_lies_within_half_a_pitch_of_the_centre(array):
@@ -98,11 +104,12 @@ def test_the_array_is_as_wide_as_planned(array):
 def test_each_line_reaches_exactly_its_cells_tails(array):
     built, params, path = array
     found = vga_tail_array.cs_reach(path, RULES)
-    assert len(found["VTAIL"]) == sum(counts_of(params)) * FINGERS
-    assert vga_tail_array.check_cs_reach(found, built.placements, FINGERS) == {
+    fingers = fingers_of(params)
+    assert len(found["VTAIL"]) == sum(counts_of(params)) * fingers
+    assert vga_tail_array.check_cs_reach(found, built.placements, fingers) == {
         f"CS{cell}": count for cell, count in enumerate(counts_of(params))}
     for cell, count in enumerate(counts_of(params)):
-        assert len(found[f"CS{cell}"]) == count * FINGERS
+        assert len(found[f"CS{cell}"]) == count * fingers
 
 
 def cut(path, target, rect, layer="met1"):
@@ -128,21 +135,23 @@ def test_an_array_with_one_drain_cut_is_refused(array, tmp_path, cell):
     cut(path, tmp_path / "cut.gds", Rect(x - 0.3, y - 0.2, x + 0.3, y))
     found = vga_tail_array.cs_reach(tmp_path / "cut.gds", RULES)
     count = counts_of(params)[cell]
-    assert len(found[f"CS{cell}"]) == (count - 1) * FINGERS
+    assert len(found[f"CS{cell}"]) == (count - 1) * fingers_of(params)
     with pytest.raises(LayoutError, match=f"CS{cell} reaches {count - 1} of its cell's {count} "
                                           "tails"):
-        vga_tail_array.check_cs_reach(found, built.placements, FINGERS)
+        vga_tail_array.check_cs_reach(found, built.placements, fingers_of(params))
 
 
 def test_an_array_with_one_gate_cut_is_refused(array, tmp_path):
-    built, _, path = array
+    built, params, path = array
     gate = built.tail.pins["VTAIL"]
     placement = built.placements[5]
     x, y = placement.outline.x0 + gate.cx, placement.outline.y0 + gate.cy
     cut(path, tmp_path / "cut.gds", Rect(x - 0.1, y - 0.1, x + 0.1, y + 0.1), "via1")
     found = vga_tail_array.cs_reach(tmp_path / "cut.gds", RULES)
-    with pytest.raises(LayoutError, match="VTAIL reaches 123 fingers, not 126"):
-        vga_tail_array.check_cs_reach(found, built.placements, FINGERS)
+    every = sum(counts_of(params)) * fingers_of(params)
+    with pytest.raises(LayoutError, match=f"VTAIL reaches {every - fingers_of(params)} "
+                                          f"fingers, not {every}"):
+        vga_tail_array.check_cs_reach(found, built.placements, fingers_of(params))
 
 
 def test_reach_of_a_layout_without_a_line_label_is_refused(array, tmp_path):
@@ -173,39 +182,41 @@ def test_a_missing_or_unreadable_layout_is_refused(tmp_path, text):
 
 # each line's drop
 
-def drawn_width(path, layer, x, y, across):
-    """The width of the drawn shape of `layer` through (x, y): its height when `across` is
-    "y", else its width."""
+def drawn_box(path, layer, x, y):
+    """The bounding box in um of the drawn shape of `layer` through (x, y)."""
     layout = kdb.Layout()
     layout.read(str(path))
     shapes = region(layout, layout.top_cell(), RULES.LAYERS[layer]).merged()
     probe = kdb.Region(kdb.DBox(x - 0.001, y - 0.001, x + 0.001, y + 0.001).to_itype(layout.dbu))
-    box = shapes.interacting(probe).bbox().to_dtype(layout.dbu)
-    return box.height() if across == "y" else box.width()
+    return shapes.interacting(probe).bbox().to_dtype(layout.dbu)
 
 
 def hand_drop(built, path, cell, unit_current):
     """The drop from the cell's farthest tail to its pin, by superposition: each tail's current
-    flows from its drop to the spine's middle and up the spine to the top edge, and a tail sees
-    every other tail's current over the stretch that their paths share."""
+    flows from its drop along its row's line to the spine's middle and up the spine to the top
+    edge, and a tail sees every other tail's current over the stretch that their paths share.
+    The lines' widths and the spine's top are read from the GDS."""
     line = built.lines[f"CS{cell}"]
     drain = built.tail.pins["CS"]
-    spine_x = line.spine.cx
-    spine = drawn_width(path, vga_tail_array.SPINE_LAYER, spine_x, line.spine.cy, "x")
+    spine = drawn_box(path, vga_tail_array.SPINE_LAYER, line.spine.cx, line.spine.cy)
     rows = {}
     for placement in built.placements:
         if placement.cell == cell:
             rows.setdefault(placement.row, []).append(placement.outline.x0 + drain.cx)
-    heights = {int(rect.cy // built.row_pitch): rect.cy for rect, _ in line.rows}
+    lines = {}
+    for rect, _ in line.rows:
+        row = int(rect.cy // built.row_pitch)
+        lines[row] = drawn_box(path, vga_tail_array.LINE_LAYER, rows[row][0], rect.cy)
     ohms = RULES.SHEET_OHMS
     worst = 0.0
     for row, xs in rows.items():
-        width = drawn_width(path, vga_tail_array.LINE_LAYER, xs[0], heights[row], "y")
-        up = sum(len(others) * unit_current * ohms["met4"] / spine
-                 * (line.spine.y1 - max(heights[row], heights[other]))
+        up = sum(len(others) * unit_current * ohms["met4"] / spine.width()
+                 * (spine.top - max(lines[row].center().y, lines[other].center().y))
                  for other, others in rows.items())
-        for side in ([x for x in xs if x < spine_x], [x for x in xs if x >= spine_x]):
-            along = sum(unit_current * ohms["met3"] / width * abs(x - spine_x) for x in side)
+        middle = spine.center().x
+        for side in ([x for x in xs if x < middle], [x for x in xs if x >= middle]):
+            along = sum(unit_current * ohms["met3"] / lines[row].height() * abs(x - middle)
+                        for x in side)
             worst = max(worst, along + up)
     return worst
 
@@ -228,16 +239,16 @@ def test_a_line_at_the_least_width_for_the_large_cell_drops_too_much(array, curr
     built = vga_tail_array.build(KIT, params, line_widths=widths)
     found = vga_tail_array.drops(built.lines, current, RULES.SHEET_OHMS)
     with pytest.raises(LayoutError, match="CS0 drops .* mV from its farthest tail to its pin, "
-                                          "more than 2 mV"):
+                                          f"more than {LIMIT * 1e3:g} mV"):
         vga_tail_array.check_drops(found)
 
 
 @pytest.mark.parametrize("first, second", [("CS0", "CS1"), ("CS1", "CS0")])
 def test_drops_just_past_the_limit_are_refused_on_either_line(first, second):
-    found = {first: 2.001e-3, second: 1.999e-3}
-    with pytest.raises(LayoutError, match=f"{first} drops 2.001 mV"):
+    found = {first: LIMIT + 1e-6, second: LIMIT - 1e-6}
+    with pytest.raises(LayoutError, match=f"{first} drops {(LIMIT + 1e-6) * 1e3:.3f} mV"):
         vga_tail_array.check_drops(found)
-    found[first] = 1.9999e-3
+    found[first] = LIMIT - 1e-7
     assert vga_tail_array.check_drops(found) == found
 
 
@@ -250,7 +261,7 @@ def prediction(tmp_path, currents):
     path = tmp_path / "vga_fine.prediction.json"
     corners = {name: {"operating_point": {"unit_current_ua": value}}
                for name, value in currents.items()}
-    path.write_text(__import__("json").dumps({"corners": corners}))
+    path.write_text(json.dumps({"corners": corners}))
     return path
 
 
@@ -294,6 +305,23 @@ def test_a_contacted_tap_lies_within_reach_of_every_finger(request, drawn, cell)
     assert vga_tail_array.check_tap_reach(found, REACH) <= REACH
 
 
+def row_area(built, row):
+    """The diffusion of one row of tails, from the first tail's to the last's, in um."""
+    diffusion = built.tail.row.strip.diffusion
+    placed = [p.outline for p in built.placements if p.row == row]
+    return Rect(min(r.x0 for r in placed) + diffusion.x0, placed[0].y0 + diffusion.y0,
+                max(r.x0 for r in placed) + diffusion.x1, placed[0].y0 + diffusion.y1)
+
+
+def test_each_row_of_tails_lies_in_the_closed_substrate_ring(array):
+    built, _, path = array
+    for row in range(vga_tail_array.ROWS):
+        assert ring_closed(path, RULES.LAYERS["tap"], row_area(built, row)), row
+    first, last = row_area(built, 0), row_area(built, vga_tail_array.ROWS - 1)
+    across = Rect(first.x0, first.y0, last.x1, last.y1)
+    assert not ring_closed(path, RULES.LAYERS["tap"], across)
+
+
 def test_fingers_far_from_every_tap_but_the_ring_are_found(array, tmp_path):
     built, _, path = array
     layout = kdb.Layout()
@@ -312,7 +340,7 @@ def test_fingers_far_from_every_tap_but_the_ring_are_found(array, tmp_path):
     layout.write(str(tmp_path / "ring_only.gds"))
     found = vga_tail_array.tap_reach(tmp_path / "ring_only.gds", RULES, "vga_tail_array")
     with pytest.raises(LayoutError, match="from the nearest contacted substrate tap, more than "
-                                          "15 um"):
+                                          f"{REACH:g} um"):
         vga_tail_array.check_tap_reach(found, REACH)
 
 
@@ -336,7 +364,7 @@ def probe_layout(path, fingers, tap):
     layout.write(str(path))
 
 
-@pytest.mark.parametrize("gap", [14.99, 15.01])
+@pytest.mark.parametrize("gap", [REACH - 0.01, REACH + 0.01])
 def test_a_finger_is_as_far_from_a_tap_as_its_farthest_corner(tmp_path, gap):
     probe_layout(tmp_path / "probe.gds", [Rect(2, 0, 2.5, 1), Rect(gap - 1.5, 0, gap + 1, 1)],
                  Rect(0, 0, 1, 1))
@@ -345,7 +373,7 @@ def test_a_finger_is_as_far_from_a_tap_as_its_farthest_corner(tmp_path, gap):
 
 
 @pytest.mark.parametrize("far_first", [True, False])
-@pytest.mark.parametrize("distance, passes", [(14.99, True), (15.01, False)])
+@pytest.mark.parametrize("distance, passes", [(REACH - 0.01, True), (REACH + 0.01, False)])
 def test_a_finger_just_out_of_reach_is_refused_in_either_order(far_first, distance, passes):
     found = [(Rect(20, 0, 20.5, 1), distance), (Rect(2, 0, 2.5, 1), 1.5)]
     if not far_first:
@@ -353,7 +381,8 @@ def test_a_finger_just_out_of_reach_is_refused_in_either_order(far_first, distan
     if passes:
         assert vga_tail_array.check_tap_reach(found, REACH) == distance
     else:
-        with pytest.raises(LayoutError, match="the finger at \\(20.250, 0.500\\) um lies 15.010 um"):
+        with pytest.raises(LayoutError, match=f"the finger at \\(20.250, 0.500\\) um lies "
+                                              f"{distance:.3f} um"):
             vga_tail_array.check_tap_reach(found, REACH)
 
 
