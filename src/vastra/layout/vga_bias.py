@@ -518,7 +518,9 @@ def replica_group(d, kit, params):
 
     The unit stands turned over, its outputs facing down towards the replica line and its rail
     up; its rail runs out to the ring on each side. The dummy columns are the ones beside the
-    array's edge units, so that the replica's end devices see the same diffusion and poly.
+    whole-unit array's edge units, less the tail's dummy: the unit draws the tail array's edge
+    strips beside its own tail, so that the replica's tail sees the edge tails' diffusion and
+    poly.
     """
     part = child(d, "replica")
     unit = vga_unit.build(kit, params, "vga_unit")
