@@ -243,6 +243,36 @@ def test_a_line_at_the_least_width_for_the_large_cell_drops_too_much(array, curr
         vga_tail_array.check_drops(found)
 
 
+@pytest.mark.parametrize("width, fits", [(1.3, True), (1.31, False)])
+def test_lines_too_wide_for_a_row_are_refused(array, width, fits):
+    _, params, _ = array
+    widths = {**vga_tail_array.LINE_WIDTHS, 0: (width, vga_tail_array.LINE_WIDTHS[0][1])}
+    if fits:
+        vga_tail_array.build(KIT, params, line_widths=widths)
+    else:
+        # 1.31 um and five lines of 0.5 um, six spaces of 0.3 um between them and the next row
+        with pytest.raises(LayoutError, match="the common-source lines take 5.310 um of a "
+                                              f"{vga_tail_array.ROW_PITCH:g} um row"):
+            vga_tail_array.build(KIT, params, line_widths=widths)
+
+
+def test_line_widths_for_too_few_cells_are_refused(array):
+    _, params, _ = array
+    widths = {cell: vga_tail_array.LINE_WIDTHS[cell] for cell in range(5)}
+    with pytest.raises(LayoutError, match="line widths are given for cells"):
+        vga_tail_array.build(KIT, params, line_widths=widths)
+
+
+def test_a_row_pitch_below_the_tails_need_is_refused(array, monkeypatch):
+    built, _, _ = array
+    needed = vga_tail_array.check_row_pitch(built.tail)
+    monkeypatch.setattr(vga_tail_array, "ROW_PITCH", needed)
+    assert vga_tail_array.check_row_pitch(built.tail) == needed
+    monkeypatch.setattr(vga_tail_array, "ROW_PITCH", needed - 0.005)
+    with pytest.raises(LayoutError, match=f"the tail needs a row pitch of {needed:.3f} um"):
+        vga_tail_array.check_row_pitch(built.tail)
+
+
 @pytest.mark.parametrize("first, second", [("CS0", "CS1"), ("CS1", "CS0")])
 def test_drops_just_past_the_limit_are_refused_on_either_line(first, second):
     found = {first: LIMIT + 1e-6, second: LIMIT - 1e-6}
