@@ -250,7 +250,8 @@ def test_lines_too_wide_for_a_row_are_refused(array, width, fits):
     if fits:
         vga_tail_array.build(KIT, params, line_widths=widths)
     else:
-        # 1.31 um and five lines of 0.5 um, six spaces of 0.3 um between them and the next row
+        # 1.31 um and five lines of 0.5 um with five spaces of 0.3 um, and one more space to the
+        # next row's lines, which overfills the row
         with pytest.raises(LayoutError, match="the common-source lines take 5.310 um of a "
                                               f"{vga_tail_array.ROW_PITCH:g} um row"):
             vga_tail_array.build(KIT, params, line_widths=widths)
