@@ -170,24 +170,34 @@ def test_compensation_that_does_not_fit_above_the_row_is_refused(root):
         vga_unit.draw(kit, dict(params, compensation_l=1.0))
 
 
-@pytest.mark.parametrize("group, fingers, message", [
-    ("tail", 4, "draws 3 tail fingers, not 4"), ("pair", 2, "draws 1 pair finger, not 2")])
-def test_finger_counts_the_array_unit_does_not_draw_are_refused(root, group, fingers, message):
+@pytest.mark.parametrize("changes, message", [
+    ({"tail_nf": 0, "tail_w": 3.98}, "tail_nf=0 is no finger count"),
+    ({"tail_nf": 1.5, "tail_w": 5.97}, "tail_nf=1.5 is no finger count"),
+    ({"pair_nf": 2}, "draws 1 pair finger, not 2"),
+    ({"tail_nf": 2, "tail_w": 0.83}, "tail fingers 0.415 um wide are below the kit's least of "
+                                     "0.42 um"),
+    ({"cascode_l": 0.145}, "cascode fingers 0.145 um long are below the kit's least of 0.15 um"),
+    ({"pair_w": 1.012}, "pair fingers 1.012 um wide are off the kit's 0.005 um grid")])
+def test_sizes_the_array_unit_does_not_draw_are_refused(root, changes, message):
     params = block_sizes(root, get_kit("sky130A"), "vga-unit")
     with pytest.raises(LayoutError, match=message):
-        vga_unit.draw(get_kit("sky130A"), dict(params, **{f"{group}_nf": fingers}))
+        vga_unit.draw(get_kit("sky130A"), dict(params, **changes))
 
 
-@pytest.mark.parametrize("width, fits", [(0.84, True), (0.845, False)])
-def test_unit_whose_rows_need_more_than_the_pitch_is_refused(root, width, fits):
-    params = dict(block_sizes(root, get_kit("sky130A"), "vga-unit"),
-                  compensation_w=width)
-    if fits:
-        assert vga_unit.build(get_kit("sky130A"), params).pitch == vga_unit.COLUMN_PITCH
-    else:
-        with pytest.raises(LayoutError, match="rows need a pitch of 6.63 um, more than the "
-                                              "6.62 um"):
-            vga_unit.build(get_kit("sky130A"), params)
+@pytest.mark.parametrize("changes", [{"tail_nf": 1, "tail_w": 0.42},
+                                     {"tail_nf": 2, "tail_w": 0.84}, {"cascode_l": 0.15}])
+def test_the_least_sizes_of_the_array_unit_are_drawn(root, changes):
+    params = dict(block_sizes(root, get_kit("sky130A"), "vga-unit"), **changes)
+    assert vga_unit.build(get_kit("sky130A"), params).pitch >= vga_unit.COLUMN_PITCH
+
+
+@pytest.mark.parametrize("changes, pitch", [
+    ({"compensation_w": 0.84}, 6.62), ({"compensation_w": 0.845}, 6.63),
+    ({"tail_nf": 4, "tail_l": 1, "tail_w": 19.72}, 8.2),
+    ({"tail_nf": 5, "tail_l": 1, "tail_w": 20.65}, 9.48)])
+def test_the_unit_pitch_widens_to_what_its_rows_need(root, changes, pitch):
+    params = dict(block_sizes(root, get_kit("sky130A"), "vga-unit"), **changes)
+    assert vga_unit.build(get_kit("sky130A"), params).pitch == pytest.approx(pitch)
 
 
 def probe_strip(width, contacts):

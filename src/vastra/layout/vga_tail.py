@@ -25,7 +25,9 @@ def tail_size(kit, params, cell_name):
     missing = [name for name in SIZES if name not in params]
     if missing:
         raise LayoutError(f"the sizes of {cell_name} on {kit.name} hold no {', '.join(missing)}")
-    return vga_unit.finger_size(params, "tail")
+    size = vga_unit.finger_size(params, "tail")
+    vga_unit.check_sizes(vga_unit.rules_for(kit), {"tail": size})
+    return size
 
 
 def pitch_of(layers, size):

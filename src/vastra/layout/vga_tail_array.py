@@ -118,7 +118,7 @@ def build(kit, params, cell_name="vga_tail_array", line_widths=None):
 
     # dummy rows below and above, and a dummy strip at each end of every row
     diffusion = tail.row.strip.diffusion
-    fingers = len(vga_unit.TAIL_ROW[1])
+    fingers = len(vga_unit.tail_nets(size[2])[1])
     edge_width = tail_edge_width(layers, size)
     left = diffusion.x0 - vga_unit.TAIL_GAP - edge_width
     right = (COLUMNS - 1) * pitch + diffusion.x1 + vga_unit.TAIL_GAP

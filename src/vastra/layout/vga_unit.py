@@ -45,17 +45,17 @@ RING_CLEARANCE = 0.6
 # The unit of the array stands in columns: the tail over the substrate-tap rail, the pair above
 # it, the cascodes above the pair, and the compensation devices on the channel side, each
 # capacitor right above its side's output column. Each device row below names its columns' nets
-# and its gates' nets from left to right; a gate whose net is its neighbours' is a dummy.
-TAIL_ROW = (["VSS", "VSS", "TAIL", "VSS", "TAIL", "TAIL"],
-            ["VSS", "VTAIL", "VTAIL", "VTAIL", "TAIL"])
+# and its gates' nets from left to right; a gate whose net is its neighbours' is a dummy. The
+# tail's row follows its finger count (tail_nets).
 PAIR_ROW = (["DP", "DP", "TAIL", "DN", "DN"], ["DP", "INP", "INN", "DN"])
 CASCODE_ROW = (["OUTN", "DP", "VDD", "DN", "OUTP"], ["GLOAD", "GDUMP", "GDUMP", "GLOAD"])
 COMPENSATION_ROW = (["GLOAD", "GLOAD", "GLOAD", "GLOAD"], ["GLOAD", None, "GLOAD"])
-# The output columns keep two contacts at the channel end, so that their local interconnect
-# runs beside the pair's drain columns for less of the width. The pair's drain columns keep
-# every contact, because the cascode's source is a low-impedance node where contact resistance
-# counts.
-CASCODE_CONTACTS = {0: ("top", 2), 4: ("top", 2)}
+# The output columns keep two contacts at the channel end, or one where two do not fit across
+# the finger, so that their local interconnect runs beside the pair's drain columns for less of
+# the width. The pair's drain columns keep every contact, because the cascode's source is a
+# low-impedance node where contact resistance counts.
+OUTPUT_COLUMNS = (0, 4)
+OUTPUT_CONTACTS = 2
 # vertical second-metal pins, left to right from the cell's middle, in pin pitches; the array's
 # third-metal lines cross them all and drop a via on their own
 PIN_PLACES = {"GLOAD": -4, "INP": -3, "VTAIL": -1, "GDUMP": 0, "VDD": 1, "INN": 3}
@@ -79,8 +79,8 @@ FLOORPLANS = {"sky130A": "columns", "ihp-sg13g2": "row"}
 # the pitch along the output channel and each output's own wiring in the unit signed off alone
 # (the architecture, section 3.5)
 PITCH_LIMIT = 10.0
-# the pitch of the column floorplan, which the array's channel and the specification's
-# floorplan figures are drawn for; the rows must fit within it
+# the least pitch of the column floorplan, at which the whole-unit array and the
+# specification's floorplan figures were drawn; a wider tail or wider core rows widen it
 COLUMN_PITCH = 6.62
 OUTPUT_WIRING_LIMIT = 0.3e-15
 
@@ -92,7 +92,26 @@ def rules_for(kit):
 def finger_size(params, group):
     """Width of one finger, length and finger count of a size group."""
     fingers = int(params[f"{group}_nf"])
+    if fingers != params[f"{group}_nf"] or fingers < 1:
+        raise LayoutError(f"{group}_nf={params[f'{group}_nf']:g} is no finger count")
     return params[f"{group}_w"] / fingers, params[f"{group}_l"], fingers
+
+
+def check_sizes(rules, sizes):
+    """Refuse finger counts that the column floorplan does not draw, and fingers below the
+    kit's least size or off its grid. The tail takes any count, each core device one."""
+    least = rules.DEVICES["nmos"]
+    for group, (width, length, fingers) in sizes.items():
+        if group != "tail" and fingers != 1:
+            raise LayoutError(f"the array's unit draws 1 {group} finger, not {fingers}")
+        for name, value, minimum in (("wide", width, least["min_width"]),
+                                     ("long", length, least["min_length"])):
+            if value < minimum - 1e-9:
+                raise LayoutError(f"{group} fingers {value:g} um {name} are below the kit's "
+                                  f"least of {minimum:g} um")
+            if abs(round(value / rules.GRID) * rules.GRID - value) > 1e-9:
+                raise LayoutError(f"{group} fingers {value:g} um {name} are off the kit's "
+                                  f"{rules.GRID} um grid")
 
 
 def missing_sizes(params):
@@ -415,22 +434,44 @@ class TailRow:
     gate: Rect
 
 
+def tail_nets(fingers):
+    """The column nets and gate nets of a tail row of `fingers` working fingers from left to
+    right: sources on VSS and drains on TAIL in turn, and at each end a dummy gate on the
+    diffusion beside it, tied to that diffusion's net."""
+    inner = ["TAIL" if index % 2 else "VSS" for index in range(fingers + 1)]
+    return [inner[0]] + inner + [inner[-1]], [inner[0]] + ["VTAIL"] * fingers + [inner[-1]]
+
+
+def tail_columns(layers, length):
+    """Widths of the columns beside the first working gate, whose poly pad carries the gate's
+    contact: the one on its left keeps the poly spacing from the dummy's pad, and the one on its
+    right keeps the local interconnect spacing from the gate's contact to the drains. Only a
+    short finger widens them."""
+    d = layers.d
+    rule = d.rule
+    step = 2 * d.rules.GRID
+    pad = max(length, layers.contact + 2 * rule("poly_contact_enclosure"))
+    needs = {1: rule("poly_space") + pad - length,
+             2: 2 * (rule("li_space") + layers.contact) - length}
+    return {index: round(math.ceil(need / step - 1e-6) * step, 6)
+            for index, need in needs.items() if need > layers.column + 1e-9}
+
+
 def tail_row(layers, size, cx, rail):
-    """The tail's fingers of TAIL_ROW centred at cx above a substrate-tap rail: the sources
-    down to the rail on local interconnect, the gates' bar and the dummies' pads above the
-    diffusion, the drains joined on local interconnect level with the bar, and an mcon with its
-    first-metal pad on the gate's contact and on the joined drains at cx. The caller draws the
-    nitride cut over the pads."""
+    """The tail's fingers of tail_nets with the diffusion centred at cx above a substrate-tap
+    rail: the sources down to the rail on local interconnect, the gates' bar and the dummies'
+    pads above the diffusion, the drains joined on local interconnect level with the bar, and
+    an mcon with its first-metal pad on the gate's contact and on the joined drains. The
+    drains' pad stands at cx unless that is too near the gate's contact on the first working
+    finger; with one or two fingers it may stand right of cx. The caller draws the nitride cut
+    over the pads."""
     d = layers.d
     rule, snap = d.rule, d.snap
     width, length, fingers = size
-    nets, gates = TAIL_ROW
-    working = sum(1 for gate in gates if gate == "VTAIL")
-    if fingers != working:
-        raise LayoutError(f"the tail row draws {working} fingers, not {fingers}")
+    nets, gates = tail_nets(fingers)
     implant_gap = 2 * rule("implant_diff_enclosure") + rule("implant_opposite_space")
     found = centred(layers, snap(width), [length] * len(gates), nets, gates, cx,
-                    snap(rail.y1 + implant_gap + SLACK))
+                    snap(rail.y1 + implant_gap + SLACK), tail_columns(layers, length))
     pad_height = layers.contact + 2 * rule("poly_contact_enclosure_end")
     clear = max(rule("poly_contact_diff_space"),
                 2 * layers.li_end + rule("li_space") - rule("diff_contact_enclosure_end"))
@@ -441,13 +482,14 @@ def tail_row(layers, size, cx, rail):
     for net, local in found.columns:
         if net == "VSS":
             d.box("li", lengthen(local, y0=rail.y0))
-    bar = Rect(found.gates[1].x0, bar_y, found.gates[3].x1, bar_y + pad_height)
+    last = len(gates) - 1
+    bar = Rect(found.gates[1].x0, bar_y, found.gates[last - 1].x1, bar_y + pad_height)
     d.box("poly", bar)
-    for index in (1, 2, 3):
+    for index in range(1, last):
         d.box("poly", lengthen(found.gates[index], y1=bar.y0))
     pad, gate_local = layers.poly_contact(found.gates[1].cx, bar_pad_y)
     pads = [pad]
-    for index, far_index in ((0, 0), (4, 5)):
+    for index, far_index in ((0, 0), (last, last + 1)):
         gate = found.gates[index]
         pad, local = layers.poly_contact(gate.cx, bar_pad_y)
         d.box("poly", lengthen(gate, y0=pad.y0, y1=pad.y1))
@@ -457,13 +499,16 @@ def tail_row(layers, size, cx, rail):
         d.box("li", Rect(min(far.x0, local.x0), local.y0, max(far.x1, local.x1), local.y1))
         d.box("li", lengthen(far, y1=local.y1))
 
-    # the drains meet on local interconnect level with the bar
+    # the drains meet on local interconnect level with the bar, under their pad
     drains = [local for net, local in found.columns if net == "TAIL"]
-    join = Rect(drains[0].x0, gate_local.y0, drains[-1].x1, gate_local.y1)
+    half_mcon = rule("mcon_size") / 2
+    x = snap(max(cx, gate_local.cx + 2 * layers.metal1[0] + rule("met1_space"),
+                 drains[0].x0 + half_mcon))
+    join = Rect(drains[0].x0, gate_local.y0, max(drains[-1].x1, x + half_mcon), gate_local.y1)
     d.box("li", join)
     for local in drains:
         d.box("li", lengthen(local, y1=join.y1))
-    drain = layers.mcon(cx, join.cy)
+    drain = layers.mcon(x, join.cy)
     gate = layers.mcon(gate_local.cx, bar_pad_y)
     return TailRow(found, bar, pads, drain, gate)
 
@@ -498,14 +543,7 @@ def draw_columns(kit, params, cell_name, tail_edges=True):
     rules = rules_for(kit)
     sizes = {group: finger_size(params, group)
              for group in ("tail", "pair", "cascode", "compensation")}
-    for group, (width, _, fingers) in sizes.items():
-        wanted = 3 if group == "tail" else 1
-        if fingers != wanted:
-            raise LayoutError(f"the array's unit draws {wanted} {group} finger"
-                              f"{'s' if wanted > 1 else ''}, not {fingers}")
-        if abs(round(width / rules.GRID) * rules.GRID - width) > 1e-9:
-            raise LayoutError(f"{group} fingers {width:g} um wide are off the kit's "
-                              f"{rules.GRID} um grid")
+    check_sizes(rules, sizes)
 
     def row(layers, group, layout, cx, y0, wide=None, contacts=None):
         width, length, _ = sizes[group]
@@ -520,15 +558,14 @@ def draw_columns(kit, params, cell_name, tail_edges=True):
     # each capacitor's gate contact stands at the poly contact's spacing from the cascodes too
     probe = Capacitor(trial.d.rules, sizes, "OUTN")
     gap = probe.near
-    half = max(row(trial, "tail", TAIL_ROW, 0, 0).diffusion.width / 2,
+    # the tail stands so that its drains' pad lies under the pair's middle column
+    probe_tail = tail_row(trial, sizes["tail"], 0, Rect(0, 0, 1, RAIL_HEIGHT))
+    shift = probe_tail.drain.cx
+    half = max(probe_tail.strip.diffusion.width / 2 + abs(shift),
                cascode_half + gap + probe.reach)
     space = trial.d.rule("diff_space")
     step = 2 * rules.GRID
-    needed = round(math.ceil((2 * half + space) / step - 1e-6) * step, 6)
-    if needed > COLUMN_PITCH + 1e-9:
-        raise LayoutError(f"the unit's rows need a pitch of {needed:g} um, more than the "
-                          f"{COLUMN_PITCH:g} um that the array is drawn for")
-    pitch = COLUMN_PITCH
+    pitch = max(COLUMN_PITCH, round(math.ceil((2 * half + space) / step - 1e-6) * step, 6))
 
     d = Drawing(rules, cell_name)
     layers = Layers(d)
@@ -553,7 +590,7 @@ def draw_columns(kit, params, cell_name, tail_edges=True):
 
     # rows from the rail up, centred on the cell's middle, with the pads of each gap between
     rail = Rect(0, 0, pitch, RAIL_HEIGHT)
-    drawn_tail = tail_row(layers, sizes["tail"], middle, rail)
+    drawn_tail = tail_row(layers, sizes["tail"], middle - shift, rail)
     tail = drawn_tail.strip
     bar_y = drawn_tail.bar.y0
     # the room above the tail's gate bar lets the pins span every third-metal line of the
@@ -562,19 +599,31 @@ def draw_columns(kit, params, cell_name, tail_edges=True):
     pair = row(layers, "pair", PAIR_ROW, middle, above_pads(low_pads_y), {2: MIDDLE_COLUMN})
     dummy_pads_y = below_pads(pair.diffusion.y1)
     gate_pads_y = snap(dummy_pads_y + pad_height + poly_space)
+    contact_space = rule("contact_space")
+    fit = int((snap(sizes["cascode"][0]) - 2 * rule("diff_contact_enclosure_end")
+               + contact_space) / (layers.contact + contact_space) + 1e-9)
+    kept = dict.fromkeys(OUTPUT_COLUMNS, ("top", max(1, min(OUTPUT_CONTACTS, fit))))
     cascodes = row(layers, "cascode", CASCODE_ROW, middle, above_pads(gate_pads_y),
-                   {2: MIDDLE_COLUMN}, CASCODE_CONTACTS)
+                   {2: MIDDLE_COLUMN}, kept)
     if abs(cascodes.columns[1][1].cx - pair.columns[1][1].cx) > 1e-6:
         raise LayoutError("the pair's and the cascodes' drain columns do not line up")
 
     # a capacitor on each side of the cascodes, turned so that its gate's contact faces the
-    # output column at the middle of the row
+    # output column at the middle of the row. Beside a narrow cascode the contact rises, so
+    # that its poly, local interconnect and nitride cut clear the load gate's pad below it.
+    half = layers.contact / 2
+    npc = rule("npc_poly_contact_enclosure")
+    pads_top = gate_pads_y + pad_height
+    lowest = max(pads_top + poly_space + half + rule("poly_contact_enclosure"),
+                 pads_top - pad_end + layers.li_end + rule("li_space") + half,
+                 pads_top + npc - pad_end + rule("npc_space") + half + npc)
     capacitors = {}
     for net, column_index in (("OUTN", 0), ("OUTP", -1)):
         drain = cascodes.columns[column_index][1]
         capacitors[net] = Capacitor(rules, sizes, net)
         pin_top = drain.y1 - rule("mcon_size") / 2 + layers.metal1[1]
-        capacitors[net].place(d, drain.cx, snap(pin_top - capacitors[net].length / 2), gap)
+        y = max(snap(pin_top - capacitors[net].length / 2), snap(lowest + SLACK / 2))
+        capacitors[net].place(d, drain.cx, y, gap)
     rows = {"tail": tail, "pair": pair, "cascode": cascodes,
             "compensation_n": capacitors["OUTN"].strip,
             "compensation_p": capacitors["OUTP"].strip}
@@ -588,8 +637,8 @@ def draw_columns(kit, params, cell_name, tail_edges=True):
                  for x0 in (tail.diffusion.x0 - TAIL_GAP - width, tail.diffusion.x1 + TAIL_GAP)]
         rows["tail_edge_left"], rows["tail_edge_right"] = edges
         rail = Rect(edges[0].diffusion.x0, rail.y0, edges[1].diffusion.x1, rail.y1)
-        for edge in edges:
-            d.box(implant, edge.diffusion.grown(enclosure))
+        d.box(implant, Rect(edges[0].diffusion.x0, tail.diffusion.y0, edges[1].diffusion.x1,
+                            tail.diffusion.y1).grown(enclosure))
 
     # rail and implants
     tap_rail(d, layers, rail)
@@ -673,7 +722,7 @@ def draw_columns(kit, params, cell_name, tail_edges=True):
         drain = column(cascodes, column_index)
         cut = capacitors[net].cut
         d.box("li", Rect(min(drain.x0, cut.x0), cut.y0, max(drain.x1, cut.x1), cut.y1))
-        d.box("li", lengthen(drain, y0=cut.y0))
+        d.box("li", lengthen(drain, y0=cut.y0, y1=cut.y1))
         outputs[net] = layers.mcon(drain.cx, drain.y1 - rule("mcon_size") / 2)
 
     nitride_cuts(d, pads)
