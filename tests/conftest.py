@@ -7,9 +7,29 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 
+# The committed sizes and three trial sizings of the tail and the core on sky130A, which the
+# layout tests of the tail, the tail array and the unit draw. Each trial replaces the named
+# sizes in memory; cells/ keeps the committed ones.
+SIZINGS = {
+    "committed": {},
+    "trial_a": {"tail_w": 19.72, "tail_l": 1.0, "tail_nf": 4, "pair_w": 0.835,
+                "cascode_w": 0.835, "compensation_w": 0.535},
+    "trial_b": {"tail_w": 20.65, "tail_l": 1.0, "tail_nf": 5, "pair_w": 0.875,
+                "cascode_w": 0.875, "compensation_w": 0.57},
+    "trial_c": {"tail_w": 21.575, "tail_l": 1.0, "tail_nf": 5, "pair_w": 0.915,
+                "cascode_w": 0.915, "compensation_w": 0.6},
+}
+
+
 @pytest.fixture(scope="session")
 def root():
     return ROOT
+
+
+def sized(params, sizing):
+    """A block's sizes with those of a sizing of SIZINGS that the block reads."""
+    return dict(params, **{name: value for name, value in SIZINGS[sizing].items()
+                           if name in params})
 
 
 def region(layout, cell, layer):

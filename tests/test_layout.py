@@ -5,7 +5,7 @@ from dataclasses import astuple
 import klayout.db as kdb
 import pytest
 
-from conftest import gates, metal_labels, region, signoff_extract
+from conftest import SIZINGS, gates, metal_labels, region, signoff_extract, sized
 from vastra.cli import block_sizes, main
 from vastra.kits import get_kit
 from vastra.layout import rules_sg13g2, rules_sky130, vga_array, vga_switch, vga_unit
@@ -75,14 +75,16 @@ def test_gate_below_mirrors_the_device_about_its_diffusion(tmp_path, rules):
         (0.26, 0.68)] * 2
 
 
-@pytest.fixture(scope="module", params=sorted(KITS))
+@pytest.fixture(scope="module", params=[("ihp-sg13g2", "committed")]
+                + [("sky130A", sizing) for sizing in sorted(SIZINGS)])
 def unit(tmp_path_factory, request):
-    kit = get_kit(request.param)
+    name, sizing = request.param
+    kit = get_kit(name)
     root = request.config.rootpath
-    params = block_sizes(root, kit, "vga-unit")
+    params = sized(block_sizes(root, kit, "vga-unit"), sizing)
     path = tmp_path_factory.mktemp("unit") / "vga_unit.gds"
     vga_unit.draw(kit, params).write(path)
-    return path, params, KITS[request.param]
+    return path, params, KITS[name]
 
 
 def working_gates(path, rules):
@@ -244,10 +246,15 @@ def test_compensation_gate_contact_too_near_the_columns_is_refused(space, fits):
 
 # the array's unit on sky130A
 
+@pytest.fixture(scope="module", params=sorted(SIZINGS))
+def sizing(request):
+    return request.param
+
+
 @pytest.fixture(scope="module")
-def columns(tmp_path_factory, root):
+def columns(tmp_path_factory, root, sizing):
     kit = get_kit("sky130A")
-    params = block_sizes(root, get_kit("sky130A"), "vga-unit")
+    params = sized(block_sizes(root, get_kit("sky130A"), "vga-unit"), sizing)
     unit = vga_unit.build(kit, params)
     path = tmp_path_factory.mktemp("columns") / "vga_unit.gds"
     unit.drawing.write(path)
@@ -255,9 +262,9 @@ def columns(tmp_path_factory, root):
 
 
 @pytest.fixture(scope="module")
-def array_unit(tmp_path_factory, root):
+def array_unit(tmp_path_factory, root, sizing):
     """The unit as the whole-unit array places it, without the tail array's edge strips."""
-    params = block_sizes(root, get_kit("sky130A"), "vga-unit")
+    params = sized(block_sizes(root, get_kit("sky130A"), "vga-unit"), sizing)
     unit = vga_unit.build(get_kit("sky130A"), params, tail_edges=False)
     path = tmp_path_factory.mktemp("array_unit") / "vga_unit.gds"
     unit.drawing.write(path)
@@ -338,9 +345,15 @@ def test_every_device_row_ends_in_a_dummy_gate_on_shared_diffusion(columns, name
         assert nets["S"] == nets["D"] == nets["G"], (name, nets)
 
 
-@pytest.mark.parametrize("drawn", ["columns", "array_unit"])
-def test_tap_rail_lies_on_the_edge_away_from_the_channel(request, drawn):
-    unit, path = request.getfixturevalue(drawn)[:2]
+def test_tap_rail_lies_on_the_edge_away_from_the_channel(columns):
+    rail_on_the_far_edge(*columns[:2])
+
+
+def test_tap_rail_of_the_array_unit_lies_on_the_edge_away_from_the_channel(array_unit):
+    rail_on_the_far_edge(*array_unit)
+
+
+def rail_on_the_far_edge(unit, path):
     rail = drawn_box(path, "tap")
     assert rail.y0 == pytest.approx(0) and rail.y1 <= vga_unit.RAIL_HEIGHT + 1e-9
     assert rail.width == pytest.approx(unit.rail.width)
@@ -400,9 +413,11 @@ def test_missing_or_garbled_extraction_is_refused(tmp_path, text, message):
                           "about 0.175 fF (0.11 fF of it to the substrate), the drain column "
                           "and its bridge most of the rest and the pin 0.05 fF", strict=True,
                    raises=LayoutError)
-def test_each_output_own_wiring_in_the_extracted_unit_is_at_most_the_limit(columns, root,
-                                                                          tmp_path):
-    _, path, _ = columns
+def test_each_output_own_wiring_in_the_extracted_unit_is_at_most_the_limit(root, tmp_path):
+    # the committed sizes alone, which the built schematic holds
+    path = tmp_path / "vga_unit.gds"
+    vga_unit.draw(get_kit("sky130A"), block_sizes(root, get_kit("sky130A"), "vga-unit")).write(
+        path)
     found = vga_unit.output_wiring(signoff_extract(root, tmp_path, "vga_unit", vga_unit.PORTS,
                                                    path))
     vga_unit.check_output_wiring(found)
