@@ -84,9 +84,10 @@ $(BUILD)/$(1)/netlist/%.spice: cells/$(1)/%.sch | $(XSCHEM_HOME)/.xschem
 		append XSCHEM_LIBRARY_PATH :$(abspath cells/$(1))' -o $$(@D) -N $$(@F) $$<
 	grep -q '^\.subckt $$* ' $$@
 
-# each drawn cell from its sizes, named with dashes on the command line
+# each drawn cell from its sizes, named with dashes on the command line; the tail array's lines
+# follow the supply-current limit too
 $(DRAWN_$(1):%=$(BUILD)/$(1)/gds/%.gds): $(BUILD)/$(1)/gds/%.gds: $(wildcard cells/$(1)/*.param) \
-		$(wildcard src/vastra/*.py src/vastra/layout/*.py)
+		$(wildcard src/vastra/*.py src/vastra/layout/*.py) $(SPEC) signoff/vga_fine_$(1).limits.toml
 	$(VASTRA) layout $$(subst _,-,$$*) --kit $(KIT_$(1))
 endef
 $(foreach kit,$(KITS),$(eval $(call kit_rules,$(kit))))

@@ -4,14 +4,16 @@ from collections import Counter
 import klayout.db as kdb
 import pytest
 
-from conftest import metal_labels, region
+from conftest import SIZINGS, metal_labels, region, sized
 from vastra.cli import block_sizes, main
 from vastra.kits import get_kit
 from vastra.layout import rules_sky130, vga_tail, vga_tail_array, vga_unit
 from vastra.layout.nwell import ring_closed
-from vastra.layout.primitives import LayoutError, Rect
+from vastra.layout.primitives import Drawing, LayoutError, Rect
 from vastra.layout.unit_cell_array import Placement, centroid_offsets, check_centroids
 from vastra.layout.vga_array import extract
+from vastra.size import SizingError
+from vastra.specification import SpecificationError
 
 RULES = rules_sky130
 KIT = get_kit("sky130A")
@@ -19,18 +21,29 @@ REACH = RULES.RULES["substrate_tap_reach"][0]
 LIMIT = vga_tail_array.DROP_LIMIT
 
 
+@pytest.fixture(scope="module", params=sorted(SIZINGS))
+def sizing(request):
+    return request.param
+
+
+@pytest.fixture(scope="session")
+def allowed(root):
+    """The largest unit current that sizing may choose, which the drawn lines are sized for."""
+    return vga_tail_array.allowed_unit_current(root, KIT)
+
+
 @pytest.fixture(scope="module")
-def array(tmp_path_factory, root):
-    params = block_sizes(root, KIT, "vga-tail-array")
-    built = vga_tail_array.build(KIT, params)
+def array(tmp_path_factory, root, sizing, allowed):
+    params = sized(block_sizes(root, KIT, "vga-tail-array"), sizing)
+    built = vga_tail_array.build(KIT, params, unit_current=allowed)
     path = tmp_path_factory.mktemp("tail_array") / "vga_tail_array.gds"
     built.drawing.write(path)
     return built, params, path
 
 
 @pytest.fixture(scope="module")
-def tail(tmp_path_factory, root):
-    params = block_sizes(root, KIT, "vga-tail")
+def tail(tmp_path_factory, root, sizing):
+    params = sized(block_sizes(root, KIT, "vga-tail"), sizing)
     built = vga_tail.build(KIT, params)
     path = tmp_path_factory.mktemp("tail") / "vga_tail.gds"
     built.drawing.write(path)
@@ -38,8 +51,8 @@ def tail(tmp_path_factory, root):
 
 
 @pytest.fixture(scope="module")
-def unit(tmp_path_factory, root):
-    built = vga_unit.build(KIT, block_sizes(root, KIT, "vga-unit"))
+def unit(tmp_path_factory, root, sizing):
+    built = vga_unit.build(KIT, sized(block_sizes(root, KIT, "vga-unit"), sizing))
     path = tmp_path_factory.mktemp("unit") / "vga_unit.gds"
     built.drawing.write(path)
     return built, path
@@ -92,11 +105,57 @@ def test_the_large_cell_in_one_half_is_refused(array, half):
 
 
 def test_the_array_is_as_wide_as_planned(array):
-    built, _, _ = array
-    assert 60 <= built.outline.width <= 80
+    built, params, _ = array
+    low, high = vga_tail_array.WIDTH_BAND
+    assert built.rows * built.columns == sum(counts_of(params))
+    assert low <= built.outline.width <= high
+    layers = vga_unit.Layers(Drawing(RULES, "probe"))
+    left, right = vga_tail_array.sides(layers, built.tail, vga_tail.tail_size(KIT, params, "x"))
+    ring = Rect(left, built.outline.y0, built.columns * built.pitch + right, built.outline.y1)
+    # the ring's implant reaches past its tap
+    assert built.outline.width == pytest.approx(
+        ring.width + 2 * RULES.RULES["implant_diff_enclosure"][0])
     pins = [built.pins[f"CS{cell}"][1] for cell in range(vga_tail_array.CELLS)]
     assert [pin.cx for pin in pins] == sorted(pin.cx for pin in pins)
     assert all(pin.y1 == pytest.approx(built.outline.y1) for pin in pins)
+
+
+@pytest.mark.parametrize("sizing, floorplan", [
+    ("committed", (14, 3)), ("trial_a", (7, 6)), ("trial_b", (7, 6)), ("trial_c", (7, 6))])
+def test_the_rows_and_columns_follow_the_tail_pitch(root, allowed, sizing, floorplan):
+    params = sized(block_sizes(root, KIT, "vga-tail-array"), sizing)
+    built = vga_tail_array.build(KIT, params, unit_current=allowed)
+    assert (built.columns, built.rows) == floorplan
+
+
+COUNTS = [24, 3, 3, 4, 4, 4]
+
+
+@pytest.mark.parametrize("pitch, columns", [
+    # with 8 um of sides, fourteen columns of 4.42 um are 69.9 um wide, seven 38.9 um and
+    # twenty-one 100.8 um
+    (4.42, 14),
+    # seven columns of 6.85 um are 55.95 um wide and fourteen 103.9 um: fourteen lie 0.15 um
+    # nearer 80 um; at 6.865 um seven lie 0.165 um nearer
+    (6.85, 14), (6.865, 7),
+    # forty-two columns of 1.7 um in one row, 79.4 um wide
+    (1.7, 42)])
+def test_the_arrangement_takes_the_width_nearest_the_band_middle(pitch, columns):
+    found, rows, grid = vga_tail_array.arrangement(COUNTS, pitch, 8.0)
+    assert (found, rows) == (columns, 42 // columns)
+    assert sorted(grid) == sorted((column, row) for column in range(found) for row in range(rows))
+
+
+@pytest.mark.parametrize("counts", [[24, 3, 3, 4, 4, 5], [5, 4, 4, 3, 3, 24]])
+def test_counts_that_no_arrangement_places_are_refused(counts):
+    with pytest.raises(LayoutError, match="no arrangement of 43 tails holds every cell"):
+        vga_tail_array.arrangement(counts, 4.42, 8.16)
+
+
+def test_a_cell_count_that_no_arrangement_places_stops_the_array(root, allowed):
+    params = dict(block_sizes(root, KIT, "vga-tail-array"), cell5_units=5)
+    with pytest.raises(LayoutError, match="no arrangement of 43 tails"):
+        vga_tail_array.build(KIT, params, unit_current=allowed)
 
 
 # connectivity read back from the GDS
@@ -131,8 +190,11 @@ def test_an_array_with_one_drain_cut_is_refused(array, tmp_path, cell):
     placement = [p for p in built.placements if p.cell == cell][-1]
     drain = built.tail.pins["CS"]
     x = placement.outline.x0 + drain.cx
-    y = placement.outline.y0 + drain.y0 - 0.5
-    cut(path, tmp_path / "cut.gds", Rect(x - 0.3, y - 0.2, x + 0.3, y))
+    # the drop's first metal between the drain's pad and the landing
+    landing = placement.outline.y0 + built.landings[cell]
+    pad = Rect(0, placement.outline.y0 + drain.y0, 0, placement.outline.y0 + drain.y1)
+    y = (landing + pad.y0) / 2 if landing < pad.y0 else (landing + pad.y1) / 2
+    cut(path, tmp_path / "cut.gds", Rect(x - 0.3, y - 0.1, x + 0.3, y + 0.1))
     found = vga_tail_array.cs_reach(tmp_path / "cut.gds", RULES)
     count = counts_of(params)[cell]
     assert len(found[f"CS{cell}"]) == (count - 1) * fingers_of(params)
@@ -205,7 +267,7 @@ def hand_drop(built, path, cell, unit_current):
             rows.setdefault(placement.row, []).append(placement.outline.x0 + drain.cx)
     lines = {}
     for rect, _ in line.rows:
-        row = int(rect.cy // built.row_pitch)
+        row = min(rows) + round((rect.cy - line.rows[0][0].cy) / built.row_pitch)
         lines[row] = drawn_box(path, vga_tail_array.LINE_LAYER, rows[row][0], rect.cy)
     ohms = RULES.SHEET_OHMS
     worst = 0.0
@@ -232,46 +294,86 @@ def test_line_drops_follow_a_hand_calculation(array, current):
     assert vga_tail_array.check_drops(found) == found
 
 
+def test_the_lines_hold_their_drops_at_the_largest_current_that_sizing_may_choose(
+        array, allowed, current):
+    built, _, _ = array
+    assert current <= allowed
+    found = vga_tail_array.drops(built.lines, allowed, RULES.SHEET_OHMS)
+    assert vga_tail_array.check_drops(found) == found
+    # the large cell's spine is as narrow as its drop allows
+    least = vga_tail_array.least_widths(Drawing(RULES, "probe"))
+    line, spine = built.widths[0]
+    assert spine > least[1]
+    narrower = vga_tail_array.build(KIT, array[1], line_widths={**built.widths,
+                                                                0: (line, spine - 0.01)})
+    with pytest.raises(LayoutError, match="CS0 drops"):
+        vga_tail_array.check_drops(vga_tail_array.drops(narrower.lines, allowed,
+                                                        RULES.SHEET_OHMS))
+
+
 def test_a_line_at_the_least_width_for_the_large_cell_drops_too_much(array, current):
-    _, params, _ = array
-    least = (RULES.RULES["met3_width"][0], RULES.RULES["met4_width"][0])
-    widths = {**vga_tail_array.LINE_WIDTHS, 0: least}
-    built = vga_tail_array.build(KIT, params, line_widths=widths)
-    found = vga_tail_array.drops(built.lines, current, RULES.SHEET_OHMS)
+    built, params, _ = array
+    least = vga_tail_array.least_widths(Drawing(RULES, "probe"))
+    narrow = vga_tail_array.build(KIT, params, line_widths={**built.widths, 0: least})
+    found = vga_tail_array.drops(narrow.lines, current, RULES.SHEET_OHMS)
     with pytest.raises(LayoutError, match="CS0 drops .* mV from its farthest tail to its pin, "
                                           f"more than {LIMIT * 1e3:g} mV"):
         vga_tail_array.check_drops(found)
 
 
-@pytest.mark.parametrize("width, fits", [(1.3, True), (1.31, False)])
-def test_lines_too_wide_for_a_row_are_refused(array, width, fits):
-    _, params, _ = array
-    widths = {**vga_tail_array.LINE_WIDTHS, 0: (width, vga_tail_array.LINE_WIDTHS[0][1])}
-    if fits:
-        vga_tail_array.build(KIT, params, line_widths=widths)
-    else:
-        # 1.31 um and five lines of 0.5 um with five spaces of 0.3 um, and one more space to the
-        # next row's lines, which overfills the row
-        with pytest.raises(LayoutError, match="the common-source lines take 5.310 um of a "
-                                              f"{vga_tail_array.ROW_PITCH:g} um row"):
-            vga_tail_array.build(KIT, params, line_widths=widths)
+def test_widths_that_do_not_settle_in_the_drawings_allowed_are_refused(array, allowed,
+                                                                        monkeypatch):
+    # the first drawing has every line at its least width, which the large cell overdraws
+    monkeypatch.setattr(vga_tail_array, "WIDTH_ROUNDS", 1)
+    with pytest.raises(LayoutError, match="the common-source lines drop .* mV after 1 "
+                                          "drawings"):
+        vga_tail_array.build(KIT, array[1], unit_current=allowed)
+
+
+@pytest.mark.parametrize("unit_current", [None, 0.0, -1e-6])
+def test_an_array_without_a_current_to_size_its_lines_for_is_refused(array, unit_current):
+    with pytest.raises(LayoutError, match="need a unit current"):
+        vga_tail_array.build(KIT, array[1], unit_current=unit_current)
+
+
+def band(built):
+    """The height that one row's lines take, from the lowest line's bottom to the highest's
+    top, in um."""
+    firsts = [min(line.rows, key=lambda item: item[0].cy)[0] for line in built.lines.values()]
+    lowest = min(firsts, key=lambda rect: rect.y0)
+    rows = {net: round((rect.y0 - lowest.y0) // built.row_pitch)
+            for net, rect in zip(built.lines, firsts)}
+    return max(rect.y1 - rows[net] * built.row_pitch
+               for net, rect in zip(built.lines, firsts)) - lowest.y0
+
+
+def test_the_row_pitch_holds_the_tail_and_its_lines(array):
+    built, _, _ = array
+    assert built.row_pitch >= vga_tail_array.tail_row_pitch(built.tail) - 1e-9
+    assert built.row_pitch >= band(built) + vga_tail_array.LINE_SPACE - 1e-9
+
+
+@pytest.mark.parametrize("width", [1.3, 2.6])
+def test_the_row_pitch_grows_with_wider_lines(array, width):
+    built, params, _ = array
+    wide = vga_tail_array.build(KIT, params, line_widths={**built.widths,
+                                                          0: (width, built.widths[0][1])})
+    assert wide.row_pitch >= band(wide) + vga_tail_array.LINE_SPACE - 1e-9
+    assert wide.row_pitch >= built.row_pitch
 
 
 def test_line_widths_for_too_few_cells_are_refused(array):
-    _, params, _ = array
-    widths = {cell: vga_tail_array.LINE_WIDTHS[cell] for cell in range(5)}
+    built, params, _ = array
+    widths = {cell: built.widths[cell] for cell in range(5)}
     with pytest.raises(LayoutError, match="line widths are given for cells"):
         vga_tail_array.build(KIT, params, line_widths=widths)
 
 
-def test_a_row_pitch_below_the_tails_need_is_refused(array, monkeypatch):
-    built, _, _ = array
-    needed = vga_tail_array.check_row_pitch(built.tail)
-    monkeypatch.setattr(vga_tail_array, "ROW_PITCH", needed)
-    assert vga_tail_array.check_row_pitch(built.tail) == needed
-    monkeypatch.setattr(vga_tail_array, "ROW_PITCH", needed - 0.005)
-    with pytest.raises(LayoutError, match=f"the tail needs a row pitch of {needed:.3f} um"):
-        vga_tail_array.check_row_pitch(built.tail)
+def test_spines_too_wide_for_the_array_are_refused(array):
+    built, params, _ = array
+    span = built.columns * built.pitch
+    with pytest.raises(LayoutError, match="do not fit across the"):
+        vga_tail_array.build(KIT, params, line_widths={**built.widths, 0: (0.5, span)})
 
 
 @pytest.mark.parametrize("first, second", [("CS0", "CS1"), ("CS1", "CS0")])
@@ -302,6 +404,32 @@ def test_the_largest_unit_current_is_taken(tmp_path, currents):
         pytest.approx(70e-6), "ff")
 
 
+def test_the_largest_unit_current_that_sizing_may_choose_shares_the_supply_ceiling(allowed):
+    # 4 mA less sizing's 0.4 mA margin, over 42 units and the bias's five branches
+    assert allowed == pytest.approx(3.6e-3 / 47)
+
+
+def specification_copy(tmp_path, root, limits=None, spec=None):
+    for name, text in (("signoff/vga_fine_sky130.limits.toml", limits),
+                       ("specs/vga_fine.toml", spec)):
+        target = tmp_path / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        original = (root / name).read_text()
+        target.write_text(original if text is None else text(original))
+    return tmp_path
+
+
+@pytest.mark.parametrize("limits, spec, message", [
+    (lambda text: text.replace('name = "supply_current"', 'name = "supply"'), None,
+     "has no max of the row 'supply_current'"),
+    (None, lambda text: text.replace("branches = 5", ""), r"\[bias\] lacks branches"),
+    (None, lambda text: text + "[[", "vga_fine.toml")])
+def test_a_missing_or_garbled_specification_stops_the_lines(tmp_path, root, limits, spec,
+                                                             message):
+    with pytest.raises((SizingError, SpecificationError), match=message):
+        vga_tail_array.allowed_unit_current(specification_copy(tmp_path, root, limits, spec), KIT)
+
+
 @pytest.mark.parametrize("text, message", [
     (None, "cannot read the prediction"),
     ("{", "holds no corners"),
@@ -319,21 +447,35 @@ def test_a_missing_or_garbled_prediction_is_refused(tmp_path, text, message):
 
 # ports and taps
 
-@pytest.mark.parametrize("drawn, cell, ports", [
-    ("array", "vga_tail_array", vga_tail_array.PORTS), ("tail", "vga_tail", vga_tail.PORTS)])
-def test_every_port_is_labelled_once_on_metal_in_the_top_cell(request, drawn, cell, ports):
-    path = request.getfixturevalue(drawn)[2]
+def labelled_once(path, cell, ports):
     labels = metal_labels(path, RULES, cell)
     assert all(on for _, _, on in labels), labels
     assert Counter(text for text, _, _ in labels) == Counter(ports)
 
 
-@pytest.mark.parametrize("drawn, cell", [("array", "vga_tail_array"), ("tail", "vga_tail"),
-                                         ("unit", "vga_unit")])
-def test_a_contacted_tap_lies_within_reach_of_every_finger(request, drawn, cell):
-    path = request.getfixturevalue(drawn)[-1]
+def test_every_port_of_the_array_is_labelled_once_on_metal_in_the_top_cell(array):
+    labelled_once(array[2], "vga_tail_array", vga_tail_array.PORTS)
+
+
+def test_every_port_of_the_tail_is_labelled_once_on_metal_in_the_top_cell(tail):
+    labelled_once(tail[2], "vga_tail", vga_tail.PORTS)
+
+
+def within_reach(path, cell):
     found = vga_tail_array.tap_reach(path, RULES, cell)
     assert vga_tail_array.check_tap_reach(found, REACH) <= REACH
+
+
+def test_a_contacted_tap_lies_within_reach_of_every_finger_of_the_array(array):
+    within_reach(array[2], "vga_tail_array")
+
+
+def test_a_contacted_tap_lies_within_reach_of_every_finger_of_the_tail(tail):
+    within_reach(tail[2], "vga_tail")
+
+
+def test_a_contacted_tap_lies_within_reach_of_every_finger_of_the_unit(unit):
+    within_reach(unit[1], "vga_unit")
 
 
 def row_area(built, row):
@@ -346,9 +488,9 @@ def row_area(built, row):
 
 def test_each_row_of_tails_lies_in_the_closed_substrate_ring(array):
     built, _, path = array
-    for row in range(vga_tail_array.ROWS):
+    for row in range(built.rows):
         assert ring_closed(path, RULES.LAYERS["tap"], row_area(built, row)), row
-    first, last = row_area(built, 0), row_area(built, vga_tail_array.ROWS - 1)
+    first, last = row_area(built, 0), row_area(built, built.rows - 1)
     across = Rect(first.x0, first.y0, last.x1, last.y1)
     assert not ring_closed(path, RULES.LAYERS["tap"], across)
 
@@ -462,11 +604,11 @@ def test_the_tail_without_its_sizes_is_refused(tmp_path, capsys):
     assert not (tmp_path / "build").exists()
 
 
-def test_the_array_without_a_cell_count_is_refused(array):
+def test_the_array_without_a_cell_count_is_refused(array, allowed):
     _, params, _ = array
     cut_counts = {key: value for key, value in params.items() if key != "cell3_units"}
     with pytest.raises(LayoutError, match="hold no cell3_units$"):
-        vga_tail_array.build(KIT, cut_counts)
+        vga_tail_array.build(KIT, cut_counts, unit_current=allowed)
 
 
 @pytest.mark.parametrize("block", ["vga-tail", "vga-tail-array"])
@@ -476,6 +618,7 @@ def test_the_blocks_are_written_into_the_build_folder(tmp_path, capsys, root, bl
     for name in ("vga_tail", "vga_counts"):
         (folder / f"{name}.param").write_text((root / "cells" / "sky130" / f"{name}.param")
                                               .read_text())
+    specification_copy(tmp_path, root)
     assert main(["layout", block, "--kit", "sky130A", "--root", str(tmp_path)]) == 0
     cell = block.replace("-", "_")
     assert (tmp_path / "build" / "sky130" / "gds" / f"{cell}.gds").is_file()
@@ -511,8 +654,8 @@ def test_the_unit_draws_the_tail_as_the_tail_alone_does(tail, unit):
 def test_the_replica_tail_sees_the_neighbours_of_the_array_edge_tails(array, unit, side):
     built, _, path = array
     unit_built, unit_path = unit
-    row = 1
-    column = 0 if side == "left" else vga_tail_array.COLUMNS - 1
+    row = built.rows // 2
+    column = 0 if side == "left" else built.columns - 1
     placement = next(p for p in built.placements if (p.row, p.column) == (row, column))
     diffusion = built.tail.row.strip.diffusion
     edge_tail = Rect(placement.outline.x0 + diffusion.x0, placement.outline.y0 + diffusion.y0,

@@ -47,7 +47,11 @@ def layout(args):
             raise
         raise LayoutError(f"{args.block} has no layout module yet: {name} is missing") from None
     params = block_sizes(args.root, kit, args.block)
-    drawing = module.draw(kit, params, cell)
+    if args.block == "vga-tail-array":
+        # the common-source lines are drawn for the largest unit current that sizing may choose
+        drawing = module.draw(kit, params, cell, module.allowed_unit_current(args.root, kit))
+    else:
+        drawing = module.draw(kit, params, cell)
     out = Path(args.root) / "build" / kit.file_name / "gds" / f"{cell}.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
     drawing.write(out)

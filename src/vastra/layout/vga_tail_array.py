@@ -1,4 +1,4 @@
-"""Layout of the fine stage's tail array: the 42 tails common-centroid by cell in rows between
+"""Layout of the fine stage's tail array: the tails common-centroid by cell in rows between
 dummy strips, each cell's common-source line out to the top edge, inside one substrate ring."""
 import json
 import math
@@ -8,6 +8,8 @@ from pathlib import Path
 import klayout.db as kdb
 
 from . import vga_tail, vga_unit
+from ..size import SizingError, read_spec
+from ..specification import read_limits
 from .primitives import Drawing, LayoutError, Rect, cut_array, cut_rules, guard_ring, via_stack
 from .unit_cell_array import Placement, check_centroids, common_centroid
 from .vga_array import extract
@@ -15,20 +17,17 @@ from .vga_unit import Layers, dummy_strip, lengthen, tail_edge, tail_edge_width,
 
 CELLS = 6
 PORTS = [f"CS{cell}" for cell in range(CELLS)] + ["VTAIL", "VSS"]
-# three rows of fourteen tails, every row of the same orientation, with a dummy row below and
-# above and a dummy strip at each end of every row
-ROWS = 3
-COLUMNS = 14
-ROW_PITCH = 5.6
+# The tails stand in rows of one orientation, with a dummy row below and above and a dummy strip
+# at each end of every row. Of the arrangements of rows and columns that place every cell
+# common-centroid, the array takes the one whose width, ring included, lies nearest the middle
+# of this band, which keeps it compact beside the core block.
+WIDTH_BAND = (60.0, 100.0)
 
 # Each cell's common-source line runs along every row that holds its tails on third metal,
 # stacked from CS0 at the rail upward, and joins a fourth-metal spine that rises to the cell's
 # pin on the top edge; the spines stand side by side about the array's middle, CS0 on the left.
-# Widths in um, each cell's line in the rows and its spine.
 LINE_LAYER = "met3"
 SPINE_LAYER = "met4"
-LINE_WIDTHS = {0: (1.2, 2.0), 1: (0.5, 0.8), 2: (0.5, 0.8), 3: (0.5, 0.8), 4: (0.5, 0.8),
-               5: (0.5, 0.8)}
 LINE_SPACE = 0.3
 SPINE_SPACE = 0.5
 # first and second vias side by side in each tail's drop, which halves their resistance
@@ -36,6 +35,13 @@ DROP_CUTS = 2
 # the most that a cell's line may drop from its farthest tail to its pin, at the cell's
 # largest current (the architecture, section 3.5)
 DROP_LIMIT = 2e-3
+# Each line is made wide enough to hold its drop along a row to this share of the limit, and
+# its spine takes the rest, because the spines have room across the array that the lines lack
+# within a row.
+LINE_SHARE = 0.25
+# the widths settle in a few drawings, since a wider line or spine moves the others little
+WIDTH_ROUNDS = 6
+SPEC = Path("specs") / "vga_fine.toml"
 
 # VTAIL along each row level with the tails' gate bars, joined by a column beyond the left
 # dummy strips that rises to its pin
@@ -60,11 +66,17 @@ class Line:
 
 @dataclass
 class TailArray:
+    """A drawn tail array: its places, pitches, each cell's line and spine widths, the height in
+    a row at which each cell's drops land, its lines and its pins."""
     drawing: Drawing
     tail: object
     placements: list
     pitch: float
     row_pitch: float
+    rows: int
+    columns: int
+    widths: dict
+    landings: dict
     lines: dict
     pins: dict
     outline: Rect
@@ -76,61 +88,154 @@ def counts_of(params):
     return [int(params.get(f"cell{index}_units", 0)) for index in range(CELLS)], missing
 
 
-def draw(kit, params, cell_name="vga_tail_array"):
-    """Draw the tail array from the tail's sizes and the cells' unit counts; return the
-    drawing."""
-    return build(kit, params, cell_name).drawing
+def allowed_unit_current(root, kit):
+    """The largest unit current that sizing may choose, in amperes: the supply-current limit
+    less sizing's margin, shared by every unit and the bias's branches."""
+    spec = read_spec(Path(root) / SPEC, kit)
+    path, limits = read_limits(root, kit)
+    ceiling = [row["max"] for row in limits.get("spec", [])
+               if row.get("name") == "supply_current" and "max" in row]
+    if not ceiling:
+        raise SizingError(f"{path} has no max of the row 'supply_current'")
+    units = sum(spec["counts"]) + spec["bias"]["branches"]
+    return (ceiling[0] - spec["margin"]["current_ma"]) * 1e-3 / units
 
 
-def build(kit, params, cell_name="vga_tail_array", line_widths=None):
-    line_widths = LINE_WIDTHS if line_widths is None else line_widths
+def draw(kit, params, cell_name="vga_tail_array", unit_current=None):
+    """Draw the tail array from the tail's sizes and the cells' unit counts, its lines wide
+    enough for `unit_current` in each tail; return the drawing."""
+    return build(kit, params, cell_name, unit_current).drawing
+
+
+def build(kit, params, cell_name="vga_tail_array", unit_current=None, line_widths=None):
+    """Draw the tail array. Each cell's line and spine are as wide as its drop at
+    `unit_current` amperes a tail needs, unless `line_widths` gives each cell's line and spine
+    widths in um."""
     counts, missing = counts_of(params)
     missing += [name for name in vga_tail.SIZES if name not in params]
     if missing:
         raise LayoutError(f"the sizes of {cell_name} on {kit.name} hold no {', '.join(missing)}")
-    if sorted(line_widths) != list(range(CELLS)):
+    if line_widths is None and not (unit_current and unit_current > 0):
+        raise LayoutError(f"the lines of {cell_name} need a unit current to be sized for, not "
+                          f"{unit_current}")
+    if line_widths is not None and sorted(line_widths) != list(range(CELLS)):
         raise LayoutError(f"line widths are given for cells {sorted(line_widths)}, not for the "
                           f"{CELLS} cells")
     tail = vga_tail.build(kit, params, "vga_tail", labels=False)
+    rules = vga_unit.rules_for(kit)
+    size = vga_tail.tail_size(kit, params, cell_name)
+    left, right = sides(Layers(Drawing(rules, "trial")), tail, size)
+    columns, rows, grid = arrangement(counts, tail.pitch, right - left)
+    if line_widths is not None:
+        return draw_array(kit, tail, size, grid, columns, rows, line_widths, cell_name)
+
+    least = least_widths(Drawing(rules, "trial"))
+    widths = dict.fromkeys(range(CELLS), least)
+    for _ in range(WIDTH_ROUNDS):
+        built = draw_array(kit, tail, size, grid, columns, rows, widths, cell_name)
+        found = drops(built.lines, unit_current, rules.SHEET_OHMS)
+        if all(volts <= DROP_LIMIT for volts in found.values()):
+            return built
+        widths = {cell: tuple(max(old, new) for old, new in zip(
+            widths[cell], sized_widths(built.lines[f"CS{cell}"], unit_current,
+                                       rules.SHEET_OHMS, least, rules.GRID)))
+                  for cell in range(CELLS)}
+    raise LayoutError(f"the common-source lines drop {max(found.values()) * 1e3:.3f} mV after "
+                      f"{WIDTH_ROUNDS} drawings, more than {DROP_LIMIT * 1e3:g} mV")
+
+
+def sides(layers, tail, size):
+    """How far the array's ring reaches left of the first column and right of the last one's
+    right edge, in um: the edge strips, VTAIL's column on the left, and the ring."""
+    d = layers.d
+    diffusion = tail.row.strip.diffusion
+    edge_width = tail_edge_width(layers, size)
+    left = diffusion.x0 - vga_unit.TAIL_GAP - edge_width
+    vtail_x = d.snap(left - SIDE_GAP - VTAIL_WIDTH / 2)
+    inner_left = d.snap(vtail_x - VTAIL_WIDTH / 2 - RING_CLEARANCE)
+    right = diffusion.x1 - tail.pitch + vga_unit.TAIL_GAP + edge_width
+    inner_right = d.snap(right + d.rule("implant_diff_enclosure") + RING_CLEARANCE)
+    return inner_left - RING_WIDTH, inner_right + RING_WIDTH
+
+
+def arrangement(counts, pitch, sides_width):
+    """The columns and rows of the tails, and the cell of each place as (column, row): of the
+    arrangements that common_centroid can place, the one whose width, `sides_width` more than
+    its columns of `pitch`, lies nearest the middle of WIDTH_BAND; the one of fewer columns
+    where two lie equally near."""
+    total = sum(counts)
+    middle = sum(WIDTH_BAND) / 2
+    found = []
+    for columns in range(1, total + 1):
+        if total % columns:
+            continue
+        rows = total // columns
+        grid = centred_grid(counts, columns, rows)
+        if grid is None:
+            continue
+        found.append((abs(columns * pitch + sides_width - middle), columns, rows, grid))
+    if not found:
+        raise LayoutError(f"no arrangement of {total} tails holds every cell of "
+                          f"{', '.join(str(count) for count in counts)} units common-centroid")
+    _, columns, rows, grid = min(found, key=lambda entry: entry[0])
+    return columns, rows, grid
+
+
+def centred_grid(counts, columns, rows):
+    """common_centroid's places as (column, row), with its mirrored pairs taken along the
+    columns, or along the rows where that fails; None where neither can place the cells."""
+    try:
+        return common_centroid(counts, columns, rows)
+    except LayoutError:
+        pass
+    try:
+        turned = common_centroid(counts, rows, columns)
+    except LayoutError:
+        return None
+    return {(column, row): cell for (row, column), cell in turned.items()}
+
+
+def draw_array(kit, tail, size, grid, columns, rows, line_widths, cell_name):
     d = Drawing(vga_unit.rules_for(kit), cell_name)
     layers = Layers(d)
     rule, snap = d.rule, d.snap
-    pitch, size = tail.pitch, vga_tail.tail_size(kit, params, cell_name)
-    check_row_pitch(tail)
+    pitch = tail.pitch
+    lines_plan = line_heights(d, tail, line_widths)
+    row_pitch = snap_up(d, max(tail_row_pitch(tail), lines_plan.row_pitch))
 
-    # common-centroid places: the helper pairs places through the grid's centre along an even
-    # first axis, so the fourteen columns go first
-    grid = common_centroid(counts, COLUMNS, ROWS)
+    # places, each cell's centroid at the centre of the places
     child = d.layout.create_cell(tail.drawing.cell.name)
     child.copy_tree(tail.drawing.cell)
     placements = []
-    for row in range(ROWS):
-        for column in range(COLUMNS):
-            trans = kdb.DTrans(column * pitch, row * ROW_PITCH)
+    for row in range(rows):
+        for column in range(columns):
+            trans = kdb.DTrans(column * pitch, row * row_pitch)
             d.cell.insert(kdb.DCellInstArray(child.cell_index(), trans))
-            outline = Rect(column * pitch, row * ROW_PITCH, (column + 1) * pitch,
-                           row * ROW_PITCH + ROW_PITCH)
+            outline = Rect(column * pitch, row * row_pitch, (column + 1) * pitch,
+                           row * row_pitch + row_pitch)
             placements.append(Placement(row, column, grid[(column, row)], trans, outline))
     tails = [p.outline for p in placements]
     centre = ((min(r.x0 for r in tails) + max(r.x1 for r in tails)) / 2,
               (min(r.y0 for r in tails) + max(r.y1 for r in tails)) / 2)
-    check_centroids(placements, centre, pitch, ROW_PITCH)
+    check_centroids(placements, centre, pitch, row_pitch)
 
     # dummy rows below and above, and a dummy strip at each end of every row
     diffusion = tail.row.strip.diffusion
-    fingers = len(vga_unit.tail_nets(size[2])[1])
+    fingers = len(tail.row.strip.gates)
+    wide = vga_unit.tail_columns(layers, size[1])
     edge_width = tail_edge_width(layers, size)
     left = diffusion.x0 - vga_unit.TAIL_GAP - edge_width
-    right = (COLUMNS - 1) * pitch + diffusion.x1 + vga_unit.TAIL_GAP
+    right = (columns - 1) * pitch + diffusion.x1 + vga_unit.TAIL_GAP
     rails = []
-    for row in range(-1, ROWS + 1):
-        y = row * ROW_PITCH
-        rail = Rect(0, y, COLUMNS * pitch, y + tail.rail.height)
+    for row in range(-1, rows + 1):
+        y = row * row_pitch
+        rail = Rect(0, y, columns * pitch, y + tail.rail.height)
         rails.append(rail)
-        if row in (-1, ROWS):
-            for column in range(COLUMNS):
+        if row in (-1, rows):
+            for column in range(columns):
                 found, _ = dummy_strip(layers, snap(size[0]), size[1],
-                                       column * pitch + diffusion.x0, y + diffusion.y0, fingers)
+                                       column * pitch + diffusion.x0, y + diffusion.y0, fingers,
+                                       wide)
                 for _, local in found.columns:
                     d.box("li", lengthen(local, y0=rail.y0))
         for x0 in (left, right):
@@ -144,34 +249,36 @@ def build(kit, params, cell_name="vga_tail_array", line_widths=None):
     vtail_x = snap(left - SIDE_GAP - VTAIL_WIDTH / 2)
     gate = tail.pins["VTAIL"]
     vtail_rows = []
-    for row in range(ROWS):
-        y = row * ROW_PITCH + gate.cy
-        for column in range(COLUMNS):
+    for row in range(rows):
+        y = row * row_pitch + gate.cy
+        for column in range(columns):
             pad = via_stack(d, column * pitch + gate.cx, y, "met1", VTAIL_LAYER)
         reach = pad[VTAIL_LAYER].x1
         line = Rect(vtail_x - VTAIL_WIDTH / 2, y - VTAIL_WIDTH / 2, reach, y + VTAIL_WIDTH / 2)
         d.box(VTAIL_LAYER, line)
         vtail_rows.append(line)
 
-    # each tail's drain drops on first metal from its pad to its cell's line, and rises there
-    # to the line's metal
-    heights, landings = line_heights(d, tail, line_widths)
+    # each tail's drain drops or rises on first metal from its pad to its cell's line, and
+    # rises there to the line's metal
     drain = tail.pins["CS"]
     half = pad_half(d)
-    taps = {(cell, row): [] for cell in range(CELLS) for row in range(ROWS)}
+    taps = {(cell, row): [] for cell in range(CELLS) for row in range(rows)}
     for placement in placements:
         x = placement.trans.disp.x + drain.cx
         base = placement.trans.disp.y
-        y = base + landings[placement.cell]
-        d.box("met1", Rect(x - layers.metal1[0], y - half["met1"][1], x + layers.metal1[0],
-                           base + drain.y1))
+        y = base + lines_plan.landings[placement.cell]
+        d.box("met1", Rect(x - layers.metal1[0], min(y - half["met1"][1], base + drain.y0),
+                           x + layers.metal1[0], max(y + half["met1"][1], base + drain.y1)))
         via_stack(d, x, y, "met1", LINE_LAYER, columns=DROP_CUTS)
         taps[(placement.cell, placement.row)].append(x)
 
     # spines side by side about the middle, CS0 on the left
     widths = [line_widths[cell][1] for cell in range(CELLS)]
     span = sum(widths) + SPINE_SPACE * (CELLS - 1)
-    x = snap(COLUMNS * pitch / 2 - span / 2)
+    if span > columns * pitch + 1e-9:
+        raise LayoutError(f"spines of {', '.join(f'{w:g}' for w in widths)} um do not fit "
+                          f"across the {columns * pitch:g} um of the tails")
+    x = snap(columns * pitch / 2 - span / 2)
     spine_x = {}
     for cell, width in enumerate(widths):
         spine_x[cell] = (x, x + width)
@@ -185,11 +292,11 @@ def build(kit, params, cell_name="vga_tail_array", line_widths=None):
         width = line_widths[cell][0]
         x0, x1 = spine_x[cell]
         found = []
-        for row in range(ROWS):
+        for row in range(rows):
             xs = taps[(cell, row)]
             if not xs:
                 continue
-            y = row * ROW_PITCH + heights[cell]
+            y = row * row_pitch + lines_plan.heights[cell]
             rect = Rect(min(xs + [x0 + half[LINE_LAYER][0]]) - half[LINE_LAYER][0],
                         y - width / 2, max(xs + [x1 - half[LINE_LAYER][0]])
                         + half[LINE_LAYER][0], y + width / 2)
@@ -205,12 +312,13 @@ def build(kit, params, cell_name="vga_tail_array", line_widths=None):
     # rail runs out to it
     content = d.cell.dbbox()
     bottom = min(content.bottom, rails[0].y0 - rule("implant_diff_enclosure"))
-    inner = Rect(snap(min(content.left, vtail_x - VTAIL_WIDTH / 2) - RING_CLEARANCE),
-                 snap(bottom - RING_CLEARANCE), snap(content.right + RING_CLEARANCE),
+    outer_left, outer_right = sides(layers, tail, size)
+    inner = Rect(outer_left + RING_WIDTH, snap(bottom - RING_CLEARANCE),
+                 columns * pitch + outer_right - RING_WIDTH,
                  snap(content.top + RING_CLEARANCE))
     outer = guard_ring(d, inner, RING_WIDTH)
-    for row, rail in zip(range(-1, ROWS + 1), rails):
-        if row in (-1, ROWS):
+    for row, rail in zip(range(-1, rows + 1), rails):
+        if row in (-1, rows):
             tap_rail(d, layers, Rect(inner.x0, rail.y0, inner.x1, rail.y1))
         else:
             tap_rail(d, layers, Rect(inner.x0, rail.y0, rail.x0, rail.y1))
@@ -234,8 +342,22 @@ def build(kit, params, cell_name="vga_tail_array", line_widths=None):
         d.label(f"{layer}_pin", net, pin.cx, pin.cy)
 
     box = d.cell.dbbox()
-    return TailArray(d, tail, placements, pitch, ROW_PITCH, lines, pins,
+    return TailArray(d, tail, placements, pitch, row_pitch, rows, columns, dict(line_widths),
+                     lines_plan.landings, lines, pins,
                      Rect(box.left, box.bottom, box.right, box.top))
+
+
+def least_widths(d):
+    """The least widths of a line and of a spine: a line holds its drops' third-metal pads and
+    both hold one third via of their junction, so that neither has a notch."""
+    junction_height = junction(Drawing(d.rules, "trial"), Rect(0, 0, 0, 0)).height
+    line = max(d.rule(f"{LINE_LAYER}_width"), 2 * pad_half(d)[LINE_LAYER][1], junction_height)
+    return snap_up(d, line), snap_up(d, max(d.rule(f"{SPINE_LAYER}_width"), junction_height))
+
+
+def snap_up(d, value):
+    step = 2 * d.rules.GRID
+    return round(math.ceil(value / step - 1e-6) * step, 6)
 
 
 def junction(d, overlap):
@@ -259,56 +381,63 @@ def pad_half(d):
     return {level: (rect.width / 2, rect.height / 2) for level, rect in conductors.items()}
 
 
-def check_row_pitch(tail):
-    """Refuse a row pitch that brings the next row's rail too near a tail's gate bar, its pads
-    or its implant."""
+def tail_row_pitch(tail):
+    """The least row pitch that keeps the next row's rail clear of a tail's gate bar, its pads
+    and its implant."""
     d, rule = tail.drawing, tail.drawing.rule
     tops = {name: d.cell.dbbox_per_layer(d.layers[name]).top for name in ("li", "met1", "poly",
                                                                           "contact")}
-    needed = max(tops["li"] + rule("li_space"), tops["met1"] + rule("met1_space"),
-                 tops["poly"] + rule("poly_diff_space"),
-                 tops["contact"] + rule("poly_contact_diff_space"),
-                 tail.row.strip.diffusion.y1 + 2 * rule("implant_diff_enclosure"))
-    if needed > ROW_PITCH + 1e-9:
-        raise LayoutError(f"the tail needs a row pitch of {needed:.3f} um, more than "
-                          f"{ROW_PITCH:g} um")
-    return needed
+    return max(tops["li"] + rule("li_space"), tops["met1"] + rule("met1_space"),
+               tops["poly"] + rule("poly_diff_space"),
+               tops["contact"] + rule("poly_contact_diff_space"),
+               tail.row.strip.diffusion.y1 + 2 * rule("implant_diff_enclosure"))
+
+
+@dataclass
+class LinePlan:
+    """The heights in a row of each cell's line and of its tails' drops into it, and the row
+    pitch that the lines and the drops need."""
+    heights: dict
+    landings: dict
+    row_pitch: float
 
 
 def line_heights(d, tail, line_widths):
-    """The height of each cell's line in a row, and of its tails' drops into it. The drops lie
-    between the rail and the VTAIL line, each first via keeping the spacing to both on first
-    and second metal. A line at least as wide as a drop's third-metal pad holds the pad; a
-    narrower one has it centred on the line and is spaced from its neighbours as if it were
-    as wide as that pad or its spine's junction, whichever is wider."""
+    """Each cell's line in a row, stacked from CS0 upward as low as its drops can land. A drop
+    lands between the rail and the VTAIL line, or above the VTAIL line where the room below is
+    taken, each first via keeping the spacing to the rails, the VTAIL line and the gate's pad on
+    first and second metal. A line at least as wide as a drop's third-metal pad holds the pad; a
+    narrower one has it centred on the line and is spaced from its neighbours as if it were as
+    wide as that pad or its spine's junction, whichever is wider."""
     rule = d.rule
     half = pad_half(d)
-    low = tail.rail.y1 + rule("met1_space") + half["met1"][1] + SLACK
-    high = (tail.pins["VTAIL"].cy - VTAIL_WIDTH / 2 - rule(f"{VTAIL_LAYER}_space")
-            - half["met2"][1] - SLACK)
+    gate_pad = via_stack(Drawing(d.rules, "trial"), 0, 0, "met1", VTAIL_LAYER)["met1"].height / 2
+    gate_y = tail.pins["VTAIL"].cy
+    keep = max(VTAIL_WIDTH / 2 + rule(f"{VTAIL_LAYER}_space") + half["met2"][1],
+               max(gate_pad, tail.pins["VTAIL"].height / 2) + rule("met1_space")
+               + half["met1"][1]) + SLACK
+    rail_keep = rule("met1_space") + half["met1"][1] + SLACK
+    low = tail.rail.y1 + rail_keep
+    below, above = gate_y - keep, gate_y + keep
     pad = 2 * half[LINE_LAYER][1]
     least = junction(Drawing(d.rules, "trial"), Rect(0, 0, 0, 0)).height
-    widths = [max(line_widths[cell][0], pad, least) for cell in range(CELLS)]
-    slack = [(width - pad) / 2 for width in widths]
-    offsets = [0.0]
-    for below, above in zip(widths, widths[1:]):
-        offsets.append(offsets[-1] + (below + above) / 2 + LINE_SPACE)
-    # the lowest line's least and greatest centre, midway between
-    least = low - slack[0]
-    greatest = high + slack[-1] - offsets[-1]
-    if least > greatest + 1e-9:
-        raise LayoutError(f"the common-source lines of {', '.join(f'{w:g}' for w in widths)} um "
-                          f"do not fit between the rail and the VTAIL line")
-    first = d.snap((least + greatest) / 2)
-    heights = {cell: d.snap(first + offsets[cell]) for cell in range(CELLS)}
-    band = heights[CELLS - 1] + widths[-1] / 2 - (heights[0] - widths[0] / 2)
-    if band + LINE_SPACE > ROW_PITCH + 1e-9:
-        raise LayoutError(f"the common-source lines take {band:.3f} um of a {ROW_PITCH:g} um row")
-    landings = {cell: d.snap(min(max(heights[cell], low), high)) for cell in range(CELLS)}
-    for cell, y in landings.items():
-        if abs(y - heights[cell]) > slack[cell] + 1e-9:
-            raise LayoutError(f"CS{cell}'s drops cannot land on its line")
-    return heights, landings
+    heights, landings = {}, {}
+    top = bottom = None
+    for cell in range(CELLS):
+        width = max(line_widths[cell][0], pad, least)
+        slack = (width - pad) / 2
+        y = max(low - slack, top + LINE_SPACE + width / 2) if top is not None else low - slack
+        if y - slack <= below:
+            landing = min(max(y, low), below)
+        else:
+            y = max(y, above - slack)
+            landing = max(y, above)
+        heights[cell] = d.snap(y)
+        landings[cell] = d.snap(landing)
+        top = heights[cell] + width / 2
+        bottom = heights[cell] - width / 2 if bottom is None else bottom
+    row_pitch = max(top - bottom + LINE_SPACE, max(landings.values()) + rail_keep)
+    return LinePlan(heights, landings, row_pitch)
 
 
 # each cell's line drop
@@ -337,38 +466,54 @@ def largest_unit_current(path):
     return max(found)
 
 
+def drop_terms(line, unit_current, sheet):
+    """Each row of a line, from the lowest, with its worst tail's drop along the row to the
+    spine's middle and its drop up the spine to the pin, each times the width of its metal, in
+    volt um. Each tail draws `unit_current` where it drops into its row's line; along a row the
+    current of the tails beyond each stretch flows through it, and up the spine the current of
+    the rows below each stretch."""
+    rows = sorted(line.rows, key=lambda item: item[0].cy)
+    if not rows:
+        raise LayoutError(f"{line.net} has no line in any row")
+    joins = [rect.cy for rect, _ in rows] + [line.spine.y1]
+    terms = []
+    for index, (rect, xs) in enumerate(rows):
+        along = 0.0
+        for side in ([x for x in xs if x < line.spine.cx],
+                     [x for x in xs if x >= line.spine.cx]):
+            side = sorted(side, key=lambda x: abs(x - line.spine.cx))
+            drop, previous = 0.0, line.spine.cx
+            for count, x in enumerate(side):
+                drop += sheet[LINE_LAYER] * abs(x - previous) * (len(side) - count) * unit_current
+                previous = x
+            along = max(along, drop)
+        up = 0.0
+        for above in range(index, len(rows)):
+            below = sum(len(xs_) for _, xs_ in rows[:above + 1])
+            up += sheet[SPINE_LAYER] * (joins[above + 1] - joins[above]) * below * unit_current
+        terms.append((rect, along, up))
+    return terms
+
+
 def drops(lines, unit_current, sheet):
     """Each line's drop in volts from its farthest tail to the top of its spine, each tail
-    drawing `unit_current` where it drops into its row's line. Along a row the current of the
-    tails beyond each stretch flows through it to the spine's middle, and up the spine the
-    current of the rows below each stretch."""
-    found = {}
-    for net, line in lines.items():
-        line_ohms = sheet[LINE_LAYER]
-        spine_ohms = sheet[SPINE_LAYER] / line.spine.width
-        rows = sorted(line.rows, key=lambda item: item[0].cy)
-        if not rows:
-            raise LayoutError(f"{net} has no line in any row")
-        joins = [rect.cy for rect, _ in rows] + [line.spine.y1]
-        worst = 0.0
-        for index, (rect, xs) in enumerate(rows):
-            along = 0.0
-            for side in ([x for x in xs if x < line.spine.cx],
-                         [x for x in xs if x >= line.spine.cx]):
-                side = sorted(side, key=lambda x: abs(x - line.spine.cx))
-                drop, previous = 0.0, line.spine.cx
-                for count, x in enumerate(side):
-                    drop += line_ohms * abs(x - previous) / rect.height \
-                        * (len(side) - count) * unit_current
-                    previous = x
-                along = max(along, drop)
-            up = 0.0
-            for above in range(index, len(rows)):
-                below = sum(len(xs_) for _, xs_ in rows[:above + 1])
-                up += spine_ohms * (joins[above + 1] - joins[above]) * below * unit_current
-            worst = max(worst, along + up)
-        found[net] = worst
-    return found
+    drawing `unit_current`."""
+    return {net: max(along / rect.height + up / line.spine.width
+                     for rect, along, up in drop_terms(line, unit_current, sheet))
+            for net, line in lines.items()}
+
+
+def sized_widths(line, unit_current, sheet, least, grid):
+    """The widths of a line and its spine that hold its drop within the limit: the line's holds
+    the drop along each row to LINE_SHARE of it, and the spine's the rest, each at least its
+    least width in `least` and on twice the grid."""
+    terms = drop_terms(line, unit_current, sheet)
+    step = 2 * grid
+    line_width = max(least[0], max(along for _, along, _ in terms) / (LINE_SHARE * DROP_LIMIT))
+    line_width = round(math.ceil(line_width / step - 1e-6) * step, 6)
+    spine_width = max([least[1]] + [up / (DROP_LIMIT - along / line_width)
+                                    for _, along, up in terms])
+    return line_width, round(math.ceil(spine_width / step - 1e-6) * step, 6)
 
 
 def check_drops(found, limit=DROP_LIMIT):

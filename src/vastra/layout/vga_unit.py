@@ -880,12 +880,13 @@ def draw_row(kit, params, cell_name):
 
 # dummies beside the unit
 
-def dummy_strip(layers, width, length, x0, y0, count=2):
+def dummy_strip(layers, width, length, x0, y0, count=2, wide=None):
     """Fingers on one diffusion with every column and gate on VSS, the gates joined by a bar
-    above and contacted to a column. Returns the strip and its local interconnect."""
+    above and contacted to a column, its columns as `strip` draws them. Returns the strip and
+    its local interconnect."""
     d = layers.d
     found = strip(layers, width, [length] * count, ["VSS"] * (count + 1), ["VSS"] * count,
-                  x0, y0)
+                  x0, y0, wide)
     pad_height = layers.contact + 2 * d.rule("poly_contact_enclosure_end")
     clear = max(d.rule("poly_contact_diff_space"),
                 2 * layers.li_end + d.rule("li_space") - d.rule("diff_contact_enclosure_end"))
