@@ -8,8 +8,8 @@ from pathlib import Path
 import klayout.db as kdb
 
 from . import vga_tail, vga_unit
-from ..size import SizingError, read_spec
-from ..specification import read_limits
+from ..size import read_spec
+from ..specification import SpecificationError, read_limits
 from .primitives import Drawing, LayoutError, Rect, cut_array, cut_rules, guard_ring, via_stack
 from .unit_cell_array import Placement, check_centroids, common_centroid
 from .vga_array import extract
@@ -96,7 +96,7 @@ def allowed_unit_current(root, kit):
     ceiling = [row["max"] for row in limits.get("spec", [])
                if row.get("name") == "supply_current" and "max" in row]
     if not ceiling:
-        raise SizingError(f"{path} has no max of the row 'supply_current'")
+        raise SpecificationError(f"{path} has no max of the row 'supply_current'")
     units = sum(spec["counts"]) + spec["bias"]["branches"]
     return (ceiling[0] - spec["margin"]["current_ma"]) * 1e-3 / units
 
@@ -145,8 +145,9 @@ def build(kit, params, cell_name="vga_tail_array", unit_current=None, line_width
 
 
 def sides(layers, tail, size):
-    """How far the array's ring reaches left of the first column and right of the last one's
-    right edge, in um: the edge strips, VTAIL's column on the left, and the ring."""
+    """The outer edges of the array's ring, in um, the left one from the first column's left
+    edge and the right one from the last column's right edge: beyond the edge strips, VTAIL's
+    column on the left and the ring's clearance."""
     d = layers.d
     diffusion = tail.row.strip.diffusion
     edge_width = tail_edge_width(layers, size)
@@ -196,6 +197,8 @@ def centred_grid(counts, columns, rows):
 
 
 def draw_array(kit, tail, size, grid, columns, rows, line_widths, cell_name):
+    """Draw the tails of `grid` in `rows` rows of `columns`, each cell's line and spine at its
+    widths in `line_widths`, and return the drawn array."""
     d = Drawing(vga_unit.rules_for(kit), cell_name)
     layers = Layers(d)
     rule, snap = d.rule, d.snap
@@ -427,7 +430,7 @@ def line_heights(d, tail, line_widths):
         width = max(line_widths[cell][0], pad, least)
         slack = (width - pad) / 2
         y = max(low - slack, top + LINE_SPACE + width / 2) if top is not None else low - slack
-        if y - slack <= below:
+        if low <= below and y - slack <= below:
             landing = min(max(y, low), below)
         else:
             y = max(y, above - slack)
