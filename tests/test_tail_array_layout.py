@@ -120,12 +120,14 @@ def test_the_array_is_as_wide_as_planned(array):
     assert all(pin.y1 == pytest.approx(built.outline.y1) for pin in pins)
 
 
-@pytest.mark.parametrize("sizing, floorplan", [
-    ("committed", (14, 3)), ("trial_a", (7, 6)), ("trial_b", (7, 6)), ("trial_c", (7, 6))])
-def test_the_rows_and_columns_follow_the_tail_pitch(root, allowed, sizing, floorplan):
-    params = sized(block_sizes(root, KIT, "vga-tail-array"), sizing)
-    built = vga_tail_array.build(KIT, params, unit_current=allowed)
-    assert (built.columns, built.rows) == floorplan
+# the tails' columns and rows: 4.42 um tails in three rows of fourteen, and the wider tails of
+# the trials, 8.2 and 9.48 um, in six rows of seven
+FLOORPLANS = {"committed": (14, 3), "trial_a": (7, 6), "trial_b": (7, 6), "trial_c": (7, 6)}
+
+
+def test_the_rows_and_columns_follow_the_tail_pitch(array, sizing):
+    built, _, _ = array
+    assert (built.columns, built.rows) == FLOORPLANS[sizing]
 
 
 COUNTS = [24, 3, 3, 4, 4, 4]
@@ -164,18 +166,21 @@ def test_each_line_reaches_exactly_its_cells_tails(array):
     built, params, path = array
     found = vga_tail_array.cs_reach(path, RULES)
     fingers = fingers_of(params)
-    assert len(found["VTAIL"]) == sum(counts_of(params)) * fingers
+    assert len(found["VTAIL"]) == len(found["VSS"]) == sum(counts_of(params)) * fingers
     assert vga_tail_array.check_cs_reach(found, built.placements, fingers) == {
         f"CS{cell}": count for cell, count in enumerate(counts_of(params))}
     for cell, count in enumerate(counts_of(params)):
         assert len(found[f"CS{cell}"]) == count * fingers
 
 
-def cut(path, target, rect, layer="met1"):
-    """A copy of a GDS file with `rect` cleared from one layer of its top cell."""
+def cut(path, target, rect, layer="met1", flat=False):
+    """A copy of a GDS file with `rect` cleared from one layer of its top cell, flattened first
+    with `flat`."""
     layout = kdb.Layout()
     layout.read(str(path))
     top = layout.top_cell()
+    if flat:
+        top.flatten(-1, True)
     index = layout.find_layer(*RULES.LAYERS[layer])
     shapes = kdb.Region(top.shapes(index)) - kdb.Region(
         kdb.DBox(rect.x0, rect.y0, rect.x1, rect.y1).to_itype(layout.dbu))
@@ -213,6 +218,22 @@ def test_an_array_with_one_gate_cut_is_refused(array, tmp_path):
     every = sum(counts_of(params)) * fingers_of(params)
     with pytest.raises(LayoutError, match=f"VTAIL reaches {every - fingers_of(params)} "
                                           f"fingers, not {every}"):
+        vga_tail_array.check_cs_reach(found, built.placements, fingers_of(params))
+
+
+def test_an_array_with_one_tail_cut_from_its_rail_is_refused(array, tmp_path):
+    built, params, path = array
+    placement = built.placements[len(built.placements) // 2]
+    rail, diffusion = built.tail.rail, built.tail.row.strip.diffusion
+    x, y = placement.outline.x0, placement.outline.y0
+    # the sources' local interconnect between the rail and the diffusion
+    cut(path, tmp_path / "cut.gds", Rect(x + diffusion.x0, y + rail.y1 + 0.01, x + diffusion.x1,
+                                         y + diffusion.y0 - 0.01), "li", flat=True)
+    found = vga_tail_array.cs_reach(tmp_path / "cut.gds", RULES)
+    every = sum(counts_of(params)) * fingers_of(params)
+    assert len(found["VTAIL"]) == every
+    with pytest.raises(LayoutError, match=f"VSS reaches {every - fingers_of(params)} fingers, "
+                                          f"not {every}"):
         vga_tail_array.check_cs_reach(found, built.placements, fingers_of(params))
 
 

@@ -533,14 +533,14 @@ def check_drops(found, limit=DROP_LIMIT):
 # checks read back from the drawn layout
 
 def cs_reach(path, rules, cell="vga_tail_array"):
-    """The places of the fingers on each common-source line and on VTAIL, read back from the
-    GDS: for CS0 to CS5 the fingers whose drain lies on the line and whose gate is VTAIL, and
-    for VTAIL the fingers whose gate is VTAIL."""
+    """The places of the fingers on each common-source line, on VTAIL and on VSS, read back
+    from the GDS: for CS0 to CS5 and VSS the fingers whose drain or source lies on the net and
+    whose gate is VTAIL, and for VTAIL the fingers whose gate is VTAIL."""
     l2n, circuit, _, layout = extract(path, cell, rules)
     if circuit is None:
         raise LayoutError(f"{path} holds no cell {cell}")
     nets = {}
-    for name in PORTS[:-1]:
+    for name in PORTS:
         net = circuit.net_by_name(name)
         if net is None:
             raise LayoutError(f"{path} holds no net labelled {name}")
@@ -563,16 +563,17 @@ def cs_reach(path, rules, cell="vga_tail_array"):
 
 def check_cs_reach(found, placements, fingers):
     """Refuse an array in which a common-source line does not reach exactly its cell's tails,
-    each with all its fingers, or VTAIL does not reach every finger."""
+    each with all its fingers, or VTAIL or VSS does not reach every finger."""
     def count(spots, box):
         return sum(1 for x, y in spots if box.x0 <= x < box.x1 and box.y0 <= y < box.y1)
 
-    for name in PORTS[:-1]:
+    for name in PORTS:
         if name not in found:
             raise LayoutError(f"no fingers read on {name}")
-    if len(found["VTAIL"]) != len(placements) * fingers:
-        raise LayoutError(f"VTAIL reaches {len(found['VTAIL'])} fingers, not "
-                          f"{len(placements) * fingers}")
+    for name in ("VTAIL", "VSS"):
+        if len(found[name]) != len(placements) * fingers:
+            raise LayoutError(f"{name} reaches {len(found[name])} fingers, not "
+                              f"{len(placements) * fingers}")
     reached = {}
     for cell in range(CELLS):
         name = f"CS{cell}"
