@@ -615,6 +615,57 @@ def test_the_tail_follows_its_sizes_file(tail):
         (params["tail_l"], round(params["tail_w"] / fingers, 6))] * fingers
 
 
+@pytest.mark.parametrize("fingers, length", [(1, 0.15), (2, 0.15), (2, 0.5), (6, 1.0)])
+def test_tails_of_few_or_many_fingers_follow_their_sizes(tmp_path, root, fingers, length):
+    params = dict(block_sizes(root, KIT, "vga-tail"), tail_nf=fingers, tail_l=length,
+                  tail_w=round(1.5 * fingers, 6))
+    built = vga_tail.build(KIT, params)
+    built.drawing.write(tmp_path / "vga_tail.gds")
+    assert working_gates(tmp_path / "vga_tail.gds", "vga_tail") == [(length, 1.5)] * fingers
+    # the drains' pad keeps the first-metal spacing from the gate's, on the gate's right
+    drain, gate = built.pins["CS"], built.pins["VTAIL"]
+    assert drain.x0 - gate.x1 >= RULES.RULES["met1_space"][0] - 1e-9
+
+
+def test_the_drains_pad_stands_at_the_middle_of_three_fingers_or_more(tail):
+    built, _, _ = tail
+    assert built.pins["CS"].cx == pytest.approx(built.pitch / 2)
+
+
+@pytest.mark.parametrize("length, widened", [
+    # a column is 0.28 um wide. The one left of the first working gate keeps the poly spacing
+    # between its pad and the dummy's, 0.48 um less the finger's length, and the one right of
+    # it keeps the local interconnect spacing from the gate's contact to the drains, 0.68 um
+    # less the length.
+    (0.4, {}), (0.395, {2: 0.29}), (0.2, {2: 0.48}), (0.195, {1: 0.29, 2: 0.49}),
+    (0.15, {1: 0.33, 2: 0.53})])
+def test_the_columns_beside_the_gate_contact_widen_for_short_fingers(length, widened):
+    layers = vga_unit.Layers(Drawing(RULES, "probe"))
+    assert vga_unit.tail_columns(layers, length) == pytest.approx(widened)
+
+
+@pytest.fixture(scope="module")
+def narrow(tmp_path_factory, root, allowed):
+    """The tail array of tails with fingers of the kit's least width, whose drops land above
+    the VTAIL line."""
+    params = dict(block_sizes(root, KIT, "vga-tail-array"), tail_w=1.26)
+    built = vga_tail_array.build(KIT, params, unit_current=allowed)
+    path = tmp_path_factory.mktemp("narrow") / "vga_tail_array.gds"
+    built.drawing.write(path)
+    return built, params, path
+
+
+def test_drops_above_the_vtail_line_reach_their_lines(narrow):
+    built, params, path = narrow
+    gate = built.tail.pins["VTAIL"]
+    assert max(built.landings.values()) > gate.cy
+    assert min(built.landings.values()) > built.tail.rail.y1
+    found = vga_tail_array.cs_reach(path, RULES)
+    assert vga_tail_array.check_cs_reach(found, built.placements, fingers_of(params)) == {
+        f"CS{cell}": count for cell, count in enumerate(counts_of(params))}
+    assert built.row_pitch >= band(built) + vga_tail_array.LINE_SPACE - 1e-9
+
+
 def test_the_tail_without_its_sizes_is_refused(tmp_path, capsys):
     folder = tmp_path / "cells" / "sky130"
     folder.mkdir(parents=True)
