@@ -5,7 +5,7 @@ from dataclasses import astuple
 import klayout.db as kdb
 import pytest
 
-from conftest import gates, metal_labels, region, signoff_extract
+from conftest import SIZINGS, gates, metal_labels, region, signoff_extract, sized
 from vastra.cli import block_sizes, main
 from vastra.kits import get_kit
 from vastra.layout import readback, rules_sg13g2, rules_sky130, vga_switch, vga_unit
@@ -75,14 +75,16 @@ def test_gate_below_mirrors_the_device_about_its_diffusion(tmp_path, rules):
         (0.26, 0.68)] * 2
 
 
-@pytest.fixture(scope="module", params=sorted(KITS))
+@pytest.fixture(scope="module", params=[("ihp-sg13g2", "committed")]
+                + [("sky130A", sizing) for sizing in sorted(SIZINGS)])
 def unit(tmp_path_factory, request):
-    kit = get_kit(request.param)
+    name, sizing = request.param
+    kit = get_kit(name)
     root = request.config.rootpath
-    params = block_sizes(root, kit, "vga-unit")
+    params = sized(block_sizes(root, kit, "vga-unit"), sizing)
     path = tmp_path_factory.mktemp("unit") / "vga_unit.gds"
     vga_unit.draw(kit, params).write(path)
-    return path, params, KITS[request.param]
+    return path, params, KITS[name]
 
 
 def working_gates(path, rules):
@@ -170,24 +172,34 @@ def test_compensation_that_does_not_fit_above_the_row_is_refused(root):
         vga_unit.draw(kit, dict(params, compensation_l=1.0))
 
 
-@pytest.mark.parametrize("group, fingers, message", [
-    ("tail", 4, "draws 3 tail fingers, not 4"), ("pair", 2, "draws 1 pair finger, not 2")])
-def test_finger_counts_the_array_unit_does_not_draw_are_refused(root, group, fingers, message):
+@pytest.mark.parametrize("changes, message", [
+    ({"tail_nf": 0, "tail_w": 3.98}, "tail_nf=0 is no finger count"),
+    ({"tail_nf": 1.5, "tail_w": 5.97}, "tail_nf=1.5 is no finger count"),
+    ({"pair_nf": 2}, "draws 1 pair finger, not 2"),
+    ({"tail_nf": 2, "tail_w": 0.83}, "tail fingers 0.415 um wide are below the kit's least of "
+                                     "0.42 um"),
+    ({"cascode_l": 0.145}, "cascode fingers 0.145 um long are below the kit's least of 0.15 um"),
+    ({"pair_w": 1.012}, "pair fingers 1.012 um wide are off the kit's 0.005 um grid")])
+def test_sizes_the_column_unit_does_not_draw_are_refused(root, changes, message):
     params = block_sizes(root, get_kit("sky130A"), "vga-unit")
     with pytest.raises(LayoutError, match=message):
-        vga_unit.draw(get_kit("sky130A"), dict(params, **{f"{group}_nf": fingers}))
+        vga_unit.draw(get_kit("sky130A"), dict(params, **changes))
 
 
-@pytest.mark.parametrize("width, fits", [(0.84, True), (0.845, False)])
-def test_unit_whose_rows_need_more_than_the_pitch_is_refused(root, width, fits):
-    params = dict(block_sizes(root, get_kit("sky130A"), "vga-unit"),
-                  compensation_w=width)
-    if fits:
-        assert vga_unit.build(get_kit("sky130A"), params).pitch == vga_unit.COLUMN_PITCH
-    else:
-        with pytest.raises(LayoutError, match="rows need a pitch of 6.63 um, more than the "
-                                              "6.62 um"):
-            vga_unit.build(get_kit("sky130A"), params)
+@pytest.mark.parametrize("changes", [{"tail_nf": 1, "tail_w": 0.42},
+                                     {"tail_nf": 2, "tail_w": 0.84}, {"cascode_l": 0.15}])
+def test_the_least_sizes_of_the_column_unit_are_drawn(root, changes):
+    params = dict(block_sizes(root, get_kit("sky130A"), "vga-unit"), **changes)
+    assert vga_unit.build(get_kit("sky130A"), params).pitch >= vga_unit.COLUMN_PITCH
+
+
+@pytest.mark.parametrize("changes, pitch", [
+    ({"compensation_w": 0.84}, 6.62), ({"compensation_w": 0.845}, 6.63),
+    ({"tail_nf": 4, "tail_l": 1, "tail_w": 19.72}, 8.2),
+    ({"tail_nf": 5, "tail_l": 1, "tail_w": 20.65}, 9.48)])
+def test_the_unit_pitch_widens_to_what_its_rows_need(root, changes, pitch):
+    params = dict(block_sizes(root, get_kit("sky130A"), "vga-unit"), **changes)
+    assert vga_unit.build(get_kit("sky130A"), params).pitch == pytest.approx(pitch)
 
 
 def probe_strip(width, contacts):
@@ -234,10 +246,15 @@ def test_compensation_gate_contact_too_near_the_columns_is_refused(space, fits):
 
 # the array's unit on sky130A
 
+@pytest.fixture(scope="module", params=sorted(SIZINGS))
+def sizing(request):
+    return request.param
+
+
 @pytest.fixture(scope="module")
-def columns(tmp_path_factory, root):
+def columns(tmp_path_factory, root, sizing):
     kit = get_kit("sky130A")
-    params = block_sizes(root, get_kit("sky130A"), "vga-unit")
+    params = sized(block_sizes(root, get_kit("sky130A"), "vga-unit"), sizing)
     unit = vga_unit.build(kit, params)
     path = tmp_path_factory.mktemp("columns") / "vga_unit.gds"
     unit.drawing.write(path)
@@ -250,16 +267,6 @@ def drawn_box(path, name):
     layout.read(str(path))
     box = region(layout, layout.top_cell(), rules_sky130.LAYERS[name]).bbox()
     return Rect(box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
-
-
-def test_unit_pitch_along_the_channel_is_at_most_the_limit(columns):
-    unit, path, _ = columns
-    rail = drawn_box(path, "tap")
-    assert rail.width == pytest.approx(unit.pitch)
-    assert unit.pitch <= vga_unit.PITCH_LIMIT
-    for name in ("diff", "poly", "li", "met1", "met2"):
-        box = drawn_box(path, name)
-        assert 0 <= box.x0 and box.x1 <= unit.pitch, name
 
 
 def test_outputs_and_compensation_gates_reach_the_channel_edge(columns):
@@ -319,12 +326,30 @@ def test_every_device_row_ends_in_a_dummy_gate_on_shared_diffusion(columns, name
 
 
 def test_tap_rail_lies_on_the_edge_away_from_the_channel(columns):
-    unit, path, _ = columns
+    rail_on_the_far_edge(*columns[:2])
+
+
+def rail_on_the_far_edge(unit, path):
     rail = drawn_box(path, "tap")
     assert rail.y0 == pytest.approx(0) and rail.y1 <= vga_unit.RAIL_HEIGHT + 1e-9
-    assert rail.width == pytest.approx(unit.pitch)
+    assert rail.width == pytest.approx(unit.rail.width)
     assert drawn_box(path, "diff").y0 > rail.y1
     assert unit.outline.y1 - rail.y1 <= rules_sky130.RULES["substrate_tap_reach"][0]
+
+
+def test_core_rows_stand_within_the_pitch_and_the_tail_between_its_edge_strips(columns):
+    unit, path, _ = columns
+    for name in ("pair", "cascode", "compensation_n", "compensation_p"):
+        row = unit.rows[name].diffusion
+        assert 0 <= row.x0 and row.x1 <= unit.pitch, name
+    tail = unit.rows["tail"].diffusion
+    left, right = (unit.rows[name].diffusion for name in ("tail_edge_left", "tail_edge_right"))
+    assert tail.x0 - left.x1 == pytest.approx(vga_unit.TAIL_GAP)
+    assert right.x0 - tail.x1 == pytest.approx(vga_unit.TAIL_GAP)
+    assert (left.y0, left.y1) == (right.y0, right.y1) == (tail.y0, tail.y1)
+    assert drawn_box(path, "diff").x0 == pytest.approx(left.x0)
+    assert drawn_box(path, "diff").x1 == pytest.approx(right.x1)
+    assert unit.rail.x0 <= left.x0 and right.x1 <= unit.rail.x1
 
 
 # each output's own wiring in the unit signed off alone
@@ -364,9 +389,11 @@ def test_missing_or_garbled_extraction_is_refused(tmp_path, text, message):
                           "about 0.175 fF (0.11 fF of it to the substrate), the drain column "
                           "and its bridge most of the rest and the pin 0.05 fF", strict=True,
                    raises=LayoutError)
-def test_each_output_own_wiring_in_the_extracted_unit_is_at_most_the_limit(columns, root,
-                                                                          tmp_path):
-    _, path, _ = columns
+def test_each_output_own_wiring_in_the_extracted_unit_is_at_most_the_limit(root, tmp_path):
+    # the committed sizes alone, which the built schematic holds
+    path = tmp_path / "vga_unit.gds"
+    vga_unit.draw(get_kit("sky130A"), block_sizes(root, get_kit("sky130A"), "vga-unit")).write(
+        path)
     found = vga_unit.output_wiring(signoff_extract(root, tmp_path, "vga_unit", vga_unit.PORTS,
                                                    path))
     vga_unit.check_output_wiring(found)
@@ -515,8 +542,8 @@ def test_garbled_switch_sizes_are_refused(tmp_path, capsys):
 
 @pytest.mark.parametrize("kit, block, drawn", [
     ("ihp-sg13g2", "vga-switch", "vga-unit"), ("ihp-sg13g2", "vga-bias", "vga-unit"),
-    ("sky130A", "vga-tail", "vga-unit, vga-core-array, vga-switch, vga-bias"),
-    ("sky130A", "vga-tail-array", "vga-unit, vga-core-array, vga-switch, vga-bias")])
+    ("ihp-sg13g2", "vga-tail", "vga-unit"), ("ihp-sg13g2", "vga-tail-array", "vga-unit"),
+    ("ihp-sg13g2", "vga-core-array", "vga-unit")])
 def test_blocks_a_kit_does_not_draw_yet_are_refused(tmp_path, capsys, kit, block, drawn):
     assert main(["layout", block, "--kit", kit, "--root", str(tmp_path)]) == 2
     assert capsys.readouterr().err == (f"vastra: {block} is not drawn on {kit} yet: the "

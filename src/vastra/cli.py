@@ -23,7 +23,8 @@ SIZES = {"vga-unit": ("vga_core", "vga_tail"), "vga-tail": ("vga_tail",),
          "vga-core-array": ("vga_core", "vga_counts"), "vga-tail-array": ("vga_tail", "vga_counts"),
          "vga-switch": ("vga_switch",), "vga-bias": ("vga_bias",)}
 # the blocks that each kit draws so far
-DRAWN = {"sky130A": ("vga-unit", "vga-core-array", "vga-switch", "vga-bias"),
+DRAWN = {"sky130A": ("vga-tail", "vga-unit", "vga-core-array", "vga-tail-array", "vga-switch",
+                     "vga-bias"),
          "ihp-sg13g2": ("vga-unit",)}
 SIZED = ("vga-fine",)
 
@@ -47,7 +48,11 @@ def layout(args):
             raise
         raise LayoutError(f"{args.block} has no layout module yet: {name} is missing") from None
     params = block_sizes(args.root, kit, args.block)
-    drawing = module.draw(kit, params, cell)
+    if args.block == "vga-tail-array":
+        # the common-source lines are drawn for the largest unit current that sizing may choose
+        drawing = module.draw(kit, params, cell, module.allowed_unit_current(args.root, kit))
+    else:
+        drawing = module.draw(kit, params, cell)
     out = Path(args.root) / "build" / kit.file_name / "gds" / f"{cell}.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
     drawing.write(out)
