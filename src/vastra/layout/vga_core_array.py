@@ -688,12 +688,17 @@ class Side:
                        - rule("met1_mcon_enclosure_end"))
         jog = d.snap((pair_top + below) / 2)
         columns = {round(local.cx, 3): local for found in dump for _, local in found.columns}
+        drains = {round(local.cx, 3): local for found in strips for _, local in found.columns}
         for unit in self.unit_list:
             local = columns[round(unit.source, 3)]
             self.box("li", local.x0, below - mcon_half, local.x1, local.y0 + SLACK)
             self.mcon(unit.source, below)
-            self.mcon(unit.pair_drain, pair_top - mcon_half)
-            low = pair_top - 2 * mcon_half - rule("met1_mcon_enclosure_end")
+            # The drain's mcon hangs from the top of its column's local interconnect, not from
+            # the diffusion's top, because the contacts that fit across the finger are centred
+            # and leave the column short of the top by a slack that changes with the width.
+            top = drains[round(unit.pair_drain, 3)].y1
+            self.mcon(unit.pair_drain, top - mcon_half)
+            low = top - 2 * mcon_half - rule("met1_mcon_enclosure_end")
             high = below + mcon_half + rule("met1_mcon_enclosure_end")
             if abs(unit.pair_drain - unit.source) < 1e-9:
                 self.box("met1", unit.source - half, low, unit.source + half, high)
