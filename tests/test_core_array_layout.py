@@ -295,6 +295,70 @@ def test_the_block_stands_in_a_closed_substrate_ring(core, tmp_path):
     assert not enclosed(tmp_path / "opened.gds")
 
 
+# the conductors over each cut
+
+# Pair and cascode widths with the compensation width. Sizing may move them from 0.8 to 1.05 um
+# and from 0.5 to 0.7 um, and the contacts that fit across a column change with the width.
+WIDTHS = [(0.8, 0.5), (0.835, 0.535), (0.875, 0.57), (0.93, 0.615), (1.01, 0.68), (1.05, 0.7)]
+
+
+@pytest.fixture(scope="module", params=WIDTHS, ids=lambda widths: "{:g}-{:g}".format(*widths))
+def resized(request, core, tmp_path_factory):
+    _, params, _ = core
+    pair, compensation = request.param
+    sizes = dict(params, pair_w=pair, cascode_w=pair, compensation_w=compensation)
+    path = tmp_path_factory.mktemp("resized") / f"{CELL}.gds"
+    vga_core_array.build(KIT, sizes).drawing.write(path)
+    return path
+
+
+def test_every_cut_lies_inside_its_conductors_at_each_width(resized):
+    assert readback.uncovered_cuts(resized, RULES, CELL) == []
+
+
+def isolated_cut(path, cut):
+    """A cut of the block with no other cut within 0.1 um of its top edge."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    cuts = {name: kdb.Region(top.begin_shapes_rec(layout.find_layer(*RULES.LAYERS[name])))
+            for name in readback.COVERS}
+    for polygon in cuts[cut].each():
+        box = polygon.bbox()
+        edge = kdb.Region(kdb.Box(box.left, box.top - 100, box.right, box.top + 100))
+        if sum(found.interacting(edge).count() for found in cuts.values()) == 1:
+            scale = layout.dbu
+            return Rect(box.left * scale, box.bottom * scale, box.right * scale, box.top * scale)
+    raise AssertionError(f"no {cut} of the block stands apart from the other cuts")
+
+
+@pytest.mark.parametrize("cut, conductor", [("contact", "li"), ("mcon", "li"), ("mcon", "met1")])
+@pytest.mark.parametrize("inset, count", [(0.0, 0), (0.005, 1)])
+def test_a_cut_just_outside_its_conductor_is_found(core, tmp_path, cut, conductor, inset, count):
+    _, _, path = core
+    box = isolated_cut(path, cut)
+    without(path, tmp_path / "short.gds", conductor,
+            Rect(box.x0, box.y1 - inset, box.x1, box.y1 + 0.05))
+    found = readback.uncovered_cuts(tmp_path / "short.gds", RULES, CELL)
+    assert [(name, under, x) for name, under, x, _ in found] == [
+        (cut, conductor, pytest.approx(box.cx))] * count
+
+
+def test_cuts_of_a_missing_layout_or_cell_are_refused(core, tmp_path):
+    _, _, path = core
+    with pytest.raises(LayoutError, match="cannot read"):
+        readback.uncovered_cuts(tmp_path / "none.gds", RULES, CELL)
+    with pytest.raises(LayoutError, match="holds no cell vga_other"):
+        readback.uncovered_cuts(path, RULES, "vga_other")
+
+
+def test_a_block_without_mcons_is_refused(core, tmp_path):
+    built, _, path = core
+    without(path, tmp_path / "bare.gds", "mcon", built.outline)
+    with pytest.raises(LayoutError, match="holds no mcon in vga_core_array"):
+        readback.uncovered_cuts(tmp_path / "bare.gds", RULES, CELL)
+
+
 # ports, figures and sizes
 
 def test_every_port_is_labelled_once_on_metal_in_the_top_cell(core):

@@ -1,5 +1,5 @@
 """Checks read back from a drawn GDS: the devices on each net, the pairs' placement, the output
-lines' clearance and the ends of the device rows."""
+lines' clearance, the ends of the device rows and the conductors over each cut."""
 import math
 
 import klayout.db as kdb
@@ -15,6 +15,8 @@ CONDUCTORS = ["poly", "li", "met1", "met2", "met3", "met4", "met5"]
 CUTS = [("diff", "contact", "li"), ("poly", "contact", "li"), ("li", "mcon", "met1"),
         ("met1", "via1", "met2"), ("met2", "via2", "met3"), ("met3", "via3", "met4"),
         ("met4", "via4", "met5")]
+# the conductors that must cover each cut wholly
+COVERS = {"contact": ("li",), "mcon": ("li", "met1")}
 
 
 def extract(path, cell, rules):
@@ -250,3 +252,33 @@ def check_row_ends(found, rows):
                 raise LayoutError(f"the {name} row ends in a dummy gate on {net}, not beside "
                                   f"the source of the finger next to it")
     return rows
+
+
+def uncovered_cuts(path, rules, cell):
+    """The parts of the cuts of a drawn cell that lie outside a conductor which must cover them
+    (COVERS), each as the cut, the conductor and the part's centre in um."""
+    path = str(path)
+    layout = kdb.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise LayoutError(f"cannot read {path}: {error}") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise LayoutError(f"{path} holds no cell {cell}")
+
+    def drawn(name):
+        index = layout.find_layer(*rules.LAYERS[name])
+        return kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index))
+
+    found = []
+    for cut, conductors in COVERS.items():
+        cuts = drawn(cut)
+        if cuts.is_empty():
+            raise LayoutError(f"{path} holds no {cut} in {cell}")
+        for conductor in conductors:
+            for piece in (cuts - drawn(conductor)).each_merged():
+                centre = piece.bbox().center()
+                found.append((cut, conductor, round(centre.x * layout.dbu, 3),
+                              round(centre.y * layout.dbu, 3)))
+    return found
