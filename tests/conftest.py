@@ -7,11 +7,14 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 
-# The committed sizes and three trial sizings of the tail and the core on sky130A, which the
-# layout tests of the tail, the tail array and the unit draw. Each trial replaces the named
-# sizes in memory; cells/ keeps the committed ones.
+# The committed sizes, the three-finger sizes of the plan's allowance, and three trial sizings of
+# the tail and the core on sky130A, which the layout tests of the tail, the tail array and the
+# unit draw. Each replaces the named sizes in memory; cells/ keeps the committed ones.
+THREE_FINGERS = {"tail_w": 11.94, "tail_l": 0.5, "tail_nf": 3, "pair_w": 1.01, "cascode_w": 1.01,
+                 "compensation_w": 0.68}
 SIZINGS = {
     "committed": {},
+    "three_fingers": THREE_FINGERS,
     "trial_a": {"tail_w": 19.72, "tail_l": 1.0, "tail_nf": 4, "pair_w": 0.835,
                 "cascode_w": 0.835, "compensation_w": 0.535},
     "trial_b": {"tail_w": 20.65, "tail_l": 1.0, "tail_nf": 5, "pair_w": 0.875,

@@ -5,7 +5,7 @@ from dataclasses import astuple
 import klayout.db as kdb
 import pytest
 
-from conftest import SIZINGS, gates, metal_labels, region, signoff_extract, sized
+from conftest import SIZINGS, THREE_FINGERS, gates, metal_labels, region, signoff_extract, sized
 from vastra.cli import block_sizes, main
 from vastra.kits import get_kit
 from vastra.layout import readback, rules_sg13g2, rules_sky130, vga_switch, vga_unit
@@ -194,7 +194,8 @@ def test_the_least_sizes_of_the_column_unit_are_drawn(root, changes):
 
 
 @pytest.mark.parametrize("changes, pitch", [
-    ({"compensation_w": 0.84}, 6.62), ({"compensation_w": 0.845}, 6.63),
+    (dict(THREE_FINGERS, compensation_w=0.84), 6.62),
+    (dict(THREE_FINGERS, compensation_w=0.845), 6.63),
     ({"tail_nf": 4, "tail_l": 1, "tail_w": 19.72}, 8.2),
     ({"tail_nf": 5, "tail_l": 1, "tail_w": 20.65}, 9.48)])
 def test_the_unit_pitch_widens_to_what_its_rows_need(root, changes, pitch):

@@ -4,7 +4,7 @@ from collections import Counter
 import klayout.db as kdb
 import pytest
 
-from conftest import SIZINGS, metal_labels, region, sized
+from conftest import SIZINGS, THREE_FINGERS, metal_labels, region, sized
 from vastra.cli import block_sizes, main
 from vastra.kits import get_kit
 from vastra.layout import rules_sky130, vga_tail, vga_tail_array, vga_unit
@@ -120,9 +120,10 @@ def test_the_array_is_as_wide_as_planned(array):
     assert all(pin.y1 == pytest.approx(built.outline.y1) for pin in pins)
 
 
-# the tails' columns and rows: 4.42 um tails in three rows of fourteen, and the wider tails of
-# the trials, 8.2 and 9.48 um, in six rows of seven
-FLOORPLANS = {"committed": (14, 3), "trial_a": (7, 6), "trial_b": (7, 6), "trial_c": (7, 6)}
+# the tails' columns and rows: 4.42 um tails of three fingers in three rows of fourteen, and the
+# wider tails of four and five fingers, 8.2 and 9.48 um, in six rows of seven
+FLOORPLANS = {"three_fingers": (14, 3), "committed": (7, 6), "trial_a": (7, 6), "trial_b": (7, 6),
+              "trial_c": (7, 6)}
 
 
 def test_the_rows_and_columns_follow_the_tail_pitch(array, sizing):
@@ -648,7 +649,8 @@ def test_the_columns_beside_the_gate_contact_widen_for_short_fingers(length, wid
 def narrow(tmp_path_factory, root, allowed):
     """The tail array of tails with fingers of the kit's least width, whose drops land above
     the VTAIL line."""
-    params = dict(block_sizes(root, KIT, "vga-tail-array"), tail_w=1.26)
+    params = dict(block_sizes(root, KIT, "vga-tail-array"), **THREE_FINGERS)
+    params["tail_w"] = 1.26
     built = vga_tail_array.build(KIT, params, unit_current=allowed)
     path = tmp_path_factory.mktemp("narrow") / "vga_tail_array.gds"
     built.drawing.write(path)
