@@ -131,3 +131,72 @@ step error within 0.04 dB on both kits. The 1 dB point is up to 41 mV above the 
 quasi-static pair with an ideal tail is a rough model of compression and errs mostly on the safe
 side at ff_rhigh. The input capacitance is 61 to 65 fF on sky130A and 99 to 112 fF on ihp-sg13g2,
 against the stretch row's 50 fF, because each input drives the gates of 43 pairs.
+
+sky130A after sizing from the drawn core block
+----------------------------------------------
+
+Sizing took its wiring allowance from the drawn core block on commit f65f35a (the sizing
+results of the fine stage, section Sizing from the drawn core block), which moved the sky130A
+sizes. The op, ac and p1db benches ran on the new schematic with ``signoff sim
+signoff/vga_fine_sky130.toml op ac p1db --schematic -j 3`` on that commit, with 40 mismatch
+samples at tt. The ihp-sg13g2 sizes did not move, so its tables above still stand. Every binding
+row is met at every corner. The input capacitance, a stretch row, is not.
+
+.. list-table:: The schematic of vga_fine on sky130A, commit f65f35a
+   :header-rows: 1
+
+   * - Corner
+     - Gain
+     - Bandwidth
+     - Worst step error
+     - Phase spread
+     - Input capacitance
+     - Input 1 dB point
+     - Largest supply current
+   * - tt
+     - 8.98 dB
+     - 4.48 GHz
+     - −0.020 dB
+     - 1.31°
+     - 58.4 fF
+     - 261 mV
+     - 2.57 mA
+   * - ss
+     - 8.13 dB
+     - 3.62 GHz
+     - −0.040 dB
+     - 1.30°
+     - 56.7 fF
+     - 277 mV
+     - 2.16 mA
+   * - ss_rlow
+     - 6.69 dB
+     - 4.71 GHz
+     - +0.012 dB
+     - 1.07°
+     - 57.3 fF
+     - 314 mV
+     - 2.86 mA
+   * - ff
+     - 9.71 dB
+     - 5.63 GHz
+     - +0.020 dB
+     - 1.24°
+     - 60.1 fF
+     - 239 mV
+     - 3.09 mA
+   * - ff_rhigh
+     - 10.91 dB
+     - 4.27 GHz
+     - −0.028 dB
+     - 1.53°
+     - 59.6 fF
+     - 202 mV
+     - 2.32 mA
+
+The signed worst step error's mean less and plus three sigma over the 40 samples is −0.199 and
++0.159 dB, against ±0.35 dB. Against the old sizes the gain at ss_rlow rose 0.07 dB, the ss
+bandwidth fell from 3.74 to 3.62 GHz, the largest supply current fell from 3.36 to 3.09 mA, and
+the 1 dB point at ff_rhigh rose from 192 to 202 mV. ``vastra verify vga-fine --kit sky130A
+--corners tt,ss`` on the same commit holds every figure within its tolerance (gain +0.06 dB at
+both corners, bandwidth −0.5 and −0.2%, supply current +0.3 and −1.0%, VCAS −0.1 and −2.7 mV).

@@ -32,6 +32,61 @@ the lower edge of each corner's VCAS window (review finding C4). With VDD at 1.6
 1.95 V at ff, the common window is 1.55 to 1.60 V, so VCAS at 1.575 V has exactly 25 mV to each
 edge and no slack.
 
+Sizing from the drawn core block
+--------------------------------
+
+The predicted tables below are those of commit 2382ac6, whose wiring allowance on sky130A was the
+plan's 25.27 fF a side. From commit f65f35a the allowance comes from the drawn core block instead
+(the design review, rows W6 and W7): the output line's run of 30.64 µm and its 24 drain straps of
+49.68 µm in all at the line's extracted 144 aF/µm, 0.101 fF of each unit's own output wiring,
+and a planned 20 µm trunk to the load resistors at 183 aF/µm, 19.47 fF a side in all. Sizing
+spends the smaller allowance on current, because the layout pole at ss still binds the unit
+current. The ihp-sg13g2 sizes did not move.
+
+The unit's own wiring depends a little on the sizes, because the compensation gates' poly up to
+their heads grows as the device narrows. The block drawn at the first new sizes (0.93 µm, with
+the 0.096 fF of the 1.01 µm block) gave 0.102 fF, sizing with that gave 0.935 µm, and the block
+drawn at 0.935 µm gave 0.101 fF, with which sizing keeps 0.935 µm. The figures in
+specs/vga_fine.toml are that fixed point.
+
+.. list-table:: sky130A before and after, from build/sky130/vga_fine.prediction.json
+   :header-rows: 1
+
+   * - Quantity
+     - Commit 2382ac6
+     - Commit f65f35a
+   * - Wiring allowance a side
+     - 25.27 fF
+     - 19.47 fF
+   * - Unit current at tt
+     - 59.0 µA
+     - 54.5 µA
+   * - Pair and cascodes
+     - 1.01 / 0.15 µm
+     - 0.935 / 0.15 µm
+   * - Compensation device
+     - 0.68 / 0.15 µm
+     - 0.62 / 0.15 µm
+   * - Tail
+     - 11.94 / 0.5 µm in 3 fingers
+     - 22.05 / 1 µm in 5 fingers
+   * - Load resistor
+     - 5.73 × 4.06 µm
+     - 5.73 × 4.5 µm
+   * - Layout pole at ss
+     - 3.13 GHz
+     - 3.13 GHz
+   * - Schematic pole at ss
+     - 3.75 GHz
+     - 3.62 GHz
+   * - Supply current at ff
+     - 3.30 mA
+     - 3.05 mA
+
+The tail grew because the tail of the lower current at 0.5 µm (11.025 µm wide) gave a current
+spread of 1.97% in its 200-sample Monte Carlo, inside the 2% target but not with the 5% to spare
+that sizing asks, so sizing took the 1 µm length, whose 22.05 µm tail gives 0.95%.
+
 Predicted tables
 ----------------
 

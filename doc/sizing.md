@@ -47,9 +47,12 @@ VCAS or at ground.
 | headroom | VDS less VDSAT of tail, pair and cascode, and the output less the swing at the specification's 1 dB input, the trunk's drop and 0.2 V, above the cascode's source |
 
 The wiring allowance and the trunk's drop come from the floorplan figures of
-specs/vga_fine.toml. One output's allowance is the channel run, the spine and the drops at the
-capacitance per µm, plus 42 times the unit's own output wiring. The trunk is tapped at its middle and feeds units spread evenly along it,
-so its far end drops I·R/8.
+specs/vga_fine.toml. One output's allowance is the line's run, the spine and the drops at the
+line's capacitance per µm, each unit's own output wiring 42 times, and the trunk to the load
+resistor at the trunk's capacitance per µm. On sky130A these are the drawn core block's figures
+and a planned trunk, on ihp-sg13g2 still the plan's. The trunk carries a side's whole current
+from the resistor to the line's middle, and the line, fed at its middle by units spread evenly
+along it, drops I·R/8 to its far end. The headroom check takes both drops.
 
 ## Steps
 
