@@ -5,7 +5,9 @@ This document holds the review's tables only. Each row gives the failing case, i
 fix in the plan or the reason for none, and the test or run that covers it. Every row not yet
 covered names the part of the work that will bring its test. The first table holds the review of
 the plan, which was made before any design work began, the second the review of the change after
-study F2 and of the layout floorplan, and the third a case raised by a second review of the plan.
+study F2 and of the layout floorplan, the third a case raised by a second review of the plan, and
+the fourth the findings from the drawn array of whole units and the review of the split
+floorplan.
 
 The device tables, sizing and the CI timing record cover several rows in part. The figures behind
 the rows are in the studies, each a document of its own: the sizing results of the fine stage,
@@ -257,9 +259,10 @@ figures of the fine stage, and mismatch across reset in ngspice.
      - serious
      - The allowance comes from floorplan arithmetic, with row pairs mirrored about a shared
        output channel and a grounded shield between OUTP and OUTN.
-     - In part. specs/vga_fine.toml holds the run length (312 µm) and the capacitance per µm
-       of each kit, which give 25.3 fF a side on sky130A and 20.6 fF on ihp-sg13g2 in the layout
-       pole. The layout's extracted capacitance report is not built yet.
+     - In part. On sky130A the allowance comes from the drawn core block and a planned trunk,
+       19.47 fF a side (row W7), and ``vastra report wiring`` prints each output's extracted
+       load beside it. On ihp-sg13g2 specs/vga_fine.toml still holds the plan's run (312 µm) at
+       66 aF/µm, 20.6 fF a side, until the block is drawn there.
    * - L2
      - sky130A binds the bandwidth, not ihp-sg13g2: 40 fF of wiring gives 2.68 GHz at ss.
      - serious
@@ -310,10 +313,10 @@ figures of the fine stage, and mismatch across reset in ngspice.
        second trial 3.76 mA with the post-layout pole held to 2.9 GHz and 3.74 mA with cascode
        ratios of 0.4 and 0.5 added, while 35 fF passes at 3.47 mA. A shorter floorplan or a
        smaller unit must come next, so specs/vga_fine.toml keeps the plan's figures until then.
-     - ``vastra report wiring vga-array`` and doc/studies/array_wiring.py give the drawn
-       figures. ``test_the_specification_floorplan_follows_the_drawn_array`` and the array's
-       load test in tests/test_array_layout.py are listed misses. The trials ran ``vastra size``
-       with the drawn figures in a copy of the specification, on the sizing of commit 8c1201e.
+     - Superseded by the split floorplan (row W6). The array of whole units, its study and its
+       tests were removed on commit 037b7c5, so the figures here stand as the record of commits
+       b9e77fc and 8c1201e, whose trials ran ``vastra size`` with the drawn figures in a copy of
+       the specification.
 
 .. list-table:: Cases from a second review of the plan
    :header-rows: 1
@@ -337,3 +340,68 @@ figures of the fine stage, and mismatch across reset in ngspice.
      - The ac bench measures code 0 twice in each sample, and benches/ac_post.py refuses a
        sample whose two gains differ by more than 0.001 dB. All 40 samples of both kits passed
        in the sign-off runs of commit e02e4b3.
+
+.. list-table:: Findings from the drawn array and the review of the split floorplan
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - Identifier
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - W6
+     - The drawn array of 42 whole units on sky130A (commit b9e77fc) loads each output with
+       50.32 and 49.98 fF on the pole against the 25.27 fF that sizing allowed, and sizing with
+       the drawn figures found no design within its supply-current target (3.71 mA at best
+       against 3.6 mA). Study F4 added 50.3 fF to each output of the sized schematics, and the
+       ss bandwidth fell to 2.687 GHz on sky130A and 2.675 GHz on ihp-sg13g2.
+     - serious
+     - The tails stand in an array of their own and the signal devices of every cell in one core
+       block beside the load, joined by one common-source line a cell, CS0 to CS5 (the
+       architecture, section 3.5). The array of whole units, its generator and its tests are
+       removed.
+     - The split schematics of both kits (commit ce5f00b) gave the same op, ac and p1db figures
+       at five corners as the whole units, none moving on sky130A and none by more than 1e-6 dB
+       on ihp-sg13g2. On sky130A the core block, the tail array, the tail and the replica unit
+       pass DRC, LVS and extraction in ``signoff run signoff/vga_fine_sky130.toml --only
+       drc,lvs,pex`` on commit f65f35a. The core block loads each output with 15.82 fF on the
+       pole, and ``vastra report wiring vga-core-array`` holds it to 20 fF in ``make verify``.
+       Sizing takes its allowance from the drawn block, and every binding row is met on the
+       schematic (the schematic figures of the fine stage, section sky130A after sizing from
+       the drawn core block).
+   * - W7
+     - Moving the tails out does not shorten the output line by itself. On sky130A the unit's
+       pitch along the channel is set by its cascode row with a compensation device on each side
+       (6.30 of 6.62 µm), and 42 per-unit cores on one channel would carry 37 to 45 fF a side.
+     - serious
+     - The plan draws each side's 42 load-cascode fingers as one row with shared output drains
+       and holds the block's extracted load on the pole to 20 fF a side. Drawn that way, with
+       each cell's cascode sources on one net, the block extracted at 11.58 fF a side but failed
+       LVS: a vga_core instance with m = N keeps a DP and a DN net of its own in each of its N
+       copies, so netgen saw 264 devices and 107 nets in the schematic against 48 devices and 35
+       nets in the layout. The statement of the architecture, section 3.5, that N fingers match
+       an instance with m = N holds only for devices whose nets are all ports. The block is
+       therefore drawn in unit columns: each unit's pair, dump and load fingers stand on its
+       own source column, and two units of a cell share one output drain, so each output touches
+       24 drain stripes. The drain straps stop at the output end and the source contacts sit at
+       the other end.
+     - The core block extracts at 15.82 fF a side on the pole (14.44 fF to everything else and
+       1.38 fF to the other output) at the sizes of commit f65f35a, 15.58 fF at the earlier
+       1.01 µm sizes. tests/test_core_array_layout.py reads back that each output reaches 42
+       load-cascode drains and 42 compensation gates and each CS line its cell's pairs, the pairs'
+       centroids, the channel's 1 µm clearance and every contact inside its conductors at six
+       widths, and tests/test_report.py holds the limit with loads of 19.9 and 20.1 fF. The
+       compensation rows end without dummy gates, a listed miss.
+   * - W8
+     - The drawn bias on sky130A is 334.21 × 80.38 µm, 26,862 µm², larger alone than the
+       stage's area row of 20,000 µm².
+     - serious
+     - The bias resistors are folded into legs that the schematic draws as legs too, so that the
+       extracted and the schematic resistance agree, and the mirror is sized by what its copies
+       must match. The bias gets an area limit in its own issue.
+     - Not built yet. The bias issue. At the sizes of commit f65f35a the bias is 28,286 µm²,
+       because the longer tail makes its replica wider and the lower unit current lengthens its
+       reference resistor to 262 µm, while the core block takes 1,506 µm² and the tail array
+       3,922 µm² (signoff's area figures).
+

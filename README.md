@@ -9,10 +9,10 @@ is a core, which carries the signal, and a tail, and the stage holds them as a c
 `vga_core_array` and a tail array `vga_tail_array` joined by one common-source line a cell. Its
 op, ac and compression benches run through signoff at five corners with 40 mismatch samples, and
 every binding row of the specification is met at schematic level on both kits. The unit cell
-`vga_unit` is drawn and signed off in layout on both kits, and the core block `vga_core_array`,
-the code switch `vga_switch` and the bias `vga_bias` on sky130A. The tail and the tail array are
-judged on their schematics until they are drawn. The rest of the stage's layout and the later blocks are listed in
-`signoff/pending`.
+`vga_unit` is drawn and signed off in layout on both kits, and the core block, the tail array,
+the tail `vga_tail`, the code switch `vga_switch` and the bias `vga_bias` on sky130A. On sky130A
+sizing takes its wiring allowance from the drawn core block. The rest of the stage's layout and
+the later blocks are listed in `signoff/pending`.
 
 ## The tool
 
@@ -25,7 +25,7 @@ The `vastra` command has six subcommands. They are typed from the project's root
 | `vastra size vga-fine --kit sky130A --spec specs/vga_fine.toml --at cells/sky130/vga_fine.param` | predicts given sizes at every corner without a search | vga-fine on both kits |
 | `vastra verify vga-fine --kit sky130A --corners tt,ss` | runs the block's benches through signoff and compares them with the prediction, with `--mc N --seed S` for mismatch samples | vga-fine on both kits |
 | `vastra verify vga-bias --kit sky130A --corners tt,ss_rlow,ff_rhigh` | runs the bias bench on the schematic and on the extracted netlist and compares them | vga-bias on sky130A |
-| `vastra layout vga-unit --kit sky130A` | draws a cell into build/KIT/gds/ from its sizes files in cells/KIT/ | vga-unit on both kits, vga-core-array, vga-switch and vga-bias on sky130A |
+| `vastra layout vga-unit --kit sky130A` | draws a cell into build/KIT/gds/ from its sizes files in cells/KIT/ | vga-unit on both kits, vga-tail, vga-core-array, vga-tail-array, vga-switch and vga-bias on sky130A |
 | `vastra report wiring vga-core-array --kit sky130A` | prints each output's extracted load on the pole beside sizing's allowance, and fails where one exceeds the specification's limit | any cell that signoff has extracted |
 | `vastra check sources vga_fine` and `vastra check topology vga_fine` | check a cell's netlists on the two kits | every cell of the Makefile's CELLS, from vga_core to vga_fine |
 
@@ -44,7 +44,7 @@ The other targets each do one step.
 | `make size` | sizes the fine stage on both kits from the tables (doc/sizing.md) |
 | `make netlist`, `make layout` | build every netlist from xschem and every drawn cell |
 | `make pictures` | draws the drawn cells into doc/pictures/ for the documents |
-| `make verify` | runs the op and ac benches at tt and ss on both kits and compares them with the prediction within the tolerances of specs/vga_fine.toml, and compares the sky130A bias after extraction with its schematic |
+| `make verify` | runs the op and ac benches at tt and ss on both kits and compares them with the prediction within the tolerances of specs/vga_fine.toml, compares the sky130A bias after extraction with its schematic, and holds the sky130A core block's extracted output load to its limit |
 | `make compare KIT=sky130` | predicts the committed sizes without a search and compares them with the benches at tt |
 | `make mc KIT=sg13g2 SEED=7 RUNS=300` | runs more mismatch samples than CI does, for one kit and seed |
 | `make check` | checks that each cell holds only calls of the kit's devices and of the project's cells, and that the two kits' netlists are one topology (devices by role, connections, multipliers and ports) |

@@ -8,8 +8,8 @@ CS0 to CS5. Each cell is one instance of the core and one of the tail with `m` s
 from cells/KIT/vga_counts.param, which both arrays include, so a patch of that file changes a
 cell's cores and tails together. The schematics are cells/sky130/vga_fine.sch and
 cells/sg13g2/vga_fine.sch, drawn on each kit's own symbols, and they include the committed sizes
-of `vastra size`. On sky130A the unit, the switch and the bias are laid out and signed off alone.
-The two arrays, the tail and the whole stage are not laid out yet.
+of `vastra size`. On sky130A the core block, the tail array, the tail, the unit, the switch and
+the bias are laid out and signed off alone. The whole stage is not laid out yet.
 
 ## Cells
 
@@ -105,70 +105,111 @@ where a voltage moves by more than the extraction tolerance of specs/vga_fine.to
 
 The cells are drawn by `vastra layout CELL --kit sky130A` with the project's own primitives, and
 signoff checks each alone with DRC, LVS and extraction. The figures are from `signoff run
-signoff/vga_fine_sky130.toml --only drc,lvs,pex` on commit b9e77fc, and the pictures in
-doc/pictures/ are drawn from the GDS by `make pictures`.
+signoff/vga_fine_sky130.toml --only drc,lvs,pex` on commit f65f35a, at the sizes that sizing
+takes from the drawn core block (the sizing results of the fine stage, section Sizing from the
+drawn core block). The pictures in doc/pictures/ are drawn from the GDS by `make pictures`.
 
 | cell | size | area | groups and rings |
 |---|---|---|---|
-| vga_unit | 6.62 × 11.21 µm | 74 µm² | the devices in columns, cascode drains and compensation gates on the channel edge, a substrate-tap rail on the far edge |
-| vga_array | 69.56 × 94.07 µm | 6,544 µm² | 42 whole units in three row pairs about shared output channels, dummy strips on the edges, a substrate ring; no longer a cell of the stage |
+| vga_core_array | 47.80 × 31.50 µm | 1,506 µm² | the 42 cores in unit columns on both sides of one output channel, in a substrate ring |
+| vga_tail_array | 76.32 × 51.39 µm | 3,922 µm² | the 42 tails in six rows of seven, common-centroid, with dummy rows and strips, in a substrate ring |
+| vga_tail | 9.48 × 5.95 µm | 56 µm² | one tail of five fingers between dummy gates, over a substrate-tap rail |
+| vga_unit | 15.62 × 11.53 µm | 180 µm² | one core and one tail in columns, the tail between the tail array's edge strips, a substrate-tap rail on the far edge |
 | vga_switch | 8.04 × 4.97 µm | 40 µm² | the two NMOS in a substrate ring, the two PMOS in an n-well inside an n-tap ring on VCAS |
-| vga_bias | 334.21 × 80.38 µm | 26,862 µm² | the divider, the mirror with the amplifier's load and pass device, and the reference resistor with the NMOS groups and the replica, in bands, each group in a ring of its own |
+| vga_bias | 351.92 × 80.38 µm | 28,286 µm² | the divider, the mirror with the amplifier's load and pass device, and the reference resistor with the NMOS groups and the replica, in bands, each group in a ring of its own |
 
-The unit on ihp-sg13g2 keeps its earlier drawing in one row (29.72 × 14.21 µm), because the new
-floorplan uses sky130A's local interconnect.
+The unit on ihp-sg13g2 keeps its earlier drawing in one row (29.72 × 14.21 µm), because the
+column floorplan uses sky130A's local interconnect. The two arrays are drawn on sky130A only.
 
-### Unit and array
+The stage was first drawn as one array of 42 whole units, whose outputs extracted at 50.3 fF a
+side on the pole, twice the allowance that sizing then carried. That array was removed for the
+split into a core block and a tail array (the design review, rows L6, W6 and W7).
 
-![The unit cell on sky130A](pictures/vga_unit_sky130.png)
+### Core block
 
-The unit's pitch along the output channel is 6.62 µm. Its devices stand in columns, with the
-load cascodes' drains and the compensation devices' gates at the edge that faces the channel,
-so each output leaves the unit after a short strap. The pair's and the tail's rows end in dummy
-gates on shared diffusion. The cascode row does not, because a dummy at its output end would tie
-to the output and add about 0.8 fF a unit side. The output drain columns keep two contacts at
-the channel end, and the compensation gate's contact stands as close to its diffusion as the
-rules allow. Each output's own wiring extracts at 0.36 fF, above the 0.3 fF that the plan allows
-a unit.
+![The core block on sky130A](pictures/vga_core_array_sky130.png)
 
-![The array on sky130A](pictures/vga_array_sky130.png)
+The block holds the cores of all six cells in two mirrored halves about one output channel, in
+which OUTP and OUTN run side by side on first metal, 1 µm apart, each line serving the devices
+of its own half. Each half-unit stands in a column of its own, its pair, dump-cascode and
+load-cascode fingers one above another, and the compensation devices stand in short groups along
+the line with their gates on it. Two units of a cell share one output drain, one supply drain
+and one common source, so each output touches 24 drain stripes. The cells' columns are mirrored
+about the row's middle, so that every cell's pair centroid lies at the centre, or within
+0.16 µm of it for the two cells of three units, and a diffusion break separates the cells. The
+drain straps stop at the output end and the source contacts sit at the other, so no drain metal
+runs beside source metal. The gate lines run on third metal beyond the dump rows, never in the
+channel, and OUTP and OUTN keep 1 µm from every other conductor along it. A tap strip lies
+between the pairs and the dump row of each half. CS0 to CS5, the inputs, VDD and five gate lines
+leave on the left edge, the other gate lines on the right.
 
-The array of whole units was the stage's first floorplan and is no longer one of its cells,
-because its outputs extract at about twice the wiring that sizing allows. The figures below
-record it as drawn at commit b9e77fc. The 42 units stand in six rows of seven, mirrored in pairs about three channels. The units of
-each cell are spread so that every cell's centroid lies within half a pitch of the array's
-centre. In each channel the two outputs run two metal levels apart (met2 and met4, swapped from
-one channel to the next), each unit's drops stay on their own output's metal, and a grounded
-met3 shield in pieces over a contacted tap strip lies between them, at least 1 µm from every
-drop and line. The spines rise on met5 over their own output's drops. The cells' gate lines,
-VTAIL and VCAS run in bundles at the array's sides, never in a channel.
+The plan drew each side's load cascodes as one row of 42 fingers on shared sources. Such a row
+extracted at 11.58 fF a side, but it does not match the schematic in LVS, because each core
+instance with m = N keeps its own pair drains in each of its N copies (the design review, row
+W7). The unit columns keep one drain node a unit, as the schematic has it.
 
-The outputs' extracted wiring, from `vastra report wiring vga-array --kit sky130A` on the same
-run, lies far above the allowance that sizing carries.
+The outputs' extracted load, from `vastra report wiring vga-core-array --kit sky130A` on the same
+run, lies under the specification's 20 fF and under sizing's allowance, which also carries a
+planned 20 µm trunk to the load resistors.
 
-| output | to everything else | to the other output | load on the pole | allowance of sizing |
+| output | to everything else | to the other output | load on the pole | allowance of sizing | limit |
+|---|---|---|---|---|---|
+| OUTP | 14.44 fF | 1.38 fF | 15.82 fF | 19.47 fF | 20 fF |
+| OUTN | 14.44 fF | 1.38 fF | 15.82 fF | 19.47 fF | 20 fF |
+
+Of each output's 14.44 fF, 6.84 fF is to the substrate and most of the rest to the load-gate
+lines. The drawn figures of a side are a line run of 30.64 µm and 24 drain straps of 49.68 µm in
+all, at the line's 144 aF/µm on the pole, and 0.101 fF of each unit's own wiring, the
+compensation gates' poly and heads most of it (doc/studies/core_wiring.py).
+
+### Tail array
+
+![The tail array on sky130A](pictures/vga_tail_array_sky130.png)
+
+The 42 tails stand in six rows of seven, each row ending in dummy strips, with a dummy row above
+and below. The array chooses its rows and columns from the tail's pitch, as the most compact
+arrangement near 80 µm wide that keeps every cell's centroid within half a tail pitch of the
+centre. Each tail's drain drops to its cell's third-metal line in its row, the rows' lines of a
+cell join on a fourth-metal spine, and the six spines end in the pins CS0 to CS5 in the middle of
+the top edge, which faces the core block. VTAIL runs on second metal along each row to its own
+pin, and VSS is the ring. Every finger lies within 15 µm of a contacted tap.
+
+Each line and spine is as wide as its drop needs, at the largest unit current that sizing may
+choose, (4 mA less the 0.4 mA margin) over 47 unit currents, 76.6 µA. The drops count the metal
+only, not the vias.
+
+| line | line width | spine width | drop at 76.6 µA a tail | drop at 64.9 µA (ff) |
 |---|---|---|---|---|
-| OUTP | 46.21 fF | 4.11 fF | 50.32 fF | 25.27 fF |
-| OUTN | 45.87 fF | 4.11 fF | 49.98 fF | 25.27 fF |
+| CS0 | 0.46 µm | 1.49 µm | 1.99 mV | 1.69 mV |
+| CS1 | 0.38 µm | 0.38 µm | 1.02 mV | 0.86 mV |
+| CS2 | 0.38 µm | 0.38 µm | 1.06 mV | 0.90 mV |
+| CS3 | 0.38 µm | 0.38 µm | 1.19 mV | 1.01 mV |
+| CS4 | 0.38 µm | 0.38 µm | 1.17 mV | 0.99 mV |
+| CS5 | 0.38 µm | 0.38 µm | 1.19 mV | 1.01 mV |
 
-The drawn figures of a side are a channel run of 120.06 µm, a spine of 55.04 µm and 42 drops of
-116.97 µm in all, at 121 aF/µm with the mutual part counted twice, and 0.36 fF a unit
-(doc/studies/array_wiring.py). Sizing with those figures finds no design within its supply
-current target, so specs/vga_fine.toml keeps the plan's figures and the design review's row L6
-gives the trials.
+### Tail and unit
+
+![The tail on sky130A](pictures/vga_tail_sky130.png)
+
+The tail alone is the tail array's tail with its dummy gates and a tap rail. The unit is the
+replica of the bias: a core and a tail in columns, its tail between the tail array's edge
+strips, so that the replica's tail sees the diffusion and poly neighbours of the array's edge
+tails.
+
+![The unit on sky130A](pictures/vga_unit_sky130.png)
 
 ### Bias
 
 ![The bias on sky130A](pictures/vga_bias_sky130.png)
 
-The bias is long because of its resistors and its mirror. The reference resistor (242 µm) and
+The bias is long because of its resistors and its mirror. The reference resistor (262 µm) and
 the two divider legs (300 and 320 µm) are straight strips, because a resistor folded into legs
 simulates with one head resistance a leg, 3 to 4% above the schematic's single device, which
 by estimate would raise VCAS by about 50 mV. The divider's legs lie side by side with a dummy
 strip on each side. The mirror's four copies of 64 fingers share four rows in the order
 ABCDDCBA, with a dummy finger at each row end, so their centroids coincide. The amplifier's
 input pair and tail are drawn ABBA and its load interleaved. The replica is the unit cell as
-drawn, with the array's dummy strips on its sides.
+drawn, with dummy columns beside its core rows.
 
 After extraction the bias bench moved as follows (`vastra verify vga-bias --kit sky130A
 --corners tt,ss_rlow,ff_rhigh` on commit b9e77fc, the same figures as on commit d8f5e1d with
