@@ -272,11 +272,10 @@ def drawn_region(path, name):
 def test_every_finger_stands_within_latch_up_reach_of_a_substrate_tap(core):
     _, _, path = core
     reach = RULES.RULES["substrate_tap_reach"][0]
-    diffusion = drawn_region(path, "diff") & drawn_region(path, "nsdm")
-    taps = drawn_region(path, "tap") & drawn_region(path, "psdm")
-    assert not diffusion.is_empty() and not taps.is_empty()
-    assert (diffusion - taps.sized(round(reach * 1000))).is_empty()
-    assert not (diffusion - taps.sized(round(reach / 4 * 1000))).is_empty()
+    found = readback.tap_reach(path, RULES, "vga_core_array")
+    assert readback.check_tap_reach(found, reach) <= reach
+    with pytest.raises(LayoutError, match="from the nearest contacted substrate tap"):
+        readback.check_tap_reach(found, reach / 4)
 
 
 def enclosed(path):

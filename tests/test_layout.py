@@ -93,13 +93,7 @@ def working_gates(path, rules):
     unit stands its dummies on field poly, which draws no gate."""
     if rules is rules_sg13g2:
         return [(round(length, 6), round(width, 6)) for _, _, length, width in gates(path, rules)]
-    l2n, circuit, drawn, layout = readback.extract(path, "vga_unit", rules)
-    found = []
-    for device in circuit.each_device():
-        nets = {device.net_for_terminal(t).expanded_name() for t in ("S", "G", "D")}
-        if len(nets) > 1:
-            found.append((round(device.parameter("L"), 6), round(device.parameter("W"), 6)))
-    return found
+    return readback.working_fingers(path, rules, "vga_unit")
 
 
 def test_unit_cell_gates_follow_the_param_file(unit):

@@ -7,11 +7,10 @@ import pytest
 from conftest import SIZINGS, THREE_FINGERS, metal_labels, region, sized
 from vastra.cli import block_sizes, main
 from vastra.kits import get_kit
-from vastra.layout import rules_sky130, vga_tail, vga_tail_array, vga_unit
+from vastra.layout import readback, rules_sky130, vga_tail, vga_tail_array, vga_unit
 from vastra.layout.nwell import ring_closed
 from vastra.layout.primitives import Drawing, LayoutError, Rect
 from vastra.layout.unit_cell_array import Placement, centroid_offsets, check_centroids
-from vastra.layout.readback import extract
 from vastra.size import SizingError
 from vastra.specification import SpecificationError
 
@@ -261,7 +260,7 @@ def test_a_missing_or_unreadable_layout_is_refused(tmp_path, text):
     with pytest.raises(LayoutError, match="cannot read"):
         vga_tail_array.cs_reach(path, RULES)
     with pytest.raises(LayoutError, match="cannot read"):
-        vga_tail_array.tap_reach(path, RULES, "vga_tail_array")
+        readback.tap_reach(path, RULES, "vga_tail_array")
 
 
 # each line's drop
@@ -484,8 +483,8 @@ def test_every_port_of_the_tail_is_labelled_once_on_metal_in_the_top_cell(tail):
 
 
 def within_reach(path, cell):
-    found = vga_tail_array.tap_reach(path, RULES, cell)
-    assert vga_tail_array.check_tap_reach(found, REACH) <= REACH
+    found = readback.tap_reach(path, RULES, cell)
+    assert readback.check_tap_reach(found, REACH) <= REACH
 
 
 def test_a_contacted_tap_lies_within_reach_of_every_finger_of_the_array(array):
@@ -533,10 +532,10 @@ def test_fingers_far_from_every_tap_but_the_ring_are_found(array, tmp_path):
     for side in sides:
         top.shapes(tap).insert(side)
     layout.write(str(tmp_path / "ring_only.gds"))
-    found = vga_tail_array.tap_reach(tmp_path / "ring_only.gds", RULES, "vga_tail_array")
+    found = readback.tap_reach(tmp_path / "ring_only.gds", RULES, "vga_tail_array")
     with pytest.raises(LayoutError, match="from the nearest contacted substrate tap, more than "
                                           f"{REACH:g} um"):
-        vga_tail_array.check_tap_reach(found, REACH)
+        readback.check_tap_reach(found, REACH)
 
 
 def probe_layout(path, fingers, tap):
@@ -563,7 +562,7 @@ def probe_layout(path, fingers, tap):
 def test_a_finger_is_as_far_from_a_tap_as_its_farthest_corner(tmp_path, gap):
     probe_layout(tmp_path / "probe.gds", [Rect(2, 0, 2.5, 1), Rect(gap - 1.5, 0, gap + 1, 1)],
                  Rect(0, 0, 1, 1))
-    found = vga_tail_array.tap_reach(tmp_path / "probe.gds", RULES, "probe")
+    found = readback.tap_reach(tmp_path / "probe.gds", RULES, "probe")
     assert sorted(round(distance, 3) for _, distance in found) == [1.5, round(gap, 3)]
 
 
@@ -574,11 +573,11 @@ def test_a_finger_just_out_of_reach_is_refused_in_either_order(far_first, distan
     if not far_first:
         found.reverse()
     if passes:
-        assert vga_tail_array.check_tap_reach(found, REACH) == distance
+        assert readback.check_tap_reach(found, REACH) == distance
     else:
         with pytest.raises(LayoutError, match=f"the finger at \\(20.250, 0.500\\) um lies "
                                               f"{distance:.3f} um"):
-            vga_tail_array.check_tap_reach(found, REACH)
+            readback.check_tap_reach(found, REACH)
 
 
 def test_a_tap_without_a_contact_is_no_tap(tmp_path):
@@ -588,31 +587,20 @@ def test_a_tap_without_a_contact_is_no_tap(tmp_path):
     layout.top_cell().shapes(layout.find_layer(*RULES.LAYERS["contact"])).clear()
     layout.write(str(tmp_path / "bare.gds"))
     with pytest.raises(LayoutError, match="holds no contacted substrate tap"):
-        vga_tail_array.tap_reach(tmp_path / "bare.gds", RULES, "probe")
+        readback.tap_reach(tmp_path / "bare.gds", RULES, "probe")
 
 
 def test_no_fingers_are_refused():
     with pytest.raises(LayoutError, match="no fingers to check"):
-        vga_tail_array.check_tap_reach([], REACH)
+        readback.check_tap_reach([], REACH)
 
 
 # the tail alone and the replica's tail
 
-def working_gates(path, cell):
-    """The length and width of every finger that is no dummy, read back from the GDS."""
-    l2n, circuit, drawn, layout = extract(path, cell, RULES)
-    found = []
-    for device in circuit.each_device():
-        nets = {device.net_for_terminal(t).expanded_name() for t in ("S", "G", "D")}
-        if len(nets) > 1:
-            found.append((round(device.parameter("L"), 6), round(device.parameter("W"), 6)))
-    return found
-
-
 def test_the_tail_follows_its_sizes_file(tail):
     _, params, path = tail
     fingers = int(params["tail_nf"])
-    assert working_gates(path, "vga_tail") == [
+    assert readback.working_fingers(path, RULES, "vga_tail") == [
         (params["tail_l"], round(params["tail_w"] / fingers, 6))] * fingers
 
 
@@ -622,7 +610,8 @@ def test_tails_of_few_or_many_fingers_follow_their_sizes(tmp_path, root, fingers
                   tail_w=round(1.5 * fingers, 6))
     built = vga_tail.build(KIT, params)
     built.drawing.write(tmp_path / "vga_tail.gds")
-    assert working_gates(tmp_path / "vga_tail.gds", "vga_tail") == [(length, 1.5)] * fingers
+    assert readback.working_fingers(tmp_path / "vga_tail.gds", RULES, "vga_tail") == [
+        (length, 1.5)] * fingers
     # the drains' pad keeps the first-metal spacing from the gate's, on the gate's right
     drain, gate = built.pins["CS"], built.pins["VTAIL"]
     assert drain.x0 - gate.x1 >= RULES.RULES["met1_space"][0] - 1e-9

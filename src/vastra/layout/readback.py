@@ -1,10 +1,11 @@
 """Checks read back from a drawn GDS: the devices on each net, the pairs' placement, the output
-lines' clearance, the ends of the device rows and the conductors over each cut."""
+lines' clearance, the ends of the device rows, the conductors over each cut and the reach of the
+substrate taps."""
 import math
 
 import klayout.db as kdb
 
-from .primitives import LayoutError
+from .primitives import LayoutError, Rect
 
 OUTPUTS = ("OUTP", "OUTN")
 INPUTS = ("INP", "INN")
@@ -19,19 +20,25 @@ CUTS = [("diff", "contact", "li"), ("poly", "contact", "li"), ("li", "mcon", "me
 COVERS = {"contact": ("li",), "mcon": ("li", "met1")}
 
 
-def extract(path, cell, rules):
-    """KLayout's netlist of a cell of a GDS file: its NMOS devices and its nets, named by the
-    labels on their metal. Returns the extractor, the top circuit, the extractor's layers and
-    the layout, which must outlive the others."""
-    path = str(path)
+def read_cell(path, cell):
+    """A GDS file's layout and its cell of that name."""
     layout = kdb.Layout()
     try:
-        layout.read(path)
+        layout.read(str(path))
     except RuntimeError as error:
         raise LayoutError(f"cannot read {path}: {error}") from None
     top = layout.cell(cell)
     if top is None:
         raise LayoutError(f"{path} holds no cell {cell}")
+    return layout, top
+
+
+def extract(path, cell, rules):
+    """KLayout's netlist of a cell of a GDS file: its NMOS devices and its nets, named by the
+    labels on their metal. Returns the extractor, the top circuit, the extractor's layers and
+    the layout, which must outlive the others."""
+    path = str(path)
+    layout, top = read_cell(path, cell)
     # one flat circuit, so that every device counts on the top cell's nets; the labels of the
     # cells below are dropped first, because a child's own port label would name its net
     # whether the child is wired to the top cell's port or not
@@ -257,15 +264,7 @@ def check_row_ends(found, rows):
 def uncovered_cuts(path, rules, cell):
     """The parts of the cuts of a drawn cell that lie outside a conductor which must cover them
     (COVERS), each as the cut, the conductor and the part's centre in um."""
-    path = str(path)
-    layout = kdb.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise LayoutError(f"cannot read {path}: {error}") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise LayoutError(f"{path} holds no cell {cell}")
+    layout, top = read_cell(path, cell)
 
     def drawn(name):
         index = layout.find_layer(*rules.LAYERS[name])
@@ -282,3 +281,71 @@ def uncovered_cuts(path, rules, cell):
                 found.append((cut, conductor, round(centre.x * layout.dbu, 3),
                               round(centre.y * layout.dbu, 3)))
     return found
+
+
+def working_fingers(path, rules, cell):
+    """The length and width of every finger of a drawn cell that is no dummy, a dummy being a
+    device whose terminals share one net."""
+    l2n, circuit, drawn, layout = extract(path, cell, rules)
+    found = []
+    for device in circuit.each_device():
+        nets = {device.net_for_terminal(t).expanded_name() for t in ("S", "G", "D")}
+        if len(nets) > 1:
+            found.append((round(device.parameter("L"), 6), round(device.parameter("W"), 6)))
+    return found
+
+
+# substrate taps
+
+def tap_reach(path, rules, cell):
+    """Each NMOS finger of a GDS file's top cell, as a Rect in um, with its distance to the
+    nearest contacted substrate tap: the farthest that any corner of the finger lies from one
+    tap shape."""
+    layout, top = read_cell(path, cell)
+
+    def region(name):
+        index = layout.find_layer(*rules.LAYERS[name])
+        return kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index))
+
+    well = region("nwell")
+    fingers = (region("diff") & region(rules.DEVICES["nmos"]["implant"]) & region("poly")) \
+        - well
+    contacts = region("contact")
+    implant = region(rules.TAP_IMPLANT)
+    taps = []
+    for shape in region("tap").each():
+        box = kdb.Region(shape.bbox())
+        if (box & contacts).is_empty() or (box & implant).is_empty() or not (box & well).is_empty():
+            continue
+        taps.append(shape.bbox().to_dtype(layout.dbu))
+    if fingers.is_empty():
+        raise LayoutError(f"{path} holds no NMOS finger in {cell}")
+    if not taps:
+        raise LayoutError(f"{path} holds no contacted substrate tap in {cell}")
+
+    def distance(x, y, box):
+        dx = max(box.left - x, 0, x - box.right)
+        dy = max(box.bottom - y, 0, y - box.top)
+        return math.hypot(dx, dy)
+
+    found = []
+    for polygon in fingers.merged().each():
+        box = polygon.bbox().to_dtype(layout.dbu)
+        corners = [(box.left, box.bottom), (box.left, box.top), (box.right, box.bottom),
+                   (box.right, box.top)]
+        nearest = min(max(distance(x, y, tap) for x, y in corners) for tap in taps)
+        found.append((Rect(box.left, box.bottom, box.right, box.top), nearest))
+    return found
+
+
+def check_tap_reach(found, limit):
+    """Refuse a finger that lies farther than the limit from every contacted substrate tap."""
+    if not found:
+        raise LayoutError("no fingers to check")
+    farthest = max(found, key=lambda item: item[1])
+    if not farthest[1] <= limit + 1e-9:
+        rect = farthest[0]
+        raise LayoutError(f"the finger at ({rect.cx:.3f}, {rect.cy:.3f}) um lies "
+                          f"{farthest[1]:.3f} um from the nearest contacted substrate tap, "
+                          f"more than {limit:g} um")
+    return farthest[1]
