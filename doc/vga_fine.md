@@ -212,14 +212,14 @@ input pair and tail are drawn ABBA and its load interleaved. The replica is the 
 drawn, with dummy columns beside its core rows.
 
 After extraction the bias bench moved as follows (`vastra verify vga-bias --kit sky130A
---corners tt,ss_rlow,ff_rhigh` on commit b9e77fc, the same figures as on commit d8f5e1d with
-the first unit).
+--corners tt,ss_rlow,ff_rhigh` in `make verify` of a CI run on commit 111489a, at the sizes of
+commit f65f35a).
 
 | corner | VCAS | tail line | replica's node |
 |---|---|---|---|
-| tt | 0.00 mV | −0.58 mV | −0.75 mV |
-| ss_rlow | +0.02 mV | −1.19 mV | +1.91 mV |
-| ff_rhigh | +0.02 mV | −0.61 mV | −5.65 mV |
+| tt | 0.00 mV | −0.33 mV | −0.44 mV |
+| ss_rlow | +0.02 mV | −0.30 mV | +2.94 mV |
+| ff_rhigh | +0.02 mV | −1.05 mV | −6.00 mV |
 
 The replica's current cannot be read on the schematic through signoff, because a bench that
 names the unit beside the bias fails in ngspice. The pending list holds that item, and the
