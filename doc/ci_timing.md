@@ -214,3 +214,23 @@ change that draws the array.
 | prediction and the extracted bias (`make verify`) | 32 s | not budgeted |
 | `signoff run` of both configurations | 5 min 54 s | 30 core-minutes for each kit's fine stage |
 | whole run | 12 min 8 s (user 18 min 36 s, system 1 min 25 s) | 50 minutes on two CPUs |
+
+## Run on commit 17035eb
+
+This run splits the stage into the core block and the tail array on both kits' schematics, draws
+the core block, the tail array, the tail and the redrawn unit on sky130A with DRC, LVS and
+extraction, and adds the core block's wiring report to `make verify`. It ran on a clean clone
+with an empty HOME, `taskset -c 0,1 bash .ci/run`.
+
+| step | wall time on two CPUs | budget in the architecture, section 6 |
+|---|---|---|
+| install (package and pytest) | 8 s | 6 core-minutes with the tests |
+| tables, sizing, netlists and layouts of both kits | 2 min 23 s | 6 core-minutes for the tables, 2 for sizing, netlists and layouts |
+| tests (869 cases and 7 listed misses) | 2 min 13 s | included in the first row |
+| source scan and topology check of eight cells | 6 s | not budgeted |
+| prediction, the extracted bias and the core block's load (`make verify`) | 25 s | not budgeted |
+| `signoff run` of both configurations | 5 min 11 s | 30 core-minutes for each kit's fine stage |
+| whole run | 10 min 26 s (user 16 min 22 s, system 45 s) | 50 minutes on two CPUs |
+
+On sky130A the DRC of the six drawn cells took 14 s, extraction 17 s and LVS 18 s, as
+signoff's output gives them, and the three faults 33 s.
