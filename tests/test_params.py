@@ -1,6 +1,6 @@
 import pytest
 
-from vastra.params import ParamError, read_param_lines, read_params
+from vastra.params import ParamError, cell_counts, read_param_lines, read_params
 
 
 def test_reads_name_number_pairs(tmp_path):
@@ -40,3 +40,9 @@ def test_param_lines_fail_on_a_garbled_line_or_none(tmp_path):
         read_param_lines(path)
     with pytest.raises(ParamError, match="no such include"):
         read_param_lines(tmp_path / "absent.sp")
+
+
+def test_cell_counts_follow_the_cells_and_name_the_missing_ones():
+    params = {"cell0_units": 24.0, "cell2_units": 3.0}
+    assert cell_counts(params, 3) == ([24, 0, 3], ["cell1_units"])
+    assert cell_counts(dict(params, cell1_units=3.0), 3) == ([24, 3, 3], [])

@@ -50,3 +50,11 @@ def read_param_lines(path):
     if not values:
         raise ParamError(f"{path}: holds no .param line")
     return values
+
+
+def cell_counts(params, cells):
+    """The unit counts of the cells 0 to cells - 1 in a sizes file's parameters, and the names of
+    those it lacks, whose counts read as 0."""
+    names = [f"cell{index}_units" for index in range(cells)]
+    return [int(params.get(name, 0)) for name in names], [name for name in names
+                                                          if name not in params]

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from . import vga_unit
+from ..params import cell_counts
 from .primitives import Drawing, LayoutError, Rect, cut_array, guard_ring
 from .vga_unit import Layers, merged, strip
 
@@ -86,12 +87,10 @@ class Core:
     counts: list
 
 
-def counts_of(params):
-    missing = [f"cell{index}_units" for index in range(CELLS)
-               if f"cell{index}_units" not in params]
-    missing += [f"{group}_{size}" for group in ("pair", "cascode", "compensation")
-                for size in ("w", "l", "nf") if f"{group}_{size}" not in params]
-    return missing
+def missing_sizes(params):
+    _, missing = cell_counts(params, CELLS)
+    return missing + [f"{group}_{size}" for group in ("pair", "cascode", "compensation")
+                      for size in ("w", "l", "nf") if f"{group}_{size}" not in params]
 
 
 @dataclass
@@ -824,10 +823,10 @@ def build(kit, params, cell_name="vga_core_array"):
     if kit.name not in KITS:
         raise LayoutError(f"{cell_name} is drawn on {', '.join(KITS)} only, because its rows "
                           f"stand on sky130A's local interconnect")
-    missing = counts_of(params)
+    missing = missing_sizes(params)
     if missing:
         raise LayoutError(f"the sizes of {cell_name} on {kit.name} hold no {', '.join(missing)}")
-    counts = [int(params[f"cell{index}_units"]) for index in range(CELLS)]
+    counts, _ = cell_counts(params, CELLS)
     rules = vga_unit.rules_for(kit)
     side = Side(rules, params, counts).draw()
     d = Drawing(rules, cell_name)

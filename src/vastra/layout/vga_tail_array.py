@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from . import vga_tail, vga_unit
+from ..params import cell_counts
 from ..size import read_spec
 from ..specification import SpecificationError, read_limits
 from .primitives import Drawing, LayoutError, Rect, cut_array, cut_rules, guard_ring, via_stack
@@ -82,12 +83,6 @@ class TailArray:
     outline: Rect
 
 
-def counts_of(params):
-    missing = [f"cell{index}_units" for index in range(CELLS)
-               if f"cell{index}_units" not in params]
-    return [int(params.get(f"cell{index}_units", 0)) for index in range(CELLS)], missing
-
-
 def allowed_unit_current(root, kit):
     """The largest unit current that sizing may choose, in amperes: the supply-current limit
     less sizing's margin, shared by every unit and the bias's branches."""
@@ -111,7 +106,7 @@ def build(kit, params, cell_name="vga_tail_array", unit_current=None, line_width
     """Draw the tail array. Each cell's line and spine are as wide as its drop at
     `unit_current` amperes a tail needs, unless `line_widths` gives each cell's line and spine
     widths in um."""
-    counts, missing = counts_of(params)
+    counts, missing = cell_counts(params, CELLS)
     missing += [name for name in vga_tail.SIZES if name not in params]
     if missing:
         raise LayoutError(f"the sizes of {cell_name} on {kit.name} hold no {', '.join(missing)}")
