@@ -499,6 +499,13 @@ def test_a_contacted_tap_lies_within_reach_of_every_finger_of_the_unit(unit):
     within_reach(unit[1], "vga_unit")
 
 
+def test_the_implants_enclose_the_diffusion_and_tap_of_the_tail_the_unit_and_the_array(
+        tail, unit, array):
+    for path, cell in ((tail[2], "vga_tail"), (unit[1], "vga_unit"),
+                       (array[2], "vga_tail_array")):
+        assert readback.short_implant_enclosures(path, RULES, cell) == []
+
+
 def row_area(built, row):
     """The diffusion of one row of tails, from the first tail's to the last's, in um."""
     diffusion = built.tail.row.strip.diffusion

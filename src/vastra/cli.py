@@ -31,12 +31,22 @@ SIZED = ("vga-fine",)
 
 def layout(args):
     kit = get_kit(args.kit)
-    if args.block not in BLOCKS:
-        raise LayoutError(f"unknown block '{args.block}': the blocks are {', '.join(BLOCKS)}")
-    if args.block not in DRAWN[kit.name]:
-        raise LayoutError(f"{args.block} is not drawn on {kit.name} yet: the blocks drawn there "
+    cell, drawing = draw_block(args.root, kit, args.block)
+    out = Path(args.root) / "build" / kit.file_name / "gds" / f"{cell}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    drawing.write(out)
+    print(f"wrote {out}")
+    return 0
+
+
+def draw_block(root, kit, block):
+    """A block's cell name and its drawing from the committed sizes."""
+    if block not in BLOCKS:
+        raise LayoutError(f"unknown block '{block}': the blocks are {', '.join(BLOCKS)}")
+    if block not in DRAWN[kit.name]:
+        raise LayoutError(f"{block} is not drawn on {kit.name} yet: the blocks drawn there "
                           f"are {', '.join(DRAWN[kit.name])}")
-    cell = BLOCKS[args.block]
+    cell = BLOCKS[block]
 
     # each block's module is imported only to draw it, so that one still being written stops
     # no other block
@@ -46,18 +56,12 @@ def layout(args):
     except ModuleNotFoundError as error:
         if error.name != name:
             raise
-        raise LayoutError(f"{args.block} has no layout module yet: {name} is missing") from None
-    params = block_sizes(args.root, kit, args.block)
-    if args.block == "vga-tail-array":
+        raise LayoutError(f"{block} has no layout module yet: {name} is missing") from None
+    params = block_sizes(root, kit, block)
+    if block == "vga-tail-array":
         # the common-source lines are drawn for the largest unit current that sizing may choose
-        drawing = module.draw(kit, params, cell, module.allowed_unit_current(args.root, kit))
-    else:
-        drawing = module.draw(kit, params, cell)
-    out = Path(args.root) / "build" / kit.file_name / "gds" / f"{cell}.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    drawing.write(out)
-    print(f"wrote {out}")
-    return 0
+        return cell, module.draw(kit, params, cell, module.allowed_unit_current(root, kit))
+    return cell, module.draw(kit, params, cell)
 
 
 def block_sizes(root, kit, block):

@@ -1,6 +1,6 @@
 """Checks read back from a drawn GDS: the devices on each net, the net under a given point, the
 pairs' placement, the output lines' clearance, the ends of the device rows, the conductors over
-each cut and the reach of the substrate taps."""
+each cut, the reach of the substrate taps and the implants' enclosure of diffusion and tap."""
 import math
 
 import klayout.db as kdb
@@ -385,3 +385,47 @@ def check_tap_reach(found, limit):
                           f"{farthest[1]:.3f} um from the nearest contacted substrate tap, "
                           f"more than {limit:g} um")
     return farthest[1]
+
+
+# implant enclosure
+
+def short_implant_enclosures(path, rules, cell):
+    """Each stretch of the outline of a cell's diffusion and tap that its implant encloses by less
+    than the kit's rule, as the implant, the layer and the stretch's centre in um. An edge where
+    diffusion butts tap lies inside their outline and is left out, as the rule leaves it. The
+    enclosure is measured across each edge, as for rectangles, and not round corners."""
+    missing = [name for name in ("diff", "tap") if name not in rules.LAYERS]
+    missing += [name for name in ("implant_diff_enclosure", "implant_tap_enclosure")
+                if name not in rules.RULES]
+    if missing:
+        raise LayoutError(f"the kit's rules name no {', '.join(missing)}")
+    layout, top = read_cell(path, cell)
+
+    def region(name):
+        index = layout.find_layer(*rules.LAYERS[name])
+        return kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index)).merged()
+
+    enclosed = {"diff": region("diff"), "tap": region("tap")}
+    outline = (enclosed["diff"] + enclosed["tap"]).merged().edges()
+    if outline.is_empty():
+        raise LayoutError(f"{path} holds no diffusion or tap in {cell}")
+    implants = {device["implant"] for device in rules.DEVICES.values() if device["implant"]}
+    implants |= {rules.TAP_IMPLANT, rules.NTAP_IMPLANT}
+
+    found = []
+    for implant in sorted(implants):
+        covering = region(implant)
+        for layer, shapes in enclosed.items():
+            width = round(rules.RULES[f"implant_{layer}_enclosure"][0] / layout.dbu)
+            edges = (shapes & covering).edges() & outline
+            short = edges.extended_out(width) - covering
+            for piece in short.each_merged():
+                # the stretch of outline whose own band holds the uncovered piece
+                box = piece.bbox().enlarged(width, width)
+                for edge in edges.interacting(kdb.Region(box)).each():
+                    if (kdb.Edges(edge).extended_out(width) & kdb.Region(piece)).is_empty():
+                        continue
+                    centre = edge.clipped(box).bbox().center()
+                    found.append((implant, layer, round(centre.x * layout.dbu, 3),
+                                  round(centre.y * layout.dbu, 3)))
+    return found

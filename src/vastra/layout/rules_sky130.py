@@ -130,6 +130,7 @@ RULES = {
     "implant_width": (0.38, "nsd.1"),
     "implant_space": (0.38, "nsd.2"),
     "implant_diff_enclosure": (0.125, "nsd.5a"),
+    "implant_tap_enclosure": (0.125, "nsd.5b"),
     "nwell_width": (0.84, "nwell.1"),
     "nwell_pdiff_enclosure": (0.18, "difftap.8"),
     "nwell_ntap_enclosure": (0.18, "difftap.10"),
