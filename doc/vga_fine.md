@@ -132,13 +132,23 @@ drawn core block). The pictures in doc/pictures/ are drawn from the GDS by `make
 |---|---|---|---|
 | vga_core_array | 47.80 × 31.50 µm | 1,506 µm² | the 42 cores in unit columns on both sides of one output channel, in a substrate ring |
 | vga_tail_array | 76.32 × 51.39 µm | 3,922 µm² | the 42 tails in six rows of seven, common-centroid, with dummy rows and strips, in a substrate ring |
-| vga_tail | 9.48 × 5.95 µm | 56 µm² | one tail of five fingers between dummy gates, over a substrate-tap rail |
+| vga_tail | 9.73 × 5.95 µm | 58 µm² | one tail of five fingers between dummy gates, over a substrate-tap rail |
 | vga_unit | 15.62 × 11.53 µm | 180 µm² | one core and one tail in columns, the tail between the tail array's edge strips, a substrate-tap rail on the far edge |
 | vga_switch | 8.04 × 4.97 µm | 40 µm² | the two NMOS in a substrate ring, the two PMOS in an n-well inside an n-tap ring on VCAS |
 | vga_bias | 356.92 × 80.38 µm | 28,687 µm² | the divider with the nulling resistor, the mirror with the amplifier's load, pass device and Miller capacitor, and the reference resistor with the NMOS groups and the replica, in bands, each group in a ring of its own |
 
 The bias row is from the same command on commit 62442f9, which draws the Miller capacitor and
-the nulling resistor. The other cells' figures did not change in that run.
+the nulling resistor. The tail row is from the same command on commit acab099, in which the tap
+rail's implant encloses the rail's ends and so reaches past the tail's pitch on both sides. The
+other cells' figures did not change in those runs.
+
+Signoff's DRC on sky130A runs the kit's sky130A_mr.drc deck and Magic's full rules. Neither
+holds diffusion and tap to their implant's enclosure away from a butted edge (rules nsd.5a,
+nsd.5b, psd.5a and psd.5b of the kit's periphery rules), so the tests hold every drawn sky130A
+cell to it with `readback.short_implant_enclosures`: each cell at the committed sizes, and the
+tail, the unit and the tail array at the trial sizings too. That check measures the enclosure
+across each edge, so an implant notched at a diffusion's corner is not found, which is a listed
+miss of the tests.
 
 The unit on ihp-sg13g2 keeps its earlier drawing in one row (29.72 × 14.21 µm), because the
 column floorplan uses sky130A's local interconnect. The two arrays are drawn on sky130A only.
