@@ -143,12 +143,12 @@ rail's implant encloses the rail's ends and so reaches past the tail's pitch on 
 other cells' figures did not change in those runs.
 
 Signoff's DRC on sky130A runs the kit's sky130A_mr.drc deck and Magic's full rules. Neither
-holds diffusion and tap to their implant's enclosure away from a butted edge (rules nsd.5a,
-nsd.5b, psd.5a and psd.5b of the kit's periphery rules), so the tests hold every drawn sky130A
-cell to it with `readback.short_implant_enclosures`: each cell at the committed sizes, and the
-tail, the unit and the tail array at the trial sizings too. That check measures the enclosure
-across each edge, so an implant notched at a diffusion's corner is not found, which is a listed
-miss of the tests.
+holds diffusion and tap to their implant's enclosure away from a butted edge (n/psdm.5a and
+n/psdm.5b in the kit's other KLayout deck, sky130A.lydrc, which signoff does not run). The tests
+therefore hold every drawn sky130A cell to it with `readback.short_implant_enclosures`, at the
+committed sizes, and the tail, the unit and the tail array also at the other sizings that the
+layout tests draw. That check measures the enclosure across each edge, so an implant notched at
+a diffusion's corner is not found, which is a listed miss of the tests.
 
 The unit on ihp-sg13g2 keeps its earlier drawing in one row (29.72 × 14.21 µm), because the
 column floorplan uses sky130A's local interconnect. The two arrays are drawn on sky130A only.
