@@ -409,7 +409,7 @@ def tap_rail(d, layers, rail):
               rule("tap_contact_enclosure_end"))
     cut_array(d, "mcon", rail, rule("mcon_size"), rule("mcon_space"), margin,
               rule("met1_mcon_enclosure_end"))
-    d.box(d.rules.TAP_IMPLANT, rail.grown(rule("implant_diff_enclosure")))
+    d.box(d.rules.TAP_IMPLANT, rail.grown(rule("implant_tap_enclosure")))
 
 
 def lengthen(rect, y0=None, y1=None):
